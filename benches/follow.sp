@@ -1,0 +1,31 @@
+* Ormvel DC follower error
+.include $ROOT/benches/frontend.inc
+
+* Five levels, eight periods each after four extra at the start; the mean is taken over the last four.
+.param th={8*tclk}
+.param t0={4*tclk}
+vsrc VSRC 0 pwl(0 0.1 {t0+th} 0.1 {t0+th+10n} 0.3 {t0+2*th} 0.3 {t0+2*th+10n} {vdd/2}
++ {t0+3*th} {vdd/2} {t0+3*th+10n} {vdd-0.3} {t0+4*th} {vdd-0.3} {t0+4*th+10n} {vdd-0.1} {t0+5*th} {vdd-0.1})
+.tran {tmax} {t0+5*th} 0 {tmax}
+.save v(VSRC) v(OUT)
+
+.control
+run
+let error = v(OUT) - v(VSRC)
+let worst = 0
+let level = 1
+repeat 5
+  let t2 = 4*period + 8*period*level
+  let t1 = t2 - 4*period
+  meas tran err_mean avg error from=$&t1 to=$&t2
+  echo "level $&level: mean error $&err_mean V"
+  if abs(err_mean) > worst
+    let worst = abs(err_mean)
+  end
+  let err_mean = 1e9
+  let level = level + 1
+end
+let err_mv = 1000 * worst
+print err_mv
+.endc
+.end

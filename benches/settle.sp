@@ -1,0 +1,20 @@
+* Ormvel step settling
+.include $ROOT/benches/frontend.inc
+
+* 0.2 V steps up and down near each rail and about mid-supply; the moves between groups are not
+* judged. Each level is held 4 us in fast mode and 30 us in low-power mode.
+.param th={fast > 0.5 ? 4u : 30u}
+.param t0={8*tclk + th}
+.param lo1=0.1 lo2=0.3 mid1={vdd/2-0.1} mid2={vdd/2+0.1} hi1={vdd-0.3} hi2={vdd-0.1}
+vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1}
++ {t0+2*th} {lo1} {t0+2*th+10n} {mid1} {t0+3*th} {mid1} {t0+3*th+10n} {mid2}
++ {t0+4*th} {mid2} {t0+4*th+10n} {mid1} {t0+5*th} {mid1} {t0+5*th+10n} {hi1}
++ {t0+6*th} {hi1} {t0+6*th+10n} {hi2} {t0+7*th} {hi2} {t0+7*th+10n} {hi1} {t0+8*th} {hi1})
+.tran {tmax} {t0+8*th} 0 {tmax}
+.save v(VSRC) v(OUT) v(CLK)
+
+.control
+run
+wrdata settle.txt v(VSRC) v(OUT) v(CLK)
+.endc
+.end

@@ -1,0 +1,24 @@
+* Ormvel output swing with the input overdriven
+.include $ROOT/benches/frontend.inc
+
+* VSRC at 0 V, then at VDD, twelve periods each; the mean is taken over the last four.
+.param th={12*tclk}
+vsrc VSRC 0 pwl(0 0 {th} 0 {th+10n} {vdd} {2*th} {vdd})
+.tran {tmax} {2*th} 0 {tmax}
+.save v(OUT)
+
+.control
+run
+let t2 = 12*period
+let t1 = t2 - 4*period
+meas tran out_low avg v(OUT) from=$&t1 to=$&t2
+let t2 = 24*period
+let t1 = t2 - 4*period
+meas tran out_high avg v(OUT) from=$&t1 to=$&t2
+let gap_low_mv = 1000 * out_low
+let gap_high_mv = 1000 * (supply - out_high)
+print gap_low_mv gap_high_mv
+let gap_mv = max(gap_low_mv, gap_high_mv)
+print gap_mv
+.endc
+.end

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and worked concrete cases through it by hand.
+Each fault below was shown with a failing case and fixed in the plan before design work began. A
+second reading of the plan added the case under "Second review". The last column names what covers
+each fix in this project. Figures quoted here come from the runs named under "Figures at typical".
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A pre-charge from INP kicks the pin through its 1 kohm source, and the active path of the plus
+       attenuator carries the dip to OUT every period, so OUT never stays inside 2 mV (fast mode, tt,
+       step to 0.1 V).
+     - high
+     - The active path's a opens for t_h (about 40 ns in fast mode) around each pre-charge, so X
+       keeps its charge and G holds.
+     - ``settle`` at every corner; ``ripple`` prints ``precharge_glitch_mv`` (OUT) and ``pin_dip_mv``
+       (pin) around the falling edges; row ``phase_hold`` on ``phase_timing.th_ns``.
+   * - 2
+     - Ramp, follow and settle errors taken against the pin read the pre-charge dips (0.1 V to
+       0.25 V), so the tracking row fails however good the buffer.
+     - high
+     - Every error is taken against VSRC, the source ahead of the 1 kohm.
+     - ``ramp``, ``follow``, ``settle`` and ``offset`` decks, which only read VSRC and OUT.
+   * - 3
+     - The output stage's quiescent current does not follow FAST, so low-power mode draws 54 uA
+       against 35 uA.
+     - high
+     - FASTS switches the replica resistor and R1 + R2 together by about four times.
+     - ``supply`` at tt in both modes (rows ``idd_fast``, ``idd_lp``).
+   * - 4
+     - The ripple budget counted two attenuator paths instead of four; with 0.5 pF units all 30
+       samples pass with about 25% odds.
+     - high
+     - 1.5 pF units; the figure is the P/Q step itself.
+     - ``ripple`` with 30 fixed-seed samples.
+   * - 5
+     - With the clock held, leakage outweighs a 1e15 ohm charge resistor, X sits near VDD, the loop
+       has no DC path and the margin figure is meaningless.
+     - high
+     - Each X is driven through a noiseless 1 Mohm from a VCVS of its own path's charge value; the
+       deck prints OUT - VSRC at the operating point and fails above 20 mV.
+     - ``loop`` and ``noise`` (``benches/held.inc``), figure ``op_error_mv``.
+   * - 6
+     - A held clock leaves ctrl's flip-flops bistable in ``.op``, so FASTS can read the wrong mode
+       or D can sit mid-supply.
+     - medium
+     - The ``.ac`` and ``.noise`` decks leave ctrl out, tie CLK and D of the phase driver and drive
+       FASTS from the deck; the bias current is printed.
+     - ``loop`` and ``noise``, figure ``iu_ua``. CLK is held high: the phase driver's own D latch
+       is transparent then, so its state is defined too.
+   * - 7
+     - Output devices sized only for on-resistance run in triode near the rails, the crossover falls
+       to about 0.15 MHz and the bottom step settles in 2.5 us to 3 us.
+     - high
+     - Each output device stays saturated with 60 uA at 0.1 V from its rail; loop gain and margin
+       are taken at three output levels.
+     - ``loop`` prints margin, crossover and gain at 0.1 V, VDD/2 and VDD - 0.1 V; ``settle``
+       steps at both rails.
+   * - 8
+     - The crossover moves about 3:1 over the corners, and non-dominant nodes at 5 MHz leave 47
+       degrees at ff_hot.
+     - high
+     - Non-dominant nodes above 10 MHz; margin budgeted at ff_hot; Rc well above 1/gm2 of the
+       low-power gain stage.
+     - ``loop`` at every corner in both modes (row ``phase_margin``).
+   * - 9
+     - The start-up figure passes a bias that never starts, because the zero-current copy is already
+       at 90% of its own final value.
+     - high
+     - The reference is the ramped copy's settled current; the measure fails if that is under half
+       the design current, and both copies are timed against it.
+     - ``startup`` at every corner; the planted start-up fault is not built yet (pending list).
+   * - 10
+     - The reset decode races the divider at every rising edge, pulling the incoming path's A
+       toward VDD just before it connects.
+     - medium
+     - The phases decode a copy of CLK delayed beyond D's clock-to-output time; r, p and a of a
+       path never overlap.
+     - ``phase_timing`` at every corner in both modes (rows ``phase_d_margin``,
+       ``phase_rpa_gap``, ``phase_gg_gap``).
+   * - 11
+     - Benches share no results, so the model bench has no transistor figure to compare with, and a
+       model fitted at mid-rail misses the near-rail step.
+     - medium
+     - The model bench runs its own transistor steps; the model's bandwidth is fitted at the step's
+       output levels.
+     - Not built yet: the model and its bench are on the pending list.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The ripple figure as planned averages whole P and Q periods. With a 133 ns loop time
+       constant and 500 ns periods, a 4.0 mV P/Q difference reads 1.97 mV, half of the 3.8 mV
+       that OUT really moves at half the clock.
+     - high
+     - ``OUT(t) - OUT(t + T)`` is averaged point by point over eight P/Q pairs and the largest
+       magnitude within the period is reported. Disturbances common to both paths still cancel.
+     - ``benches/waveform.py`` (``pq_ripple``) behind ``ripple.pp_mv``; the test
+       ``test_ripple_keeps_the_full_exponential_step`` checks the 3.8 mV case.
+
+Figures at typical
+------------------
+
+The figures that show faults 1, 5, 7, 9 and 10 fixed at tt are listed in the README's table of
+results with the run that made them.

@@ -1,0 +1,13 @@
+.subckt ormvel INP OUT CLK FAST RST_N READY VDD VSS
+
+* LOGIC
+xctrl CLK RST_N FAST D FASTS READY VDD VSS ormvel_ctrl
+
+* BIAS AND PHASES
+xbias VDD VSS FASTS VBN VBP VCP ormvel_bias
+xphase VDD VSS CLK D VBN RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB ormvel_phase
+
+* CORE
+xcore VDD VSS INP OUT OUT FASTS VBN VBP VCP RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB
++ ormvel_core
+.ends ormvel

@@ -1,0 +1,7 @@
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+.ends
+.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B
++ VDD VSS
+.ends
+.subckt sg13g2_tielo L_LO VDD VSS
+.ends

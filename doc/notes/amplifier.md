@@ -1,0 +1,74 @@
+# Amplifier
+
+The amplifier is three stages between the attenuators and OUT. Both attenuators put the pair's
+gates between 2VDD/3 + 33 mV and VDD - 33 mV, so a plain NMOS pair serves the whole input range.
+
+## Stages
+
+| block | device | size | reason |
+|---|---|---|---|
+| input | tail | 2u/2u, one bias unit | 1 uA fast, 0.25 uA low-power |
+| input | pair | 4u/4u | weak inversion; W/L of 1 gives the drains headroom with G near VDD |
+| input | fold sources | 4u/2u, one unit each | half for the pair, half for the fold |
+| input | cascodes | 4u/0.5u | fold pole far above the crossover |
+| input | NMOS mirror | 1u/4u | the gain device's current density, so Z1 rests where the mirror's diode does |
+| gain | common source | 5u/1u | 20 times the mirror's W/L at 20 times its current |
+| gain | load | ten 4u/2u units | 10 uA fast, 2.5 uA low-power |
+| gain | Cc, Rc | 2 pF, 37 kohm | crossover 1 to 3 MHz in fast mode; zero near the 1.6 MHz load pole |
+| output | PMOS, NMOS | 96u/0.2u, 32u/0.2u, 8 fingers | about 30 uA each at rest, 60 uA at 0.1 V from a rail |
+| output | replica | 16u/0.2u, 5.3u/0.2u | one sixth of the output devices |
+| output | R1, R2, replica | 47 + 156 kohm each side | 156 kohm segments bypassed in fast mode |
+| output | bypass caps | 1 pF each | gates follow K with the 200 kohm of low-power mode |
+
+The output stage's quiescent current follows the replica. The replica carries
+(VDD - Vsg - Vgs)/R, and because R1 + R2 equals the replica resistor and the floating biases copy the
+replica current, the output devices settle at six times it. In low-power mode every resistor grows
+about four times and the output devices idle near 10 uA.
+
+## Loop
+
+`signoff sim signoff/ormvel.toml loop` (schematic, attenuators held with P driving) gave:
+
+| corner | mode | worst margin (deg) | crossover (MHz) | loop gain at 10 Hz (dB) |
+|---|---|---|---|---|
+| tt | fast | 71.2 | 1.35 to 2.41 | 63 to 71 |
+| tt | low-power | 70.4 | 0.37 to 0.65 | 62 to 71 |
+| ss_cold | fast | 71.4 | 1.23 to 1.91 | 67 to 74 |
+| ss_cold | low-power | 72.8 | 0.22 to 0.46 | 62 to 71 |
+| ff_hot | fast | 77.9 | 2.04 to 2.98 | 63 to 68 |
+| ff_hot | low-power | 68.3 | 0.43 to 0.85 | 59 to 70 |
+
+The tt fast-mode row was run before the bypass capacitors grew to 1 pF. Each range covers OUT at
+0.1 V, VDD/2 and VDD - 0.1 V.
+
+## Failures met
+
+**Z1 collapsed near the bottom rail.** With a 20u/1u gain device, ff_hot in low-power mode at
+OUT = 0.1 V put Z1 at 65 mV. The output then sinks the whole load, K rises, the PMOS floating bias
+runs out of headroom and the gain device is left with less current than its load, so its Vgs falls
+and the mirror under Z1 enters triode. The loop gain fell to 39 dB and the error reached 4 mV. A
+5u/1u gain device keeps Z1 above 0.2 V (scratch run with an ideal attenuator).
+
+**Systematic offset from the mirror.** The narrower gain device then rested 45 mV above the
+mirror's diode and the output was 4.5 mV low over the whole range. The mirror went to 1u/4u, the
+gain device's current density, and the error fell to about 1 mV.
+
+**Pair without drain headroom.** With the bias block's first VCP the fold nodes sat at 0.85 V at tt,
+and with its gates at VDD - 33 mV the 10u/1u pair had no drain-source voltage left. OUT fell
+100 mV short at VDD - 0.1 V in low-power mode. A sweep of VCP showed that the 10u/1u pair still
+lost 6 mV at ff_hot in low-power mode with the best VCP. We moved the pair to 4u/4u, which needs
+about 80 mV more Vgs, so its sources sit lower, and made VCP follow the mode (bias note). The error
+at both ends of the range is now 2.4 mV or less at every corner in both modes (scratch sweep with an
+ideal attenuator and the real bias).
+
+**Low-power margin lost at the floating biases.** The first bypass capacitors were 150 fF. In
+low-power mode each floating resistor is about 200 kohm, and with the output PMOS gate's load this
+made a pole near 2 MHz and a zero near 5 MHz. The margin at tt fell to 60 degrees at
+OUT = VDD - 0.1 V, where the PMOS carries the load and the crossover is highest. With 1 pF the loop
+bench reads 70.4 degrees there.
+
+**Operating point with floating nodes.** The low-power ramp failed at its first operating point
+(VSRC at 0 V), with gmin and source stepping both failing, because the X nodes of the attenuators
+have no DC path. A 1 Tohm shunt on every node did not cure it. The transient benches now power up:
+the supplies and the FAST pin rise from 0 V in 200 ns, the first solution is the trivial one, and
+the start-up circuit brings the bias up well inside the eight periods that no figure looks at.

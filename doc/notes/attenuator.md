@@ -1,0 +1,101 @@
+# Attenuator and phase driver
+
+## Attenuator
+
+Each path of `ormvel_scba` holds C1 (one 1.5 pF `cap_cmim` unit, 31.6 um square) from A to X and C2
+(two separate units) from X to VDD. The top plate of every unit is on X. The bottom plates and their
+substrate load then sit on A and VDD, which are driven.
+
+| switch | device | reason |
+|---|---|---|
+| A to VDD (r) | PMOS 2u/0.13u | A only has to reach VDD within the first half period |
+| X to VDD (r) | PMOS 1u/0.3u | longer L to cut the off-state leakage while the path is active |
+| A to PRE (p) | transmission gate, 4u N and 4u P | the pre-charge has the whole second half period to settle |
+| A to IN (a) | transmission gate, 6u N and 6u P | keeps the pole at A near 23 MHz at ss_cold, mid-rail |
+| X to G (g) | PMOS 1u/0.3u | X stays above 2VDD/3, and G is only the pair gate |
+
+Wire loads of 30 fF on A, 15 fF on X and 10 fF on G are estimates.
+
+The charge on X is fixed when reset ends, and at that time A and X both sit at VDD. What the reset
+switches leave on X therefore does not depend on the signal. Charge that the p and a switches leave on A
+does not matter either, because A is driven again before the path is used and X follows A exactly by
+charge conservation. Only the g switch takes signal-dependent channel charge from X, and with 0.3 um2 of
+gate against 4.5 pF it is below 0.1 mV. We therefore left out dummy switches on X.
+
+## Phase driver
+
+`ormvel_phase` is built from its own `sg13_lv` gates. CLK passes through a chain of long-L inverters.
+A latch takes D about 2 ns after the rising CLK edge and holds it while the clock is low, so D never
+changes while the phases are being decoded. Reset is decoded from a tap two stages later. Each path
+then has four request gates with interlocks:
+
+- r and p each wait until the other two phases of their path have been off for a delay.
+- a waits for r and p, and stays closed until g has opened.
+- g waits until a has been requested for one longer delay and until the other path's g is off.
+
+The hold comes from a node loaded with 63 fF of `cap_cmim`. It is precharged while the latched clock
+is high and discharged after the falling edge by one NMOS sink on VBN (w=2u l=2u, which carries IU).
+While the node is above the threshold of the inverter that senses it, the active path's a is forced
+open. The delay scales with 1/IU and is about 3.5 times longer in low-power mode.
+
+## Results
+
+`benches/phase_timing.sp` drives both attenuators of the buffer from the driver, with D made by the
+kit's `sg13g2_dfrbp_1` and VBN from a diode-connected NMOS fed with IU. Times are taken at VDD/2 on the
+phase lines. A switch counts as closed when either of its gate lines has crossed.
+
+| corner | mode | g/g gap (ns) | r, p, a gap (ns) | a to g (ns) | g to a (ns) | t_h (ns) | a open before p (ns) | CLK to D (ns) | CLK to first phase (ns) | D margin (ns) | driver (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | fast | 4.96 | 1.90 | 2.96 | 0.78 | 40.4 | 2.61 | 0.24 | 2.37 | 2.13 | 1.82 |
+| ss_cold | fast | 6.26 | 2.51 | 3.61 | 1.04 | 43.0 | 3.29 | 0.38 | 2.95 | 2.58 | 1.38 |
+| ff_hot | fast | 4.54 | 1.67 | 2.82 | 0.67 | 38.4 | 2.40 | 0.17 | 2.14 | 1.98 | 2.87 |
+| tt | low-power | 4.97 | 1.91 | 2.96 | 0.78 | 140.6 | 2.62 | 0.24 | 2.37 | 2.13 | 0.24 |
+| ss_cold | low-power | 6.26 | 2.51 | 3.61 | 1.03 | 151.1 | 3.29 | 0.37 | 2.95 | 2.58 | 0.15 |
+| ff_hot | low-power | 4.55 | 1.67 | 2.82 | 0.67 | 132.1 | 2.40 | 0.16 | 2.14 | 1.98 | 0.58 |
+
+Lines that must stay still at an edge (r of the incoming path, p of the outgoing one) move by 4.5 mV at
+most. The driver stays well inside its 5 uA and 1 uA budgets.
+
+`benches/scba_check.sp` runs three attenuators at once, with IN at 0.1 V, VDD/2 and VDD - 0.1 V, each
+through 1 kohm with 2 pF at the pin and 20 fF on G. The error is the mean of G over a whole period of
+each path against IN/3 + 2VDD/3.
+
+| corner | mode | error at 0.1 V (mV) | at VDD/2 (mV) | at VDD - 0.1 V (mV) | ratio error (%) | offset (mV) | nonlinear (mV) | hold step (mV) | droop (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | fast | 1.40 | 0.78 | 0.13 | 0.38 | 0.00 | 0.01 | 1.24 | 0.00 |
+| ss_cold | fast | 1.24 | 0.71 | 0.13 | 0.38 | 0.00 | 0.02 | 0.96 | 0.01 |
+| ff_hot | fast | 1.63 | 0.91 | 0.15 | 0.39 | 0.02 | 0.02 | 1.57 | 0.03 |
+| tt | low-power | 1.46 | 0.79 | 0.11 | 0.40 | -0.02 | 0.01 | 1.26 | 0.02 |
+| ss_cold | low-power | 1.27 | 0.70 | 0.12 | 0.39 | -0.01 | 0.01 | 0.97 | 0.01 |
+| ff_hot | low-power | 2.08 | 1.28 | 0.31 | 0.47 | 0.15 | 0.09 | 1.47 | 0.43 |
+
+Without mismatch, path Q gives the same G as path P to 1 uV. At every corner, A and X of the idle
+path are within 0.02 mV of VDD when its reset ends.
+
+The error grows linearly toward low IN. It is the ratio error of C1/(C1 + C2 + Cx), where Cx (about
+20 fF) is the wire and junction load on X, and it is the same in both attenuators, so the loop cancels
+it. What is left at IN = VDD (offset) and the curvature (nonlinear) stay below 0.2 mV. The hold
+leaves a step of about 1 mV on G for t_h, since A floats and takes the channel charge of the opening
+a switch. It has the same sign and size in both attenuators.
+
+With `mos_tt_mismatch` and `cap_typ_mismatch` (seeds 11 to 14, fast mode) the P/Q step at G was
+0.25 mV at most at IN = 0.1 V. That agrees with the 0.1 mV sigma that one unit against two separate
+units gives at that level.
+
+## Design failures
+
+- The operating point of `phase_timing` failed at ss_cold and ff_hot with "timestep too small" and NaN
+  nodes, and converged at tt by chance. X of every path has no DC path in `.op`. A shunt of 1e12 ohm
+  to every node fixes it there. In `scba_check` 1e13 ohm still failed and 1e12 ohm would drain X by
+  about 1 mV over a low-power period, so that deck starts from zero with a supply ramp and `uic`.
+- The first interlock delays (L=1u) gave only 1.3 ns of floating G and 0.4 ns from a to g at tt. We
+  lengthened the delay inverters to L=2u and the a-to-g delay to L=4u.
+- The first measurement code started its minima at 1 s, so a run whose measures failed printed 1e9 ns
+  and would have passed. Every figure now starts at a failing value, including the P/Q step.
+- Half-size dummy transmission gates on A, driven in antiphase, raised the hold step on G from 1.2 mV to
+  2.3 mV at tt, since the channel charge does not split evenly between A and the pin. We took them out.
+
+## Open points
+
+- The mismatch runs above are four samples, run by hand. The ripple row needs the whole buffer.
+- Leakage drains X by up to 0.4 mV over a low-power period at ff_hot. It is common to both attenuators.

@@ -1,0 +1,126 @@
+# bias
+
+The bias is a beta multiplier in weak inversion. M1 is one NMOS unit (4u/2u) and M2A to M2D are
+four more in parallel, with R1 (rppd, 0.5u by 113u, about 58 kohm) in their common source. With
+K = 4 the core current is n Vt ln(K)/R1, and we size R1 for about 1 uA a branch at tt. The drop
+across R1 is 61 mV there, a little above n Vt ln 4 because M2 sits on R1 and is not quite in weak
+inversion. The PMOS pair M3 and M4 closes the loop. The core current never changes with the mode,
+so a FAST change cannot stop it.
+
+The outputs are voltages that the amplifier stages copy (table below). Four PMOS units of 1u/2u, each a quarter of M4, feed the VBN diode M13 (2u/2u). M12A is
+always on, and M12B to M12D take their source through M11, which the local inverter M9 and M10
+turns on in fast mode. IU is therefore 4:1 by unit count. M14 copies IU from VBN into the VBP diode
+M15 (4u/2u), and M18 and M19 hold M14's drain at VBN (see the failures below).
+
+VCP comes from the narrow diode M16 (0.3u/0.5u) in series with R2 (rppd, 0.5u by 20u, about
+10 kohm), fed by M17, which copies IU from VBN. VCP therefore follows the cascodes' own Vsg when the
+mode changes. It sits 0.575 V under VDD in fast mode and 0.465 V in low-power mode at tt, which puts
+the input stage's fold nodes about 0.15 V under VDD. That is high enough for the NMOS pair to stay
+saturated with its gates 33 mV under VDD, and still leaves the source devices in saturation.
+
+The start-up device is M8, which pulls pgate down while the node kick is high. Two long PMOS diodes
+(M5, M6, 0.15u/20u) pull kick up and M7, driven from ngate, holds it low once the core runs. M8
+then carries under 0.5 nA. The pull-up draws 4 nA at ss_cold, 20 nA at tt and 48 nA at ff_hot, under
+1% of the block, and it is the only current of the block that does not scale with the core.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| FASTS | in | mode, VDD for fast, 0 for low-power |
+| VBN | out | gate and drain of the 2u/2u NMOS diode carrying IU (1 uA fast, 0.25 uA low-power) |
+| VBP | out | gate and drain of the 4u/2u PMOS diode carrying IU |
+| VCP | out | gate of the 4u/0.5u PMOS cascodes stacked on VBP sources |
+
+## Operating point
+
+The operating point was taken on the netlisted schematic, with one VBP source device and its
+cascode as load, the cascode drain at 0.55 V. The margins are Vsd minus the model's saturation
+voltage (vdss). The table was taken before the VCP change described under failures, so its two
+margin columns belong to the old VCP branch and its supply figures to the old 1 uA VCP current.
+
+| corner | core (uA) | IU fast (uA) | IU low-power (uA) | supply fast (uA) | supply low-power (uA) | source margin fast / low-power (mV) | cascode margin fast / low-power (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.06 | 1.00 | 0.269 | 5.42 | 3.95 | 170 / 241 | 219 / 184 |
+| ss_cold | 0.79 | 0.74 | 0.199 | 3.93 | 2.85 | 126 / 186 | 174 / 143 |
+| ff_hot | 1.46 | 1.39 | 0.375 | 7.63 | 5.60 | 222 / 308 | 241 / 201 |
+
+IU runs from -26% to +39% of its typical value. This is the usual spread of a constant-gm bias,
+PTAT over R, with the rppd corner on top. The current into VBP matches IU within 2% at every corner.
+
+A FASTS edge moves the core current by up to +15% and -20% through the gate capacitance of
+M12B to M12D. It is back within 2% after 70 ns, and IU settles within 90 ns.
+
+## Start-up bench
+
+`benches/startup.sp` holds two copies. Copy 1 is on a 10 us supply ramp and copy 2 is at full
+supply, released at t = 0 from the zero-current state. The core current is read as each copy's
+supply current, and the reference is copy 1's mean over 35 us to 40 us. The deck stops with an
+error if that is under half the typical value (5.4 uA fast, 3.9 uA low-power) or if copy 2 did not
+begin near zero current. The times are from the start of the run, so copy 1's includes the ramp.
+The figures below come from `signoff sim` on the schematic.
+
+| corner | fast | t_bias_us | i_core_ua | iu_na | t_ramp_us | t_zero_us |
+|---|---|---|---|---|---|---|
+| tt | 1 | 8.31 | 5.42 | 1002 | 8.31 | 0.005 |
+| tt | 0 | 8.33 | 3.95 | 269 | 8.33 | 0 |
+| ss_cold | 1 | 8.55 | 3.93 | 740 | 8.55 | 0.645 |
+| ss_cold | 0 | 8.53 | 2.85 | 198 | 8.53 | 0.645 |
+| ff_hot | 1 | 8.03 | 7.63 | 1390 | 8.03 | 0 |
+| ff_hot | 0 | 8.08 | 5.60 | 375 | 8.08 | 0 |
+
+Copy 1 reaches 90% before its ramp ends, at a supply of about 1 V. Copy 2 is within 5 us at every
+corner. The bench was also run at two crossings, ff at 70 C with 1.08 V and ss at 0 C with 1.32 V.
+Each gave t_bias_us between 8.1 and 8.5 in both modes.
+
+With M8 removed, copy 2 stays off for the whole run at ss_cold and the figure reads 40 us, so the
+row fails. At tt and ff_hot the core starts by itself from leakage, in 5.4 us and 0.47 us, because
+with K = 4 the zero-current state is unstable in weak inversion. A planted start-up fault is
+therefore caught at ss_cold only.
+
+## Failures met
+
+**VBP current 25% high.** M14 first drove VBP directly. Its drain then sat near 0.75 V, against
+0.28 V on the diode M13, and the DIBL of a 2u/2u device in weak inversion put 1.26 uA into M15 for
+an IU of 1.01 uA (45% high in low-power mode). M18, a diode stacked on M13 and carrying IU, now
+biases the NMOS cascode M19, which holds M14's drain at VBN. The error is under 1%. Note that an
+NMOS of the amplifier on VBN with a high drain carries more than IU for the same reason.
+
+**VCP too close to the source device.** With M16 a full copy of the cascode (4u/0.5u) and R2 at
+about 175 kohm, the source device had only 32 mV above saturation at ss_cold and 63 mV at tt.
+A narrower M16 adds a Vsg difference that spreads less over the corners than the drop across R2.
+At 0.3u with R2 at 240u the worst margin is 126 mV (ss_cold, fast).
+
+**Start-up pull-up current.** A single gate-grounded 0.15u/20u PMOS drew 288 nA once the core ran,
+5% of the block. Two diode-connected devices in series draw 20 nA at tt.
+
+**Bench started copy 2 without a start-up device.** The first deck used uic with .ic on the core
+nodes only. Every other node then began at 0 V under a full supply, and their charging coupled
+into ngate and started the core in 0.42 us at tt even with M8 removed. The .ic is now applied
+without uic, so the operating point is solved with the core gates held and every other node
+consistent with them.
+
+**Late time at ss, 0 C, 1.32 V.** In low-power mode copy 2 read 9.99 us because trapezoidal
+ringing after the release held some samples under the threshold until the ramp's breakpoint. The
+deck uses Gear integration, as the project's simulator options already do.
+
+**Check against a vector that was gone.** `linearize` makes a new plot, and the design current
+computed before it was no longer there, so the half-current check gave only a warning. The deck
+now computes it after `linearize`.
+
+**VCP too low for the input pair.** The first VCP branch ran at the fixed core current through
+124 kohm and put VCP 0.745 V under VDD at tt. The fold nodes then sat at 0.85 V, and with the pair's
+gates near VDD - 33 mV (input at VDD - 0.1 V) the pair had almost no drain-source voltage. The buffer
+output fell 13 mV short at tt in fast mode and 100 mV short in low-power mode. A sweep of VCP against
+the follower error at both ends of the input range, all three corners and both modes, showed a usable
+window of 0.45 V to 0.6 V under VDD, narrowest at ff_hot in low-power mode. We now feed M16 from a
+VBN copy (M17) so that VCP drops with the mode as the cascodes' Vsg does, and cut R2 to 20 um. With
+the longer input pair (see the amplifier note) the error at 0.1 V and VDD - 0.1 V is then 2.4 mV at
+most over the three corners and both modes.
+
+## Open items
+
+- The cascode margins of the table were not measured again with the new VCP. In the input stage the
+  cascodes' drains sit near 0.2 V (the NMOS mirror), far below the 0.55 V of the table, so they have
+  ample margin there. The source devices are covered by the amplifier's sweep.
+- M16 is small (0.3u/0.5u), so its mismatch moves VCP by several millivolts. No mismatch run has
+  been made on the block.
