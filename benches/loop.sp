@@ -11,7 +11,8 @@ foreach level 0.1 0.5 0.9
   op
   let op_error_mv = 1000 * (v(OUT) - target)
   let iu_ua = -1e6 * i(vprobe)
-  print op_error_mv iu_ua
+  let quiescent_ua = -1e6 * i(vdd)
+  print op_error_mv iu_ua quiescent_ua
   if abs(op_error_mv) > 20
     echo "error: OUT - VSRC is $&op_error_mv mV at the operating point, over 20 mV"
     quit 1
