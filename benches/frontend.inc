@@ -32,5 +32,7 @@ vmid MID 0 {vdd/2}
 cload OUT 0 10p
 
 * The kit's default reltol stopped runs at random clock edges with "timestep too small"; 2e-4 with
-* more Newton iterations a point ran clean and faster than 1e-4.
-.option method=gear reltol=2e-4 itl4=100
+* more Newton iterations a point ran clean and faster than 1e-4. Runs still stopped the same way at
+* random, often during power-up, until every node got a 1 Tohm shunt (rshunt). That is 1 pA at 1 V,
+* which droops a held 1.5 pF node by about 3 uV in a low-power period.
+.option method=gear reltol=2e-4 itl4=100 rshunt=1e12

@@ -11,14 +11,22 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 
-MODES = (("1.0", "fast mode, 2 MHz clock"), ("0.0", "low-power mode, 200 kHz clock"))
+MODES = ((1, "fast mode, 2 MHz clock"), (0, "low-power mode, 200 kHz clock"))
+
+
+def waveform_file(bench_folder, corner, fast):
+    # signoff sim names a run tt_fast_1.0, signoff run names it tt_fast_1
+    for name in (f"{corner}_fast_{fast}", f"{corner}_fast_{fast}.0"):
+        path = os.path.join(bench_folder, name, "ramp.txt")
+        if os.path.exists(path):
+            return path
+    raise waveform.MeasureError(f"no ramp.txt for {corner}, fast={fast} under {bench_folder}")
 
 
 def main(bench_folder, output, corner="tt", title=None):
     figure, axes = plt.subplots(2, 2, figsize=(9, 5.5), sharex="col")
     for column, (fast, label) in enumerate(MODES):
-        path = os.path.join(bench_folder, f"{corner}_fast_{fast}", "ramp.txt")
-        time, vectors = waveform.load(path, ["VSRC", "INP", "OUT"])
+        time, vectors = waveform.load(waveform_file(bench_folder, corner, fast), ["VSRC", "INP", "OUT"])
         step = max(1, len(time) // 20000)
         time_us = time[::step] * 1e6
         top, bottom = axes[0][column], axes[1][column]

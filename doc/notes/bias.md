@@ -117,6 +117,12 @@ VBN copy (M17) so that VCP drops with the mode as the cascodes' Vsg does, and cu
 the longer input pair (see the amplifier note) the error at 0.1 V and VDD - 0.1 V is then 2.4 mV at
 most over the three corners and both modes.
 
+**Bias lines kicked by the phase driver.** The phase driver's hold sink runs on VBN, and each
+falling CLK edge pulled VBN down by 12 mV and VCP by 13 mV through gate and wiring capacitance. The
+fold currents moved with them and OUT dipped 4.5 mV at every falling edge in fast mode at tt, about
+twice the ripple row. Each output now carries a 1 pF cap_cmim bypass (VBN to VSS, VBP and VCP to
+VDD), and the dip on OUT is within 1 mV in the same run.
+
 ## Open items
 
 - The cascode margins of the table were not measured again with the new VCP. In the input stage the
