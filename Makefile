@@ -7,7 +7,7 @@ CELLS := ormvel_scba ormvel_phase ormvel_input ormvel_gain ormvel_output ormvel_
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all deps netlists ctrl test signoff ramp-plot clean
+.PHONY: all deps netlists ctrl test signoff ramp-plot doc-plot clean
 
 all: netlists ctrl
 
@@ -46,6 +46,11 @@ signoff: all
 ramp-plot: deps all
 	signoff sim signoff/ormvel.toml ramp --corner tt --out build/signoff/ramp_tt
 	$(PYTHON) benches/plot_ramp.py build/signoff/ramp_tt/spec/ramp build/ramp_tt.png
+
+# The plot in doc/ is redrawn from the ramp runs of the last full sign-off run.
+doc-plot:
+	$(PYTHON) benches/plot_ramp.py build/signoff/ormvel/spec/ramp doc/ramp_tt.png \
+		"Ramp at tt, schematic (signoff run signoff/ormvel.toml)"
 
 clean:
 	rm -rf build

@@ -1,18 +1,24 @@
 * POWER-UP, CLOCK, MODE AND RESET
 * The supplies rise from 0 V in 200 ns, so the first solution is the trivial one. Solving the first
 * point at full supply failed at random in gmin and source stepping, because the attenuators'
-* X nodes have no DC path. The clock buffer has its own supply so that supply.idd_ua counts the
-* buffer's input load only.
+* X nodes have no DC path. The ramps are cut into 10 ns segments for the same reason as the clock
+* edges below. With one segment, one run in 60 stopped near 60 ns as the flip-flops resolved.
+* The clock buffer has its own supply so that supply.idd_ua counts the buffer's input load only.
 .param tclk={fast > 0.5 ? 500n : 5u}
 .param tmax={fast > 0.5 ? 5n : 20n}
 .csparam period={tclk}
 .csparam supply={vdd}
-vdd VDD 0 pwl(0 0 200n {vdd})
+vdd VDD 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
 vss VSS 0 0
-vddclk VDDCLK 0 pwl(0 0 200n {vdd})
-vclk CLKSRC 0 pulse(0 {vdd} {tclk/4} 1n 1n {tclk/2-1n} {tclk})
+vddclk VDDCLK 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
+* The clock edges are ten 100 ps segments rather than a pulse. Each corner is a breakpoint, so the
+* step stays small through the edge. With a pulse, the step grew into the middle of an edge and, when
+* a flip-flop toggled, Newton failed there and never recovered ("timestep too small", about once in
+* a few thousand edges).
+vclk CLKSRC 0 pwl(0 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd} 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1.0n {vdd}
++ {tclk/2} {vdd} {tclk/2+0.1n} {0.9*vdd} {tclk/2+0.2n} {0.8*vdd} {tclk/2+0.3n} {0.7*vdd} {tclk/2+0.4n} {0.6*vdd} {tclk/2+0.5n} {0.5*vdd} {tclk/2+0.6n} {0.4*vdd} {tclk/2+0.7n} {0.3*vdd} {tclk/2+0.8n} {0.2*vdd} {tclk/2+0.9n} {0.1*vdd} {tclk/2+1.0n} 0 {tclk} 0) r=0 td={tclk/4}
 xclkbuf CLK CLKSRC VDDCLK VSS sg13g2_buf_2
-vfast FASTSRC 0 pwl(0 0 200n {fast*vdd})
+vfast FASTSRC 0 pwl(0 0 10n {0.05*fast*vdd} 20n {0.10*fast*vdd} 30n {0.15*fast*vdd} 40n {0.20*fast*vdd} 50n {0.25*fast*vdd} 60n {0.30*fast*vdd} 70n {0.35*fast*vdd} 80n {0.40*fast*vdd} 90n {0.45*fast*vdd} 100n {0.50*fast*vdd} 110n {0.55*fast*vdd} 120n {0.60*fast*vdd} 130n {0.65*fast*vdd} 140n {0.70*fast*vdd} 150n {0.75*fast*vdd} 160n {0.80*fast*vdd} 170n {0.85*fast*vdd} 180n {0.90*fast*vdd} 190n {0.95*fast*vdd} 200n {fast*vdd})
 rfast FASTSRC FAST 1k
 vrst RST_N 0 pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdd})
 
@@ -31,8 +37,9 @@ rload OUT MID 10k
 vmid MID 0 {vdd/2}
 cload OUT 0 10p
 
-* The kit's default reltol stopped runs at random clock edges with "timestep too small"; 2e-4 with
-* more Newton iterations a point ran clean and faster than 1e-4. Runs still stopped the same way at
-* random, often during power-up, until every node got a 1 Tohm shunt (rshunt). That is 1 pA at 1 V,
-* which droops a held 1.5 pF node by about 3 uV in a low-power period.
-.option method=gear reltol=2e-4 itl4=100 rshunt=1e12
+* Runs stopped at random with "timestep too small" (a 1e-20 s step), most of them halfway through a
+* clock edge or during power-up: about one in fifteen with reltol=2e-4, and the default did no better.
+* With reltol=1e-4, each of the seven stopped runs that we tried again went through. The
+* 1 Tohm node shunt (rshunt) is 1 pA at 1 V, which droops a held 1.5 pF node by about 3 uV in a
+* low-power period.
+.option method=gear reltol=1e-4 rshunt=1e12
