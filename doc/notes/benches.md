@@ -21,13 +21,18 @@ within a few hundred edges whenever a flip-flop toggled, and never with the flip
 with inverters as the load. The step grew into the middle of the source's 1 ns edge, Newton failed
 there as the flip-flop switched, and every smaller step from the same point failed too.
 
-The fix is in `benches/frontend.inc`. The clock source is a repeated PWL whose edges are ten
-100 ps segments, and the supply and FAST ramps are 10 ns segments. Every corner is a breakpoint,
-after which ngspice restarts with a small step, so no step reaches far into a transition. The
-reduced deck then ran 2000 edges clean with one and with three flip-flops. Sixty power-up runs with
-different mismatch seeds stopped once with the single-segment ramp and never with the segmented
-one. The four stopped runs of the sign-off that we tried again (ramp at ss_cold and ripple sample 26
-in fast mode, offset sample 5 in low-power mode, settle at ff_hot) all went through. We also moved to `reltol=1e-4` and kept a 1 Tohm shunt on every
+The fix is in `benches/frontend.inc`. The clock source is ten pulse sources in series, each
+rising and falling by VDD/10 in 100 ps, one after the other, so its edges are still 1 ns long but
+have ten corners each. The supply and FAST ramps are 10 ns segments. Every corner is a breakpoint,
+after which ngspice restarts with a small step, so no step reaches far into a transition. A reduced
+deck with the same edges as a repeated PWL ran 2000 edges clean with one and with three
+flip-flops. Sixty power-up runs with different mismatch seeds stopped once with the single-segment
+ramp and never with the segmented one. The repeated PWL itself then stopped two low-power offset
+samples exactly one rounding step before a period boundary, where its last point and the next
+period's first point fall together, so it gave way to the pulse sources. With them, all 30
+low-power offset samples and the four stopped runs that we tried again (ramp at ss_cold and ripple
+sample 26 in fast mode, offset sample 5 in low-power mode, settle at ff_hot) went through.
+We also moved to `reltol=1e-4` and kept a 1 Tohm shunt on every
 node (`rshunt=1e12`). Neither was enough alone. The shunt is 1 pA at 1 V and droops a held 1.5 pF
 node by about 3 uV in a 5 us low-power period.
 
