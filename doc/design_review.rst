@@ -123,5 +123,51 @@ Second review
 Figures at typical
 ------------------
 
-The figures that show faults 1, 5, 7, 9 and 10 fixed at tt are listed in the README's table of
-results with the run that made them.
+The figures below show the fixes of faults 1, 5, 7, 9 and 10 at work at tt. They come from the
+logs of the CI sign-off run of commit 7939efc, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 25 25
+
+   * - Fault
+     - Figure
+     - Fast mode
+     - Low-power mode
+   * - 1
+     - Peak OUT excursion around the falling CLK edges (pre-charge), 30 samples, VSRC at 0.1 V
+     - 0.66 mV to 0.96 mV
+     - not run (fast mode only)
+   * - 1
+     - Peak dip at the INP pin in the same runs, which the hold keeps off OUT
+     - 374 mV to 380 mV
+     - not run (fast mode only)
+   * - 1
+     - Worst settling time of the six 0.2 V steps
+     - 0.64 us
+     - 2.35 us
+   * - 5
+     - OUT - VSRC at the operating point of the loop bench, OUT at 0.1 V, VDD/2 and VDD - 0.1 V
+     - -0.93, -1.22, -1.41 mV
+     - -0.76, -1.10, -1.26 mV
+   * - 7
+     - Phase margin at the same three output levels
+     - 90.5, 79.5, 79.6 deg
+     - 89.1, 79.1, 70.7 deg
+   * - 7
+     - Crossover at the same three output levels
+     - 1.38, 2.18, 2.45 MHz
+     - 0.37, 0.44, 0.65 MHz
+   * - 9
+     - Bias at 90% of the ramped copy's settled current: ramped copy, zero-current copy
+     - 8.32 us, 0.33 us
+     - 8.10 us, 0.88 us
+   * - 9
+     - Settled core current of the ramped copy (the deck fails under half of 5.4 uA in fast mode
+       and 3.9 uA in low-power mode), and IU
+     - 5.36 uA, 1.00 uA
+     - 3.08 uA, 0.27 uA
+   * - 10
+     - Rising CLK to D, rising CLK to the first phase, and the margin between them
+     - 0.24, 2.37, 2.13 ns
+     - 0.24, 2.37, 2.13 ns

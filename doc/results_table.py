@@ -1,7 +1,9 @@
 """Tables of results for the README, from the figures of one sign-off run."""
 
 import csv
+import json
 import os
+import re
 import sys
 import tomllib
 
@@ -27,28 +29,36 @@ def values(path):
     table = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            where = record["where"].split()
-            if len(where) < 2 or not where[1].startswith("fast="):
+            where = re.match(r"(\S+) fast=(\d)(, sigma of (\d+) samples)?", record["where"])
+            if not where:
                 sys.exit(f"results_table.py: can't read where '{record['where']}' in {path}")
             if record["netlist"] != "schematic":
                 sys.exit(f"results_table.py: {record['row']} comes from the {record['netlist']}; the table says schematic")
-            key = (record["row"], where[0], where[1].split("=")[1])
-            table.setdefault(key, []).append(float(record["value"]))
+            key = (record["row"], where.group(1), where.group(2))
+            value = float(record["value"])
+            table.setdefault(key, []).append(f"{value:.4g} (sigma, {where.group(4)} samples)" if where.group(3) else value)
     return table
+
+
+def judged(report_path):
+    with open(report_path) as handle:
+        figures = json.load(handle)["checks"]["spec"]["figures"]
+    return {name.split(".", 1)[1]: entry["value"] for name, entry in figures.items()}
 
 
 def cell(found):
     if not found:
         return ""
     if len(found) == 1:
-        return f"{found[0]:.4g}"
+        return found[0] if isinstance(found[0], str) else f"{found[0]:.4g}"
     return f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)"
 
 
 def main(spec_folder, *configurations):
     rows = limits(configurations)
     figures = values(os.path.join(spec_folder, "values.csv"))
-    header = ["row", "limit"] + [f"{corner} {mode}" for corner in CORNERS for _, mode in MODES]
+    worst = judged(os.path.join(spec_folder, "..", "report.json"))
+    header = ["row", "limit", "judged"] + [f"{corner} {mode}" for corner in CORNERS for _, mode in MODES]
     print("| " + " | ".join(header) + " |")
     print("|" + "---|" * len(header))
     for name, row in rows.items():
@@ -56,7 +66,8 @@ def main(spec_folder, *configurations):
         if not any(cells):
             continue
         stretch = " (stretch)" if row.get("stretch") else ""
-        print(f"| {name}{stretch} | {bound(row)} | " + " | ".join(cells) + " |")
+        figure = f"{worst[name]:.4g}" if name in worst else "no value"
+        print(f"| {name}{stretch} | {bound(row)} | {figure} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":
