@@ -47,10 +47,11 @@ ramp-plot: deps all
 	signoff sim signoff/ormvel.toml ramp --corner tt --out build/signoff/ramp_tt
 	$(PYTHON) benches/plot_ramp.py build/signoff/ramp_tt/spec/ramp build/ramp_tt.png
 
-# The plot in doc/ is redrawn from the ramp runs of the last full sign-off run.
+# The plot in doc/ is redrawn from the ramp runs of the last full sign-off run, and its title names
+# the commit checked out; run it on the commit that the sign-off ran.
 doc-plot:
 	$(PYTHON) benches/plot_ramp.py build/signoff/ormvel/spec/ramp doc/ramp_tt.png \
-		"Ramp at tt, schematic (signoff run signoff/ormvel.toml)"
+		"Ramp at tt, schematic, from the sign-off run of commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

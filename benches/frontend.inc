@@ -47,9 +47,7 @@ rload OUT MID 10k
 vmid MID 0 {vdd/2}
 cload OUT 0 10p
 
-* Runs stopped at random with "timestep too small" (a 1e-20 s step), most of them halfway through a
-* clock edge or during power-up: about one in fifteen with reltol=2e-4, and the default did no better.
-* With reltol=1e-4, each of the seven stopped runs that we tried again went through. The
-* 1 Tohm node shunt (rshunt) is 1 pA at 1 V, which droops a held 1.5 pF node by about 3 uV in a
-* low-power period.
+* reltol=1e-4 and the 1 Tohm node shunt stay from the search for the "timestep too small" stops.
+* Alone they still stopped 3 of 129 runs; the segmented clock edges and ramps above are the cure.
+* The shunt is 1 pA at 1 V, which droops a held 1.5 pF node by about 3 uV in a low-power period.
 .option method=gear reltol=1e-4 rshunt=1e12

@@ -72,3 +72,21 @@ bench reads 70.4 degrees there.
 have no DC path. A 1 Tohm shunt on every node did not cure it. The transient benches now power up:
 the supplies and the FAST pin rise from 0 V in 200 ns, the first solution is the trivial one, and
 the start-up circuit brings the bias up well inside the eight periods that no figure looks at.
+
+## Open failures
+
+**Clock-edge glitch near the top rail at ff_hot (not fixed).** The `settle` bench at ff_hot in
+fast mode reads 3.64 us against 2 us, while every other step at that corner settles in 0.35 us to
+0.64 us. The slow one is the step to VDD - 0.1 V. There OUT moves every period by +2.4 mV around
+the rising CLK edge and -1.8 mV around the falling one, about its mean, so it never stays inside
+the 2 mV band; the time read is only where the periodic pattern first fits the band well enough.
+The same excursion is under 1 mV at tt near 0.1 V (`ripple`). We have not yet split it into
+switch injection at the path change and the pre-charge kick, nor found why it grows near the top
+rail at ff_hot, where the output PMOS carries the load and the crossover is highest. The waveform
+is from the CI sign-off run of commit 7939efc; the row is on the pending list.
+
+**Offset twice its budget (not fixed, limit met).** The plan gave 4 mV sigma at the input for the
+pair and mirror. The 30-sample run reads 8.15 mV sigma in fast mode and 7.50 mV in low-power mode
+(CI sign-off run of commit 7939efc), under the 10 mV limit with little margin. The split between
+the pair, the NMOS mirror, the fold sources and the attenuators' switch injection has not been
+measured, so no device has been resized for it yet.

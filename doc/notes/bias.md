@@ -120,8 +120,10 @@ most over the three corners and both modes.
 **Bias lines kicked by the phase driver.** The phase driver's hold sink runs on VBN, and each
 falling CLK edge pulled VBN down by 12 mV and VCP by 13 mV through gate and wiring capacitance. The
 fold currents moved with them and OUT dipped 4.5 mV at every falling edge in fast mode at tt, about
-twice the ripple row. Each output now carries a 1 pF cap_cmim bypass (VBN to VSS, VBP and VCP to
-VDD), and the dip on OUT is within 1 mV in the same run.
+twice the ripple row (scratch run of the whole buffer, not kept). Each output now carries a 1 pF
+cap_cmim bypass (VBN to VSS, VBP and VCP to VDD). In the CI sign-off run of commit 7939efc the
+excursion of OUT around the falling edges (`ripple`, `precharge_glitch_mv`) is 0.66 mV to 0.96 mV
+over the 30 samples at tt.
 
 ## Open items
 
