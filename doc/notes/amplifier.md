@@ -79,8 +79,8 @@ the start-up circuit brings the bias up well inside the eight periods that no fi
 fast mode reads 3.64 us against 2 us, while every other step at that corner settles in 0.35 us to
 0.64 us. The slow one is the step to VDD - 0.1 V. There OUT moves every period by +2.4 mV around
 the rising CLK edge and -1.8 mV around the falling one, about its mean, so it never stays inside
-the 2 mV band; the time read is only where the periodic pattern first fits the band well enough.
-The same excursion is under 1 mV at tt near 0.1 V (`ripple`). We have not yet split it into
+the 2 mV band. The time read is that of the last excursion past the band before the level ends.
+Around the falling edges the excursion is under 1 mV at tt with VSRC at 0.1 V (`ripple`). We have not yet split it into
 switch injection at the path change and the pre-charge kick, nor found why it grows near the top
 rail at ff_hot, where the output PMOS carries the load and the crossover is highest. The waveform
 is from the CI sign-off run of commit 7939efc; the row is on the pending list.
