@@ -57,7 +57,7 @@ samples for `offset_sigma`). The ripple row gives the range over its 30 samples 
 Missed, or not built yet, and on the pending list (`signoff/pending`):
 
 - `settle_fast` is missed at ff_hot: 3.64 us against 2 us (0.64 us at tt, 0.70 us at ss_cold).
-  At VDD - 0.1 V the clock edges move OUT by +2.4 mV and -1.8 mV around its mean every period, so
+  At VDD - 0.1 V the clock edges move OUT by +2.5 mV and -1.8 mV around its mean every period, so
   OUT never stays inside the 2 mV band.
 - The stretch rows are printed and gate nothing. THD is -52.97 dBc at tt in fast mode against a goal of -60 dBc, and
   the noise estimate reaches 158.2 uV at ff_hot in fast mode against 150 uV.

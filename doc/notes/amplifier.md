@@ -77,7 +77,7 @@ the start-up circuit brings the bias up well inside the eight periods that no fi
 
 **Clock-edge glitch near the top rail at ff_hot (not fixed).** The `settle` bench at ff_hot in
 fast mode reads 3.64 us against 2 us, while every other step at that corner settles in 0.35 us to
-0.64 us. The slow one is the step to VDD - 0.1 V. There OUT moves every period by +2.4 mV around
+0.64 us. The slow one is the step to VDD - 0.1 V. There OUT moves every period by +2.5 mV around
 the rising CLK edge and -1.8 mV around the falling one, about its mean, so it never stays inside
 the 2 mV band. The time read is that of the last excursion past the band before the level ends.
 Around the falling edges the excursion is under 1 mV at tt with VSRC at 0.1 V (`ripple`). We have not yet split it into
