@@ -7,22 +7,28 @@
 vsrc VSRC 0 pwl(0 0.1 {t0+th} 0.1 {t0+th+10n} 0.3 {t0+2*th} 0.3 {t0+2*th+10n} {vdd/2}
 + {t0+3*th} {vdd/2} {t0+3*th+10n} {vdd-0.3} {t0+4*th} {vdd-0.3} {t0+4*th+10n} {vdd-0.1} {t0+5*th} {vdd-0.1})
 .tran {tmax} {t0+5*th} 0 {tmax}
-.save v(VSRC) v(OUT)
+.save v(VSRC) v(OUT) v(INP)
 
 .control
 run
 let error = v(OUT) - v(VSRC)
+* The 1 kohm of rsrc in the front end carries the pin's current.
+let pin_current = (v(VSRC) - v(INP)) / 1e3
 let worst = 0
 let level = 1
 repeat 5
   let t2 = 4*period + 8*period*level
   let t1 = t2 - 4*period
   meas tran err_mean avg error from=$&t1 to=$&t2
+  meas tran iin_mean avg pin_current from=$&t1 to=$&t2
+  let iin_ua = 1e6 * iin_mean
   echo "level $&level: mean error $&err_mean V"
+  print iin_ua
   if abs(err_mean) > worst
     let worst = abs(err_mean)
   end
   let err_mean = 1e9
+  let iin_mean = 1e9
   let level = level + 1
 end
 let err_mv = 1000 * worst

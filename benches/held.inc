@@ -12,6 +12,8 @@ vdhold DHOLD 0 {vdd}
 
 * BLOCKS
 .include $ROOT/spice/ormvel_core.spice
+.include $ROOT/build/xschem/ormvel_bias.spice
+.include $ROOT/build/xschem/ormvel_phase.spice
 xbias VDD VSS FASTS VBN VBP VCP ormvel_bias
 xphase VDD VSS CLKHOLD DHOLD VBN RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB ormvel_phase
 xcore VDD VSS INP OUT FB FASTS VBN VBP VCP RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB

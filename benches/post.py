@@ -19,6 +19,10 @@ def settle(folder):
     results = waveform.settling_times(time, vectors["VSRC"], vectors["OUT"], vectors["CLK"])
     for edge, size, settled in results:
         print(f"step at {edge * 1e6:.3f} us of {size * 1e3:+.0f} mV: settled after {settled * 1e6:.3f} us")
+    excursions = waveform.level_excursions(time, vectors["VSRC"], vectors["OUT"], vectors["CLK"])
+    for edge, excursion in excursions:
+        print(f"level after {edge * 1e6:.3f} us: clock edges move OUT by {excursion * 1e3:.3f} mV")
+    print(f"edge_mv = {max(excursion for _, excursion in excursions) * 1e3:.4f}")
     print(f"ts_us = {max(settled for _, _, settled in results) * 1e6:.4f}")
 
 
@@ -35,7 +39,7 @@ def ripple(folder):
 def thd(folder):
     time, vectors = waveform.load(os.path.join(folder, "thd.txt"), ["OUT"])
     signal_period = 50e-6
-    value = waveform.thd_dbc(time, vectors["OUT"], 1 / signal_period, time[-1] - 2 * signal_period, 2)
+    value = waveform.thd_dbc(time, vectors["OUT"], 1 / signal_period, time[-1] - signal_period, 1)
     print(f"thd_dbc = {value:.2f}")
 
 

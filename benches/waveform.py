@@ -108,6 +108,29 @@ def settling_times(time, source, output, clock, band=2e-3):
     return results
 
 
+def level_excursions(time, source, output, clock):
+    """Largest |output - final| over the last two clock periods of each 0.2 V step's level.
+
+    This is the window whose mean is the final value of settling_times, so the figure is what the
+    clock edges still move the output once it has settled; (edge, excursion) pairs.
+    """
+    period = clock_period(rising_edges(time, clock, 0.5 * (clock.max() + clock.min())))
+    steps = source_steps(time, source)
+    if not steps:
+        raise MeasureError("no 0.2 V step in the source")
+    all_edges = [edge for edge, _ in source_steps(time, source, 0.01, 10.0)]
+    results = []
+    for edge, _ in steps:
+        later = [other for other in all_edges if other > edge]
+        stop = later[0] if later else time[-1]
+        if stop - edge < 3 * period:
+            raise MeasureError(f"the level after {edge:.4g} s is held for under three periods")
+        final = mean_between(time, output, stop - 2 * period, stop)
+        inside = (time >= stop - 2 * period) & (time <= stop)
+        results.append((edge, float(np.max(np.abs(output[inside] - final)))))
+    return results
+
+
 # RIPPLE
 
 def pq_ripple(time, output, clock, phase_p, pairs=8):

@@ -110,6 +110,39 @@ def test_output_that_never_settles_reads_the_whole_hold():
     assert results[1][2] == pytest.approx(4e-6, rel=0.01)
 
 
+
+def glitch_train(time, height, start, stop):
+    """A 20 ns rectangular glitch of the given height after every rising clock edge in [start, stop)."""
+    phase = time % PERIOD
+    return np.where((time >= start) & (time < stop) & (phase >= PERIOD / 2) & (phase < PERIOD / 2 + 20e-9),
+                    height, 0.0)
+
+
+def test_level_excursion_of_a_known_glitch():
+    time, source, output = stepped_run(0.2e-6, 0.1e-6)
+    output = output + glitch_train(time, 1.5e-3, 8e-6, 12e-6)
+    results = waveform.level_excursions(time, source, output, clock(time))
+    assert len(results) == 2
+    assert results[0][1] < 1e-5
+    # The mean over two periods holds 80 ns of the 1.5 mV glitch, so the move about it is 1.26 mV.
+    assert results[1][1] == pytest.approx(1.5e-3 * (1 - 40e-9 / (2 * PERIOD)), rel=0.01)
+
+
+def test_level_excursion_worst_in_both_orders():
+    for first, second in ((1.0e-3, 0.4e-3), (0.4e-3, 1.0e-3)):
+        time, source, output = stepped_run(0.2e-6, 0.1e-6)
+        output = output - glitch_train(time, first, 4e-6, 8e-6) - glitch_train(time, second, 8e-6, 12e-6)
+        results = waveform.level_excursions(time, source, output, clock(time))
+        worst = max(excursion for _, excursion in results)
+        assert worst == pytest.approx(1.0e-3 * (1 - 40e-9 / (2 * PERIOD)), rel=0.01)
+
+
+def test_level_excursion_without_step_fails():
+    time = np.arange(0, 4e-6, 1e-9)
+    with pytest.raises(waveform.MeasureError):
+        waveform.level_excursions(time, np.full_like(time, 0.6), np.full_like(time, 0.6), clock(time))
+
+
 def test_no_step_fails():
     time = np.arange(0, 4e-6, 1e-9)
     with pytest.raises(waveform.MeasureError):

@@ -10,21 +10,14 @@ C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=Z1}
 C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=K}
 C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -70 0 1 {name=l4 lab=VSS}
-T {Cc 2 pF: crossover 1 to 3 MHz in fast mode, margin 67 deg or more at the corners} 260 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1 model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
+T {Cc 2.5 pF: crossover 1 to 2.6 MHz in fast mode; it buys back the margin that the larger input pair and mirror cost} 260 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 0 {name=l5 lab=Z1}
 C {lab_pin.sym} 300 -70 0 0 {name=l6 lab=RC}
 T {Rc 37 kohm puts the zero near the 1.6 MHz load pole; 1/gm2 is under 8 kohm in both modes} 460 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=R1 w=0.5e-6 l=70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -130 0 0 {name=l7 lab=RC}
 C {lab_pin.sym} 500 -70 0 0 {name=l8 lab=K}
-T {wire loads} 660 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 -130 0 0 {name=l100 lab=K}
-C {lab_pin.sym} 700 -70 0 0 {name=l101 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 -100 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 -130 0 0 {name=l102 lab=RC}
-C {lab_pin.sym} 800 -70 0 0 {name=l103 lab=VSS}
 T {load, ten bias units: 10 uA fast, 2.5 uA low-power} -40 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=VBP}

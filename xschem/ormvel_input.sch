@@ -10,24 +10,24 @@ C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=VBN}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=S}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=VSS}
-T {pair at W/L 1 for about 80 mV more Vgs than a wide pair, so its drains keep their headroom for G 33 mV under VDD at ff_hot; 16 um2 each for matching} 260 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair at W/L 1 for about 80 mV more Vgs than a wide pair, so its drains keep their headroom for G 33 mV under VDD at ff_hot; 64 um2 each puts its share of the offset near 2 mV at OUT} 260 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M1 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 320 -330 0 1 {name=l6 lab=F1}
 C {lab_pin.sym} 320 -300 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 -270 0 1 {name=l8 lab=S}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=M2 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -300 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 520 -330 0 1 {name=l10 lab=F2}
 C {lab_pin.sym} 520 -300 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 520 -270 0 1 {name=l12 lab=S}
-T {fold sources, one bias unit each: half for the pair, half for the fold} 760 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fold sources, one bias unit each at twice the unit's size: half for the pair, half for the fold; their gm exceeds the pair's, so 32 um2 each} 760 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M3 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -300 0 0 {name=l13 lab=VBP}
 C {lab_pin.sym} 820 -330 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 820 -300 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 820 -270 0 1 {name=l16 lab=F1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M4 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -300 0 0 {name=l17 lab=VBP}
 C {lab_pin.sym} 1020 -330 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 1020 -300 0 1 {name=l19 lab=VDD}
@@ -43,27 +43,17 @@ C {lab_pin.sym} 980 -100 0 0 {name=l25 lab=VCP}
 C {lab_pin.sym} 1020 -130 0 1 {name=l26 lab=F2}
 C {lab_pin.sym} 1020 -100 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1020 -70 0 1 {name=l28 lab=Z1}
-T {mirror at W/L 0.25, the gain device's current density, so Z1 rests where M does and the systematic offset stays near zero} 760 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M7 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror at W/L 0.25, the gain device's current density, so Z1 rests where M does; 9 um2 each, since a larger mirror moves its pole at M toward the crossover} 760 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M7 l=6u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 100 0 0 {name=l29 lab=M}
 C {lab_pin.sym} 820 70 0 1 {name=l30 lab=M}
 C {lab_pin.sym} 820 100 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 130 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M8 l=6u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 100 0 0 {name=l33 lab=M}
 C {lab_pin.sym} 1020 70 0 1 {name=l34 lab=Z1}
 C {lab_pin.sym} 1020 100 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1020 130 0 1 {name=l36 lab=VSS}
-T {wire loads} 260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 100 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 70 0 0 {name=l37 lab=F1}
-C {lab_pin.sym} 300 130 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 100 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 70 0 0 {name=l39 lab=F2}
-C {lab_pin.sym} 400 130 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 100 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 70 0 0 {name=l41 lab=Z1}
-C {lab_pin.sym} 500 130 0 0 {name=l42 lab=VSS}
 C {iopin.sym} -200 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -580 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -560 0 0 {name=p3 lab=INP}

@@ -121,19 +121,6 @@ C {lab_pin.sym} 180 200 0 0 {name=l81 lab=GN}
 C {lab_pin.sym} 220 170 0 1 {name=l82 lab=OUT}
 C {lab_pin.sym} 220 200 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 220 230 0 1 {name=l84 lab=VSS}
-T {wire loads} 460 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 200 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 170 0 0 {name=l85 lab=GP}
-C {lab_pin.sym} 500 230 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 170 0 0 {name=l87 lab=GN}
-C {lab_pin.sym} 600 230 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 170 0 0 {name=l89 lab=OUT}
-C {lab_pin.sym} 700 230 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l91 lab=K}
-C {lab_pin.sym} 800 230 0 0 {name=l92 lab=VSS}
 C {iopin.sym} -200 -1000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -980 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -960 0 0 {name=p3 lab=K}

@@ -73,20 +73,14 @@ C {lab_pin.sym} 820 590 0 1 {name=l27 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 820 650 0 1 {name=l28 sig_type=std_logic lab=a_p}
 C {lab_pin.sym} 780 620 0 0 {name=l29 sig_type=std_logic lab=APB}
 C {lab_pin.sym} 820 620 0 1 {name=l30 sig_type=std_logic lab=VDD}
-T {PMOS only, since X stays above 2VDD/3. G
-carries about 20 fF.} 1160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M7 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS only, since X stays above 2VDD/3. Minimum
+size: its turn-off charge lifts G while G floats
+between the g phases, 48 mV at 1u/0.3u.} 1160 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l31 sig_type=std_logic lab=x_p}
 C {lab_pin.sym} 1220 230 0 1 {name=l32 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1180 200 0 0 {name=l33 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 1220 200 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {Estimated wire loads.} 1560 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 1 {name=l35 sig_type=std_logic lab=a_p}
-C {lab_pin.sym} 1600 230 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 340 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1600 310 0 1 {name=l37 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} 1600 370 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {Path Q: C1 is one unit from A to X and
 C2 two units from X to VDD, top plates
 on X.} 1960 75 0 0 0.2 0.2 {}
@@ -135,20 +129,11 @@ C {lab_pin.sym} 2820 590 0 1 {name=l65 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 2820 650 0 1 {name=l66 sig_type=std_logic lab=a_q}
 C {lab_pin.sym} 2780 620 0 0 {name=l67 sig_type=std_logic lab=AQB}
 C {lab_pin.sym} 2820 620 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {PMOS only, since X stays above 2VDD/3. G
-carries about 20 fF.} 3160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 200 0 0 {name=M14 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS only, since X stays above 2VDD/3. Minimum
+size: its turn-off charge lifts G while G floats
+between the g phases, 48 mV at 1u/0.3u.} 3160 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 200 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 170 0 1 {name=l69 sig_type=std_logic lab=x_q}
 C {lab_pin.sym} 3220 230 0 1 {name=l70 sig_type=std_logic lab=G}
 C {lab_pin.sym} 3180 200 0 0 {name=l71 sig_type=std_logic lab=GQB}
 C {lab_pin.sym} 3220 200 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {Estimated wire loads.} 3560 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 200 0 0 {name=C9 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3600 170 0 1 {name=l73 sig_type=std_logic lab=a_q}
-C {lab_pin.sym} 3600 230 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3600 340 0 0 {name=C10 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3600 310 0 1 {name=l75 sig_type=std_logic lab=x_q}
-C {lab_pin.sym} 3600 370 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4000 200 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4000 170 0 1 {name=l77 sig_type=std_logic lab=G}
-C {lab_pin.sym} 4000 230 0 1 {name=l78 sig_type=std_logic lab=VSS}

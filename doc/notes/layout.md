@@ -1,0 +1,125 @@
+# Core layout
+
+`ormvel_core` is drawn by `layout/core.py` from the kit's PCells (library SG13_dev) and straight
+wires. The script reads every W, L, ng and every capacitor and resistor size from the leaf netlists
+in `build/xschem/`, so a resized device needs no edit. Placement is given by hand in one table per
+leaf, which names each instance and its row and order. The script stops when a table misses an
+instance of the netlist or names one that is not there. `make layout` writes
+`build/gds/ormvel_core.gds` and the LVS schematic `build/lvs/ormvel_core.spice`, and `make layout-plot`
+redraws `doc/core_layout.png`.
+
+![Core layout](../core_layout.png)
+
+## Floorplan
+
+The leaves stand in one row with their top edges aligned, under a channel of horizontal Metal3
+tracks that carries every net between them. The attenuator of the minus input is the same cell as
+that of the plus input, mirrored about the input pair, so G+ and G- have the same length and
+surroundings.
+
+| leaf | placed at x (um) | size (um) | contents |
+|---|---|---|---|
+| `ormvel_output` | 0 | 235 x 69 | transistor rows, resistor row, C1 and C2 |
+| `ormvel_gain` | 239 | 114 x 46 | transistor rows, R1, C1 |
+| `ormvel_scba` (xatp) | 358 | 249 x 160 | A switches, capacitor array, X switches |
+| `ormvel_input` | 611 | 119 x 40 | one NMOS and one PMOS row |
+| `ormvel_scba` (xatn, mirrored) | 734 | 249 x 160 | as xatp |
+
+The core is 986 um by 183 um. Inside a leaf, each block (a set of transistor rows, a resistor row, a
+group of capacitors or the array) is a subcell, and the leaf has a small channel of its own for nets
+that join two of its blocks (A and X of each path in `ormvel_scba`).
+
+Wiring uses one layer for each direction:
+
+- Metal1 stays inside a device. Every source and drain strip gets a Via1 at its top end and every
+  gate a poly bar and contact under the active area.
+- Metal2 straps run vertically from each terminal to its net's track, source and drain upwards and
+  gates downwards.
+- Metal3 holds one horizontal track for each net of a row, gates below the row and sources and drains
+  above it. Supply tracks are 0.8 um wide, the others 0.3 um.
+- Metal4 spines run vertically from the tracks of a block up to the channel. Every net that leaves
+  its block, or has tracks in two rows, has one spine.
+- Metal5 and TopMetal1 are kept for the capacitor plates.
+
+Every transistor row has a substrate tie (ptap) or well tie (ntap) strip along both long sides,
+strapped to the supply track of each band. One NWell covers each PMOS row with its two ntap strips.
+With these strips the kit's latch-up rules (LU.a and LU.b) hold everywhere.
+
+In the top channel G+ and G- share the lowest track, which they can do because G+ ends at the left
+edge of the input pair and G- starts at its right edge. The phase lines are the highest tracks, with
+both supplies between them and the amplifier nets. In the X switch block the G spine sits on the
+side facing the input pair, away from the phase spines.
+
+## Matching
+
+- Each `ormvel_scba` has one array of 5 x 4 `cap_cmim` units of 31.6 um, 6 um apart. The two middle
+  rows hold C2 C1 C2 of path P and of path Q, and the outer ring holds 14 dummy units. Because C1
+  sits midway between its two C2 units, a linear gradient in any direction cancels in
+  C1/(C1 + C2) of each path, so the two paths keep equal ratios as well. The total capacitance of
+  P and Q differs by the gradient across one row pitch, which does not enter the ratio.
+- Every unit but the two C1 sits on one Metal5 bottom plate on VDD. The bottom plate of each C1
+  (A) is an island cut out of that plate, and the joined top plates of a row (X) drop to a small Metal5
+  island in the gap beside C1. A dummy's top plate is tied to the VDD plate on its outer side, so LVS
+  drops it as a shorted device.
+- The input pair is split into two units each and drawn as dummy, M1, M2, M2, M1, dummy in the NMOS
+  row. The NMOS mirror (M7, M8) and the PMOS fold sources (M3, M4) are interdigitated as
+  A B A B between dummies. Every dummy has drain, gate and source on the row's supply.
+- The output transistors keep their fingers. The floating-bias resistors (R1 to R4 and R5 to R8) sit
+  in one row beside the replica devices. Each resistor is an even number of straight rppd segments of
+  at most 25 um (`b = 0`), joined by Metal1, so both its ends reach the tracks below. LVS merges
+  the segments in series and the split transistors in parallel.
+
+## Results
+
+All figures come from `signoff run signoff/core.toml`, which ran DRC, LVS, C-only extraction and the
+`loop` bench on the extracted core, and passed.
+
+| check | result |
+|---|---|
+| DRC (kit KLayout deck, density rules off) | 0 errors |
+| LVS (Magic and netgen) | 88 devices and 25 ports match |
+| extraction | 3389 fF of wiring capacitance |
+| `python3 layout/rules.py build/gds/ormvel_core.gds` | LU.b and wide-metal spacing, 0 violations |
+
+Phase margin of the loop (`loop.pm_deg`, limit 55 deg), schematic against extracted core. The
+schematic figures were taken with `signoff sim signoff/core.toml loop --corner CORNER --schematic`
+on the same leaf netlists.
+
+| corner | mode | schematic (deg) | extracted (deg) |
+|---|---|---|---|
+| tt | low power | 70.5 | 67.2 |
+| tt | fast | 76.8 | 72.0 |
+| ss_cold | low power | 73.6 | 71.0 |
+| ss_cold | fast | 70.7 | 66.0 |
+| ff_hot | low power | 67.7 | 63.6 |
+| ff_hot | fast | 72.9 | 69.1 |
+
+Extracted wiring capacitance of the nets that the schematics had estimated:
+
+| net | extracted (fF) | former estimate (fF) |
+|---|---|---|
+| A of a path (`xatp_a_p`) | 68 | 30 |
+| X of a path (`xatp_x_p`) | 63 | 15 |
+| G+ / G- | 22.0 / 22.7 | 10 |
+| Z1 | 79 | |
+| K | 120 | |
+
+Most of A and X is the substrate and VDD capacitance of the Metal5 islands and of the TopMetal1 that
+joins the top plates. X also runs about 0.2 mm (up its lane to the leaf channel and back down to
+the X switches), which is the weak point of this floorplan. The coupling of any phase line to G is
+below 0.1 fF, and to X below 1 fF.
+
+The extracted netlist is flat inside `ormvel_core`, so the inner nets that `benches/held.inc` probes
+are named `xatp_a_p`, `xatp_x_p`, `xatp_a_q`, `xatp_x_q` and the same with `xatn`. signoff maps the
+deck's `xcore.xatp.a_p` onto `xcore.xatp_a_p` itself, so the probes work unchanged.
+
+## Failures met
+
+| failure | cause | fix |
+|---|---|---|
+| M1.d, 84 errors | Metal1 pads under Via1 and on the gate contacts were 0.21 x 0.29 um, under the 0.09 um2 minimum | pads widened to 0.32 um |
+| LU.a, 8 errors | 12 um fingers of the output PMOS put P+ more than 20 um from the ntap above the row | a second tie strip below every row |
+| V2.a, V2.b and M2.b | tie straps landed on or beside the straps of the devices | no tie strap within 0.8 um of a device strap |
+| M4.b and LVS opens on the minus attenuator | the mirrored leaf was flipped about the x axis and stood upside down | mirrored about the y axis (rotation 180 with mirror) |
+| Gat.b, Gat.e and an open gate, with the g switches at 0.15 um in a trial netlist | the PCell draws a narrow device with a dog-bone active area and a shorter poly end, which the gate bar missed | the bar starts from the finger's own end, and the gate contact moves down for fingers under 0.47 um |
+| a failed table check left make thinking the GDS was built | `SystemExit` under `klayout -zz -r` returns 0 | the script raises `ValueError`, which returns 1 |
