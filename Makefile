@@ -7,7 +7,7 @@ CELLS := ormvel_scba ormvel_phase ormvel_input ormvel_gain ormvel_output ormvel_
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all deps netlists ctrl layout layout-plot rules test signoff crossings ramp-plot doc-plot clean
+.PHONY: all deps netlists ctrl layout layout-plot rules test signoff crossings source-sweep ramp-plot doc-plot clean
 
 all: netlists ctrl layout
 
@@ -74,6 +74,13 @@ signoff: all
 crossings: deps all
 	-signoff run benches/crossings.toml --out build/signoff/crossings
 	$(PYTHON) benches/crossings_table.py build/signoff/crossings doc/notes/crossings.md
+
+# SOURCE TIME CONSTANT
+# The follower error at ff_hot in fast mode, the shortest hold, with 1 kohm and a growing pin
+# capacitance; outside CI.
+source-sweep: deps all
+	signoff sim signoff/ormvel.toml follow --corner ff_hot --at fast=1 --at csource=2p,20p,200p,500p,1n \
+		--out build/signoff/source_sweep
 
 # MAIN JOB
 # The whole buffer follows a rail-to-rail ramp at typical in both modes; the plot lands in build/.

@@ -53,9 +53,9 @@ def main(run_folder, output):
     lines = [
         "# Crossings",
         "",
-        "Each block's shortest bench was run once at each crossing below, on the schematic, by",
-        f"`make crossings` on commit {commit or 'unknown'}. A figure that misses its limit is marked with an",
-        "asterisk. An empty cell is a run that printed no figure.",
+        "Each block's shortest bench was run once at each crossing below, with the core extracted and the",
+        f"bias and phase driver as schematics, by `make crossings` on commit {commit or 'unknown'}. A figure",
+        "that misses its limit is marked with an asterisk. An empty cell is a run that printed no figure.",
         "",
         "| crossing | conditions |",
         "|---|---|",

@@ -1,9 +1,11 @@
 * Ormvel DC follower error
 .include $ROOT/benches/frontend.inc
 
-* Five levels, eight periods each after four extra at the start; the mean is taken over the last four.
-.param th={8*tclk}
-.param t0={4*tclk}
+* Five levels, six periods each after the warm-up; the mean is taken over the last four. The error
+* is a mean of millivolts, so reltol=1e-3 serves.
+.option reltol=1e-3
+.param th={6*tclk}
+.param t0={warm*tclk}
 vsrc VSRC 0 pwl(0 0.1 {t0+th} 0.1 {t0+th+10n} 0.3 {t0+2*th} 0.3 {t0+2*th+10n} {vdd/2}
 + {t0+3*th} {vdd/2} {t0+3*th+10n} {vdd-0.3} {t0+4*th} {vdd-0.3} {t0+4*th+10n} {vdd-0.1} {t0+5*th} {vdd-0.1})
 .tran {tmax} {t0+5*th} 0 {tmax}
@@ -17,7 +19,7 @@ let pin_current = (v(VSRC) - v(INP)) / 1e3
 let worst = 0
 let level = 1
 repeat 5
-  let t2 = 4*period + 8*period*level
+  let t2 = warm*period + 6*period*level
   let t1 = t2 - 4*period
   meas tran err_mean avg error from=$&t1 to=$&t2
   meas tran iin_mean avg pin_current from=$&t1 to=$&t2

@@ -5,9 +5,17 @@
 * edges below. With one segment, one run in 60 stopped near 60 ns as the flip-flops resolved.
 * The clock buffer has its own supply so that supply.idd_ua counts the buffer's input load only.
 .param tclk={fast > 0.5 ? 500n : 5u}
-.param tmax={fast > 0.5 ? 5n : 20n}
+.param tmax={fast > 0.5 ? 5n : 50n}
 .csparam period={tclk}
 .csparam supply={vdd}
+
+* WARM-UP
+* OUT sits at the upper rail after power-up until the gain stage has charged Cc, for about 3 us at
+* tt and 4 us at ss_cold in fast mode. In the offset deck at reltol=1e-3 the period means of OUT
+* settled after 9 periods at tt and 10 at ss_cold in fast mode, and after 3 in low-power mode, so
+* measures start after warm periods.
+.param warm={fast > 0.5 ? 10 : 3}
+.csparam warm={warm}
 vdd VDD 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
 vss VSS 0 0
 vddclk VDDCLK 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
@@ -34,7 +42,9 @@ vrst RST_N 0 pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdd})
 
 * SOURCE AND PIN
 rsrc VSRC INP 1k
-cpin INP 0 2p
+* The pin capacitance is a parameter for the sweep of the source time constant (README).
+.param csource=2p
+cpin INP 0 {csource}
 
 * BUFFER
 .include $ROOT/spice/ormvel.spice
@@ -50,4 +60,7 @@ cload OUT 0 10p
 * reltol=1e-4 and the 1 Tohm node shunt stay from the search for the "timestep too small" stops.
 * Alone they still stopped 3 of 129 runs; the segmented clock edges and ramps above are the cure.
 * The shunt is 1 pA at 1 V, which droops a held 1.5 pF node by about 3 uV in a low-power period.
+* A deck whose figure does not move at reltol=1e-3 sets it in its own .option line after this
+* include. ngspice keeps the last value given, so that line wins over this one and over the
+* [spice] options that signoff writes at the top of the run.
 .option method=gear reltol=1e-4 rshunt=1e12

@@ -1,15 +1,18 @@
 * Ormvel input offset
 .include $ROOT/benches/frontend.inc
+.option reltol=1e-3
 
+* OUT repeats every P/Q pair of periods once settled, so the mean over one pair is the mean over
+* eight (offset samples 1 and 2 at tt, both modes).
 vsrc VSRC 0 {vdd/2}
-.tran {tmax} {16*tclk} 0 {tmax}
+.tran {tmax} {(warm+2)*tclk} 0 {tmax}
 .save v(VSRC) v(OUT)
 
 .control
 run
 let error = v(OUT) - v(VSRC)
-let t1 = 8*period
-let t2 = 16*period
+let t1 = warm*period
+let t2 = t1 + 2*period
 meas tran vos avg error from=$&t1 to=$&t2
 let vos_mv = 1000 * vos
 print vos_mv

@@ -28,7 +28,7 @@ def settle(folder):
 
 def ripple(folder):
     time, vectors = waveform.load(os.path.join(folder, "ripple.txt"), ["OUT", "CLK", "GP", "INP"])
-    peak = waveform.pq_ripple(time, vectors["OUT"], vectors["CLK"], vectors["GP"])
+    peak = waveform.pq_ripple(time, vectors["OUT"], vectors["CLK"], vectors["GP"], pairs=4)
     glitch = waveform.edge_excursion(time, vectors["OUT"], vectors["CLK"])
     dip = waveform.edge_excursion(time, vectors["INP"], vectors["CLK"])
     print(f"precharge_glitch_mv = {glitch * 1e3:.4f}")

@@ -1,11 +1,15 @@
 * Ormvel ramp tracking
 .include $ROOT/benches/frontend.inc
+.option reltol=1e-3
 
-* Eight periods at 0 V, then 0 V to VDD in 100 periods.
-.param tstart={8*tclk}
-.param tramp={100*tclk}
-vsrc VSRC 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd} {tstart+tramp+4*tclk} {vdd})
-.tran {tmax} {tstart+tramp+4*tclk} 0 {tmax}
+* VSRC rises from 0 V to VDD in 100 periods in fast mode and 50 in low-power mode. The steeper
+* low-power ramp adds tracking lag, which makes the test harder.
+* The error at 0.1 V still carries the fast-mode start-up, so fast mode waits eight periods at 0 V.
+* With three or four periods the peak read 0.11 and 0.06 mV lower (tt, reltol=1e-3).
+.param tstart={fast > 0.5 ? 8*tclk : 3*tclk}
+.param tramp={fast > 0.5 ? 100*tclk : 50*tclk}
+vsrc VSRC 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
+.tran {tmax} {tstart+tramp} 0 {tmax}
 .save v(VSRC) v(INP) v(OUT)
 
 .control

@@ -2,9 +2,11 @@
 .include $ROOT/benches/frontend.inc
 
 * 0.2 V steps up and down near each rail and about mid-supply; the moves between groups are not
-* judged. Each level is held 4 us in fast mode and 30 us in low-power mode.
-.param th={fast > 0.5 ? 4u : 30u}
-.param t0={8*tclk + th}
+* judged. Each level is held for the row's limit and the two periods of the final value, 3 us in
+* fast mode and 30 us in low-power mode, so a level that never settles reads at least the limit.
+* reltol stays at 1e-4, because edge_mv is a peak of a fraction of a millivolt.
+.param th={fast > 0.5 ? 3u : 30u}
+.param t0={warm*tclk + th}
 .param lo1=0.1 lo2=0.3 mid1={vdd/2-0.1} mid2={vdd/2+0.1} hi1={vdd-0.3} hi2={vdd-0.1}
 vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1}
 + {t0+2*th} {lo1} {t0+2*th+10n} {mid1} {t0+3*th} {mid1} {t0+3*th+10n} {mid2}

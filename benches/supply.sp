@@ -1,14 +1,15 @@
 * Ormvel supply current
 .include $ROOT/benches/frontend.inc
+.option reltol=1e-3
 
 vsrc VSRC 0 {vdd/2}
-.tran {tmax} {16*tclk} 0 {tmax}
+.tran {tmax} {(warm+2)*tclk} 0 {tmax}
 .save i(vdd) v(OUT) v(xdut.VBN)
 
 .control
 run
-let t1 = 8*period
-let t2 = 16*period
+let t1 = warm*period
+let t2 = t1 + 2*period
 let idd = -i(vdd)
 meas tran idd_mean avg idd from=$&t1 to=$&t2
 let idd_ua = 1e6 * idd_mean

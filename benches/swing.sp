@@ -1,7 +1,10 @@
 * Ormvel output swing with the input overdriven
 .include $ROOT/benches/frontend.inc
+.option reltol=1e-3
 
 * VSRC at 0 V, then at VDD, twelve periods each; the mean is taken over the last four.
+* OUT still creeps toward the rail at the end of each level (about 2 mV a period at tt, fast,
+* reltol=1e-3), so shorter levels would read a larger gap.
 .param th={12*tclk}
 vsrc VSRC 0 pwl(0 0 {th} 0 {th+10n} {vdd} {2*th} {vdd})
 .tran {tmax} {2*th} 0 {tmax}

@@ -81,7 +81,8 @@ First review
      - high
      - The reference is the ramped copy's settled current; the measure fails if that is under half
        the design current, and both copies are timed against it.
-     - ``startup`` at every corner; the planted start-up fault is not built yet (pending list).
+     - ``startup`` at every corner; the planted fault ``bias_no_startup`` (start-up device left
+       out) must fail it.
    * - 10
      - The reset decode races the divider at every rising edge, pulling the incoming path's A
        toward VDD just before it connects.
@@ -119,6 +120,66 @@ Second review
        magnitude within the period is reported. Disturbances common to both paths still cancel.
      - ``benches/waveform.py`` (``pq_ripple``) behind ``ripple.pp_mv``; the test
        ``test_ripple_keeps_the_full_exponential_step`` checks the 3.8 mV case.
+
+Review of the corners, layout and sign-off time
+-----------------------------------------------
+
+A reading of the plan for corners, layout, model and logic after the first whole-circuit run, and a
+run at ff_hot, gave these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - G floats for 4.5 ns between the two paths' g phases with only the pair's gates on it. At
+       ff_hot in fast mode with VSRC at VDD - 0.1 V the outgoing PMOS switch lifts both G by 48 mV,
+       above the supply, the pair leaves saturation and ``settle_fast`` reads 3.64 us.
+     - high
+     - The g switch is 0.3u/0.13u (from 1u/0.3u) and the pair's gates are four times larger, so G
+       steps by 3.5 mV. A second cause showed once the first was gone: the phase driver's hold sink
+       kicked VBN at every falling edge, and its gate now sits behind a 0.5 Mohm channel and 1 pF.
+       Wiring of the drawn core coupled the two paths' A and X wires, which a third change of the
+       layout mends (layout note).
+     - ``settle`` at every corner, figure ``edge_mv``; the amplifier note gives G and OUT per edge
+       before and after.
+   * - 14
+     - A settle figure set by the last clock-edge excursion jumps in whole clock periods, so a
+       smooth model cannot match it.
+     - medium
+     - The per-edge excursion is driven well under the 2 mV band (fault 13).
+     - ``settle`` prints ``edge_mv``, the largest move of OUT about its final value over the last
+       two periods of each level.
+   * - 15
+     - The core's row in its own analog configuration cannot run, because the loop deck needs the
+       bias and phase driver, which a configuration listing only the core does not supply.
+     - high
+     - ``benches/held.inc`` includes both netlists itself.
+     - ``signoff/core.toml``, row ``phase_margin`` on the extracted core.
+   * - 16
+     - Drawing only the leaves leaves G's wiring estimated, and G is the node of fault 13.
+     - high
+     - The whole core is one drawn cell with its wiring, listed in place of its four leaves.
+     - DRC, LVS and extraction in ``signoff/core.toml``; ``follower_error``, ``phase_margin``,
+       ``settle_fast`` and ``settle_lp`` run on the extracted core in ``signoff/ormvel.toml``.
+   * - 17
+     - A circuit fault in a drawn block's schematic changes nothing that is simulated.
+     - medium
+     - The circuit fault is aimed at the bias, which stays schematic.
+     - ``[[fault]]`` ``bias_no_startup`` fails ``startup`` (at ss_cold the bias never starts
+       without its start-up device).
+   * - 18
+     - The sign-off time does not close: about 18,700 CPU seconds before the core, faults, model and
+       flow, close to three hours on a 2-core machine.
+     - high
+     - reltol=1e-3 where a measured pair shows the figure unmoved, runs cut to what each measure
+       needs, the longest benches first, both configurations side by side.
+     - CPU and wall time of ``.ci/run`` in the closing note; the benches note, section "Run time".
 
 Figures at typical
 ------------------

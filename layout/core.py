@@ -15,6 +15,9 @@ SCBA = {
     'ormvel_scba_a': ('mos', [
         ('nmos', ['XM3', 'XM5', 'XM12', 'XM10']),
         ('pmos', ['XM1', 'XM4', 'XM6', 'XM13', 'XM11', 'XM8']),
+    ], ['a_p', 'VDD', 'a_q'], ['VSS'], [
+        ['a_p', 'VSS', 'PRE', 'IN', 'VSS', 'a_q', 'VSS'],
+        ['a_p', 'VDD', 'PRE', 'IN', 'VDD', 'a_q', 'VDD'],
     ]),
     'ormvel_scba_caps': ('array', [
         ['dummy', 'dummy', 'dummy', 'dummy', 'dummy'],
@@ -24,7 +27,15 @@ SCBA = {
     ]),
     'ormvel_scba_x': ('mos', [
         ('pmos', ['XM2', 'XM7', 'XM14', 'XM9']),
-    ], ['G']),
+    ], ['G'], ['x_p', 'VDD', 'x_q', 'VDD'], [
+        ['x_p', 'VDD', 'G', 'VDD', 'x_q', 'VDD'],
+    ]),
+}
+
+# Leaf channels from the blocks upwards. A supply named between two nets is a shield track that is
+# tied to every spine of that supply it crosses.
+LEAF_CHANNEL = {
+    'ormvel_scba': ['VDD', 'a_p', 'VDD', 'a_q', 'VDD', 'x_p', 'VDD', 'x_q', 'VDD'],
 }
 
 INPUT = {
@@ -59,7 +70,11 @@ LEAVES = {'ormvel_scba': SCBA, 'ormvel_input': INPUT, 'ormvel_gain': GAIN, 'ormv
 ORDER = [('xoutput', False), ('xgain', False), ('xatp', False), ('xinput', False), ('xatn', True)]
 
 # Channel tracks from the leaves upwards: G first and the phase lines last, with the supplies between.
-CHANNEL = [('GPOS', 'GNEG'), 'Z1', 'K', 'OUT', 'VSS', 'VDD', 'INP', 'FB', 'FASTS', 'VBN', 'VBP', 'VCP',
+# A name such as 'VSS/input' is a narrow shield track of that supply. INP beside FB across the whole
+# core coupled 92 fF, so every pre-charge dip of the pin reached OUT, and the phase lines beside VCP
+# kicked the cascodes' bias; both pairs now have a shield between them.
+CHANNEL = [('GPOS', 'GNEG'), 'Z1', 'K', 'OUT', 'VSS', 'VDD', 'INP', 'VSS/input', 'FB', 'VSS/feedback',
+           'FASTS', 'VBN', 'VBP', 'VCP', 'VSS/bias',
            'RP', 'RPB', 'PP', 'PPB', 'AP', 'APB', 'GP', 'GPB', 'RQ', 'RQB', 'PQ', 'PQB', 'AQ', 'AQB', 'GQ', 'GQB']
 SUPPLIES = ('VDD', 'VSS')
 
@@ -105,6 +120,22 @@ def stack(nets, base):
         place[net] = y
         y += track_width(net) / 2 + 0.45
     return place, y
+
+
+# A supply that appears again further up the list is a shield track of signal width. With main off,
+# every supply in the list is a shield.
+def shielded_stack(nets, base, main=True):
+    y, place, shields = base, {}, []
+    for i, net in enumerate(nets):
+        shield = net in SUPPLIES and (not main or net in nets[i + 1:])
+        width = 0.3 if shield else track_width(net)
+        y += width / 2
+        if shield:
+            shields.append((net, y))
+        else:
+            place[net] = y
+        y += width / 2 + 0.45
+    return place, shields, y
 
 
 # NETLISTS
@@ -206,10 +237,10 @@ def split_of(row, name):
 
 
 # Gate tracks below each row, source and drain tracks above it, and a tie on either side.
-def mos_block(name, rows, devices, exported, right=()):
+def mos_block(name, rows, devices, exported, right=(), first=(), bands=()):
     cell = layout.create_cell(name)
     built = []
-    for kind, row in rows:
+    for index, (kind, row) in enumerate(rows):
         supply = 'VDD' if kind == 'pmos' else 'VSS'
         units = mos_units(row, devices)
         for unit in units:
@@ -226,7 +257,13 @@ def mos_block(name, rows, devices, exported, right=()):
                         pins=[(s if i % 2 == 0 else d, strip) for i, strip in enumerate(strips)])
         gate_nets = [supply] + [net for net in dict.fromkeys(unit['gate'] for unit in units) if net != supply]
         drain_nets = [net for net in dict.fromkeys(n for unit in units for n, _ in unit['pins']) if net != supply]
-        built.append((kind, supply, units, gate_nets, drain_nets + [supply]))
+        drain_nets.append(supply)
+        if index < len(bands):
+            order = bands[index]
+            if set(order) != set(drain_nets) or order[-1] != supply:
+                raise ValueError(f'{name}: band order {order} does not cover {drain_nets}')
+            drain_nets = order
+        built.append((kind, supply, units, gate_nets, drain_nets))
 
     # spines for nets that leave the block or join tracks
     tracks = {}
@@ -235,11 +272,18 @@ def mos_block(name, rows, devices, exported, right=()):
             tracks[net] = tracks.get(net, 0) + 1
     spine_nets = [net for net in tracks if net in exported or tracks[net] > 1]
     spine_nets.sort(key=lambda net: (net in SUPPLIES, net not in exported, net))
-    left = [net for net in spine_nets if net not in right]
-    spine_x = {net: 0.6 + i * PITCH for i, net in enumerate(left)}
+    # a supply named twice in first gets a second spine there as a guard
+    left = [net for net in first if net in spine_nets]
+    left += [net for net in spine_nets if net not in right and net not in left]
+    spine_x, guards = {}, []
+    for i, net in enumerate(left):
+        if net in spine_x:
+            guards.append((net, 0.6 + i * PITCH))
+        else:
+            spine_x[net] = 0.6 + i * PITCH
     row_x = 0.6 + len(left) * PITCH + 0.8
     edge = row_x + max(row_end_of(units) for _, _, units, _, _ in built) + 0.8
-    spine_x.update({net: edge + i * PITCH for i, net in enumerate(n for n in spine_nets if n in right)})
+    spine_x.update({net: edge + i * PITCH for i, net in enumerate(n for n in right if n in spine_nets)})
     spans = {net: [] for net in spine_nets}
 
     y = 0.0
@@ -273,7 +317,8 @@ def mos_block(name, rows, devices, exported, right=()):
             x += box.width() + 1.0
         row_end = x - 1.0
         height = max(unit['strips'][0].top for unit in units)
-        drain_y.update(stack(drain_nets, device_y + height + 0.6)[0])
+        band, shields, _ = shielded_stack(drain_nets, device_y + height + 0.6)
+        drain_y.update(band)
         top = max(drain_y.values()) + 0.4
 
         # substrate or well ties below the gate tracks and above the drain tracks
@@ -293,6 +338,7 @@ def mos_block(name, rows, devices, exported, right=()):
             ty = band[net]
             rect(cell, 'Metal2', sx - STRAP / 2, min(sy, ty) - 0.15, sx + STRAP / 2, max(sy, ty) + 0.15)
             via(cell, 'Via2', sx, ty)
+        extent = []
         for band in (gate_y, drain_y):
             for net, ty in band.items():
                 xs = [sx for n, sx, _, b in straps if n == net and b is band]
@@ -300,8 +346,23 @@ def mos_block(name, rows, devices, exported, right=()):
                     xs.append(spine_x[net])
                     via(cell, 'Via3', spine_x[net], ty)
                     spans[net].append(ty)
+                for guard, gx in guards:
+                    if guard == net:
+                        via(cell, 'Via3', gx, ty)
                 half = track_width(net) / 2
                 rect(cell, 'Metal3', min(xs) - 0.3, ty - half, max(xs) + 0.3, ty + half)
+                if band is drain_y:
+                    extent += [min(xs) - 0.3, max(xs) + 0.3]
+
+        # shields between drain tracks
+        for net, ty in shields:
+            xs = extent + [spine_x[net]]
+            via(cell, 'Via3', spine_x[net], ty)
+            spans[net].append(ty)
+            for guard, gx in guards:
+                if guard == net:
+                    via(cell, 'Via3', gx, ty)
+            rect(cell, 'Metal3', min(xs) - 0.3, ty - 0.15, max(xs) + 0.3, ty + 0.15)
         y = tap_y + 2.0 if kind == 'nmos' else tap_y + 2.5
 
     top = y
@@ -311,6 +372,9 @@ def mos_block(name, rows, devices, exported, right=()):
         rect(cell, 'Metal4', spine_x[net] - SPINE / 2, min(ys) - 0.2, spine_x[net] + SPINE / 2, upper)
         if net in exported:
             spines.append((net, spine_x[net]))
+    for net, gx in guards:
+        rect(cell, 'Metal4', gx - SPINE / 2, min(spans[net]) - 0.2, gx + SPINE / 2, top)
+        spines.append((net, gx))
     return cell, spines, top
 
 
@@ -417,9 +481,10 @@ SPACE = 6.0          # between MIM units of the array
 MARGIN = 5.0         # of the VDD bottom plate around the array
 
 
-# Every unit but C1 sits on one VDD bottom plate. C1's bottom plate is an island of it that reaches into
-# the gap on its left, and the joined top plates of a row drop to an island in the gap on C1's
-# right. Each island has its own lane in the gap for a Metal4 spine.
+# Every unit but C1 sits on one VDD bottom plate. C1's bottom plate is an island of it with a tab into
+# the gap beside it, and the joined top plates of a row drop to a second island in the same gap. Path P
+# uses the gap on C1's left and path Q the one on its right, so the A and X spines of the two paths
+# stay a unit apart and run up under the VDD plate wherever they pass the other row.
 def array_block(name, rows, devices, exported):
     cell = layout.create_cell(name)
     units = [d for row in rows for d in row if d != 'dummy']
@@ -448,18 +513,23 @@ def array_block(name, rows, devices, exported):
             top_net, bottom_net = devices[row[i]]['nodes'][:2]
             if bottom_net == 'VDD':
                 continue
-            lane = len(lanes) // 2
             ux = x0 + i * step
-            islands.append(pya.DBox(ux - 3.4, uy - 0.6, ux + side + 0.6, uy + side + 0.6))
-            lx = ux - 1.4 - lane * 1.0
-            via(cell, 'Via4', lx, uy + 2.0)
-            lanes.append((bottom_net, lx, uy + 2.0))
-            gx = ux + side + SPACE / 2
-            islands.append(pya.DBox(gx - 1.2, cy - 1.5, gx + 1.2, cy + 1.5))
-            via(cell, 'TopVia1', gx, cy + 0.6)
-            tx = gx - 0.5 + lane * 1.0
-            via(cell, 'Via4', tx, cy - 0.8)
-            lanes.append((top_net, tx, cy - 0.8))
+            if len(lanes) // 2 % 2 == 0:
+                gap = lambda g: ux - SPACE + g
+            else:
+                gap = lambda g: ux + side + SPACE - g
+            islands.append(pya.DBox(ux - 0.6, uy - 0.6, ux + side + 0.6, uy + side + 0.6))
+
+            # bottom plate tab and lane next to C1
+            islands.append(pya.DBox(gap(3.1), uy + 1.0, gap(SPACE), uy + 3.0))
+            via(cell, 'Via4', gap(3.6), uy + 2.0)
+            lanes.append((bottom_net, gap(3.6), uy + 2.0))
+
+            # top plate drop and lane on the far side of the gap
+            islands.append(pya.DBox(gap(1.2), cy - 1.5, gap(2.8), cy + 1.5))
+            via(cell, 'TopVia1', gap(2.2), cy + 0.6)
+            via(cell, 'Via4', gap(1.6), cy - 0.8)
+            lanes.append((top_net, gap(1.6), cy - 0.8))
     holes = pya.Region()
     for island in islands:
         rect(cell, 'Metal5', island.left, island.bottom, island.right, island.top)
@@ -542,7 +612,7 @@ def leaf(name, table):
     users = {}
     for block, (kind, entries, *_) in table.items():
         for device in set(block_devices(kind, entries)) - {'dummy'}:
-            for net in devices[device]['nodes'][:3 if kind == 'mos' else 2]:
+            for net in devices[device]['nodes'][:4 if kind == 'mos' else 2]:
                 users.setdefault(net, set()).add(block)
     ports = set(netlist['ports'])
     cell = layout.create_cell(name)
@@ -553,12 +623,20 @@ def leaf(name, table):
         parts.append((child, spines, top, False, {}))
     by_net = place_parts(cell, parts)
     inner = sorted(net for net in by_net if net not in ports)
-    level, channel_top = stack(inner, 1.0)
+    order = LEAF_CHANNEL.get(name, inner)
+    if set(order) - set(SUPPLIES) != set(inner):
+        raise ValueError(f'{name}: channel order {order} does not cover {inner}')
+    box = cell.dbbox()
+    level, shields, channel_top = shielded_stack(order, 1.0, main=False)
     top = channel_top + 1.0
     for net in inner:
         if len(by_net[net]) < 2:
             raise ValueError(f'{name}: net {net} leaves only one block')
         join(cell, net, by_net[net], level[net])
+    for net, y in shields:
+        for sx in by_net[net]:
+            via(cell, 'Via3', sx, y)
+        rect(cell, 'Metal3', box.left, y - 0.15, box.right, y + 0.15)
     exported_spines = []
     for net in sorted(ports & set(by_net)):
         for sx in by_net[net]:
@@ -584,7 +662,7 @@ def core():
     by_net = place_parts(cell, parts)
     ports = top_netlist['ports']
     groups = [entry if isinstance(entry, tuple) else (entry,) for entry in CHANNEL]
-    groups = [tuple(net for net in group if net in by_net or net in ports) for group in groups]
+    groups = [tuple(net for net in group if net.split('/')[0] in by_net or net in ports) for group in groups]
     nets = [net for group in groups for net in group]
     groups = [group for group in groups if group] + [(net,) for net in sorted(set(by_net) - set(nets))]
     nets = [net for group in groups for net in group]
@@ -599,8 +677,8 @@ def core():
         level.update({net: level[group[0]] for net in group})
     left = -2.0
     for net in nets:
-        xs = by_net.get(net, [])
-        ends = [left, left + 6.0] if net in ports else []
+        xs = by_net.get(net.split('/')[0], [])
+        ends = [left, left + 6.0] if net in ports or '/' in net else []
         join(cell, net, xs, level[net], ends)
         if net in ports:
             half = track_width(net) / 2

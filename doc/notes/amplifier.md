@@ -8,13 +8,13 @@ gates between 2VDD/3 + 33 mV and VDD - 33 mV, so a plain NMOS pair serves the wh
 | block | device | size | reason |
 |---|---|---|---|
 | input | tail | 2u/2u, one bias unit | 1 uA fast, 0.25 uA low-power |
-| input | pair | 4u/4u | weak inversion; W/L of 1 gives the drains headroom with G near VDD |
-| input | fold sources | 4u/2u, one unit each | half for the pair, half for the fold |
+| input | pair | 8u/8u | weak inversion; W/L of 1 gives the drains headroom with G near VDD; 64 um2 for matching |
+| input | fold sources | 8u/4u, one unit each | half for the pair, half for the fold; 32 um2 for matching |
 | input | cascodes | 4u/0.5u | fold pole far above the crossover |
-| input | NMOS mirror | 1u/4u | the gain device's current density, so Z1 rests where the mirror's diode does |
+| input | NMOS mirror | 1.5u/6u | the gain device's current density, so Z1 rests where the mirror's diode does |
 | gain | common source | 5u/1u | 20 times the mirror's W/L at 20 times its current |
 | gain | load | ten 4u/2u units | 10 uA fast, 2.5 uA low-power |
-| gain | Cc, Rc | 2 pF, 37 kohm | crossover 1 to 3 MHz in fast mode; zero near the 1.6 MHz load pole |
+| gain | Cc, Rc | 2.5 pF, 37 kohm | crossover 1 to 2.6 MHz in fast mode; zero near the 1.6 MHz load pole |
 | output | PMOS, NMOS | 96u/0.2u, 32u/0.2u, 8 fingers | about 30 uA each at rest, 60 uA at 0.1 V from a rail |
 | output | replica | 16u/0.2u, 5.3u/0.2u | one sixth of the output devices |
 | output | R1, R2, replica | 47 + 156 kohm each side | 156 kohm segments bypassed in fast mode |
@@ -72,6 +72,67 @@ bench reads 70.4 degrees there.
 have no DC path. A 1 Tohm shunt on every node did not cure it. The transient benches now power up:
 the supplies and the FAST pin rise from 0 V in 200 ns, the first solution is the trivial one, and
 the start-up circuit brings the bias up well inside the eight periods that no figure looks at.
+
+## Offset
+
+The amplifier's offset reaches OUT three times over, since the feedback factor is 1/3. We split
+it by device with a scratch run of the loop bench's operating point at tt (attenuators held, VSRC
+at VDD/2): a 1 mV source in series with each gate of the input stage gave dOUT/dVth, and the kit's
+Vth mismatch coefficient (3.9 mV um for NMOS and 2.2 mV um for PMOS, over the square root of W L)
+gave each device's sigma. The figures are sigma at OUT for each pair of devices, in fast mode; the
+low-power column differs by under 0.3 mV.
+
+| devices | before | after |
+|---|---|---|
+| pair | 4u/4u, 4.13 mV | 8u/8u, 2.07 mV |
+| fold sources | 4u/2u, 3.68 mV | 8u/4u, 1.80 mV |
+| NMOS mirror | 1u/4u, 3.99 mV | 1.5u/6u, 2.57 mV |
+| cascodes and tail | 0.28 mV | 0.21 mV |
+| input stage in all | 6.84 mV | 3.80 mV |
+
+The fold sources weigh more than the pair (dOUT/dVth of 3.3 against 3.0), because they carry twice
+the pair's current in moderate inversion. The mirror did not grow four times like the others: its
+gate capacitance sets the pole at M, and 2u/8u cost up to 5 degrees of margin at ff_hot. The larger
+pair and mirror cost about 6 degrees in all, which Cc of 2.5 pF (from 2 pF) bought back. Beta
+mismatch, the attenuators' capacitor ratios and switch charge are not in this split. The 30-sample
+row at tt is the figure that counts, and its result is in the README.
+
+## Noise
+
+A scratch `.noise` run of the noise bench at tt and ff_hot in fast mode listed the largest sources
+at OUT (input-referred is the same, since the gain is one):
+
+| source | 10 Hz, tt | 1 kHz, tt | 10 Hz, ff_hot |
+|---|---|---|---|
+| fold sources, each | 4.5 uV/rtHz | 0.47 uV/rtHz | 4.8 uV/rtHz |
+| NMOS mirror, each | 2.3 uV/rtHz | 0.24 uV/rtHz | 2.3 uV/rtHz |
+| pair, each | 1.8 uV/rtHz | 0.20 uV/rtHz | 1.9 uV/rtHz |
+| total | 7.7 uV/rtHz | 0.84 uV/rtHz | 8.2 uV/rtHz |
+
+Flicker noise of the fold sources leads, so their larger area for matching also lowered the noise
+row from 158 uV to about 85 uV. The rppd resistors appear as sources with under 0.3 nV/rtHz each.
+
+## Clock-edge excursions
+
+**G lifted while it floats.** At every rising CLK edge the outgoing path's g switch (PMOS 1u/0.3u)
+opened and left its channel charge and gate feedthrough on G, which held only the pair's gates for
+the 4.5 ns until the incoming path's g closed. G rose by 48 mV at ff_hot and 41 mV at tt, above the
+supply near the top of the range, and the pair left saturation. We cut the switch to 0.3u/0.13u
+(the path's X is 4.5 pF, so its on-resistance does not matter) and the pair's gates grew with the
+offset work. Scratch runs with VSRC held at VDD - 0.1 V, on the schematic:
+
+| corner | G step, before | after | OUT over four periods, before | after |
+|---|---|---|---|---|
+| tt | 40.6 mV | 3.2 mV | 2.15 mV p-p | 0.72 mV p-p |
+| ff_hot | 47.8 mV | 3.5 mV | 4.19 mV p-p | 0.85 mV p-p |
+
+**VBN kicked at the falling edge.** With the rising edge clean, the falling edge still moved OUT
+by about 2 mV at ff_hot, with G+ and G- equal. VBN rose by 1.9 mV for 60 ns. The phase driver's hold
+sink has its gate on VBN, and its drain jumps when the ramp switch closes, so Cgd kicked VBN. Through
+the tail, the fold sources (VBP follows VBN) and the delay of the mirror, a common-mode bias step
+became a differential one at Z1. The sink's gate now sits behind a long NMOS channel of about
+0.5 Mohm and 1 pF in `ormvel_phase`, and OUT moved by +0.37 and -0.33 mV about its mean at ff_hot
+(scratch run, VSRC at VDD/2 + 0.1 V, schematic).
 
 ## Open failures
 

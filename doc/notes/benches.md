@@ -39,3 +39,96 @@ node by about 3 uV in a 5 us low-power period.
 **Ripple read as the difference of period means.** See the second review in the design review
 table. The measure now subtracts OUT one clock period later, point by point, averages over eight
 P/Q pairs and takes the largest magnitude.
+
+## Run time
+
+The whole buffer costs about 6 s of CPU a fast-mode clock period at reltol=1e-4, so the length of
+each run and its tolerance set the sign-off time. Every change below was measured as a pair of
+runs on one frozen copy of the schematic netlists, at tt unless a corner is named.
+Mismatch samples are those of signoff's seeds 1 and 2.
+
+**Options.** signoff writes its `[spice] options` at the top of the run, and the deck's own
+`.option` lines come after them. ngspice keeps the last value of an option, so a deck that sets
+`.option reltol=1e-3` after including `frontend.inc` runs at 1e-3 whatever the configuration says.
+`frontend.inc` keeps `method=gear reltol=1e-4 rshunt=1e12`, and decks that give no reltol of their
+own stay at 1e-4. The segmented clock edges and supply ramps are unchanged.
+
+**Warm-up.** After power-up OUT sits at the upper rail until the bias, FASTS and then the gain
+stage's charging of Cc have all happened. The period means of OUT - VSRC in the offset deck (VSRC
+at VDD/2, reltol=1e-3) were:
+
+| run | period 7 | period 8 | period 9 | period 10 | steady pair |
+|---|---|---|---|---|---|
+| tt, fast, sample 1 | -6.36 mV | -0.740 mV | -0.626 mV | -0.785 mV | -0.785, -0.625 mV |
+| ss_cold, fast, nominal | 78 mV | -7.38 mV | -0.88 mV | -1.25 mV | -1.25, -1.23 mV |
+
+| run | period 1 | period 2 | period 3 | period 4 | steady pair |
+|---|---|---|---|---|---|
+| tt, low-power, sample 1 | 214 mV | -17.9 mV | -1.244 mV | -1.485 mV | -1.485, -1.246 mV |
+| ss_cold, low-power, nominal | 309 mV | -14.0 mV | -1.131 mV | -1.120 mV | |
+
+So `frontend.inc` gives `warm`, 10 periods in fast mode and 3 in low-power mode, and the decks
+measure after it. Two or three periods are not enough in fast mode. Once settled, OUT repeats every
+P/Q pair of periods, so a mean over one pair equals the mean over eight.
+
+**Step limit.** In low-power mode tmax is 50 ns, a hundredth of the period as in fast mode. It saves
+15% at reltol=1e-3 (offset, 51 s against 44 s) and 7% at 1e-4 (settle), where the truncation error
+sets most steps.
+
+**Pairs.** CPU seconds are per run.
+
+| bench, run | before | after | figure before | figure after |
+|---|---|---|---|---|
+| offset, fast, sample 1 | 16 periods, mean 8 to 16, 1e-4: 75 s | 12 periods, mean 10 to 12, 1e-3: 32 s | -0.7008 mV | -0.7053 mV |
+| offset, low-power, sample 1 | 16 periods, 1e-4, tmax 20 ns: 88 s | 5 periods, mean 3 to 5, 1e-3, 50 ns: 15 s | -1.3660 mV | -1.3628 mV |
+| ripple, sample 1 | 26 periods, 1e-4: 123 s | 26 periods, 1e-3: 70 s | pp 0.9735 mV | pp 0.9790 mV |
+| ripple, sample 2 | 26 periods, 1e-4: 133 s | 26 periods, 1e-3: 73 s | pp 0.1579 mV | pp 0.1456 mV |
+| ramp, fast | 112 periods, 1e-4: 557 s | 108 periods, 1e-3: 283 s | 6.030 mV | 5.931 mV |
+| ramp, low-power | 112 periods, 1e-4, 20 ns: 618 s | 53 periods (50-period ramp), 1e-3, 50 ns: 152 s | 3.099 mV | 3.876 mV |
+| thd | 60 us, 1e-4: 594 s (150 us took 1,290 s in CI) | 60 us, 1e-3: 320 s | -53.008 dBc | -53.01 dBc |
+| swing, fast | 24 periods, 1e-4: 120 s | 24 periods, 1e-3: 63 s | 18.489 mV | 18.495 mV |
+| swing, low-power | 24 periods, 1e-4, 20 ns: 140 s | 24 periods, 1e-3, 50 ns: 70 s | 6.483 mV | 6.481 mV |
+| supply, fast | 16 periods, mean 8 to 16, 1e-4: 76 s | 12 periods, mean 10 to 12, 1e-3: 32 s | 69.861 uA | 69.731 uA |
+| supply, low-power | 16 periods, 1e-4, 20 ns: 98 s | 5 periods, mean 3 to 5, 1e-3, 50 ns: 15 s | 21.647 uA | 21.643 uA |
+
+Details behind the table:
+
+- Offset at reltol=1e-3 alone moved sample 1 by 0.0014 mV (fast) and 0.0003 mV (low-power), and
+  tmax 50 ns moved the low-power sample by a further 0.0003 mV. Sample 2 read -16.365 against
+  -16.375 mV (fast) and -14.362 against -14.361 mV (low-power) for the old and new windows.
+- Ripple's pp_mv moved by 0.006 and 0.012 mV at reltol=1e-3. The printed precharge_glitch_mv is a
+  peak and reads lower at 1e-3 (0.891 against 0.726 mV, 0.652 against 0.459 mV), so a review of
+  the glitch itself should run at 1e-4. The eight pairs of a 26-period run start at period 8.25.
+  Four pairs after the 10-period warm-up (20 periods) gave 0.9720 and 0.1299 mV at 1e-4, the
+  latter 0.028 mV under the eight-pair value, which still holds some start-up in its first pair.
+- The fast ramp's peak lies at the window's opening (VSRC = 0.107 V), where the start-up still
+  shows. Starting the ramp after three or four periods at 0 V read 5.819 and 5.876 mV against
+  5.931 mV, so fast mode keeps eight. At ss_cold three and eight periods agreed within 0.01 mV.
+  The low-power peak lies near the top of the window, and at 1e-3 and 50 ns it read 0.2 mV lower
+  over the same 100-period ramp (2.879 mV), the peaks of the clock-edge glitches being resolved
+  less. The 50-period low-power ramp read 3.876 mV at tt and 4.643 mV at ss_cold.
+- THD over one signal period from 10 us read -53.008 dBc at both reltol=1e-4 (60 us run, 594 s)
+  and 1e-3. In a 110 us run at 1e-3 it read -53.008, -52.996 and -53.008 dBc for single periods
+  from 10, 50 and 60 us, and -53.008 dBc over two periods from 10 us.
+- Swing's OUT still creeps toward the rail at the end of each 12-period level (about 2 mV a
+  period in fast mode), so the levels keep their length.
+- `phase_timing` and `startup` are unchanged. Each of their runs takes under a minute.
+
+The settle and follow decks were measured the same way:
+
+| run | before | after | figure before | figure after |
+|---|---|---|---|---|
+| settle, fast | 1e-4: 397 s | 1e-3: 211 s | 0.6361 us | 0.6364 us |
+| settle, low-power | 1e-4, 20 ns: 351 s | 1e-4, 50 ns: 325 s | 2.3749 us | 2.3714 us |
+| settle, low-power | 1e-4, 20 ns: 351 s | 1e-3, 50 ns: 180 s | 2.3749 us | 2.398 us |
+| settle, fast, ff_hot | 1e-4: 406 s | 1e-3: 225 s | 3.637 us | 3.637 us |
+| follow, fast | 1e-4: 215 s | 1e-3: 117 s | 1.5043 mV | 1.5012 mV |
+
+In the settle pairs no single step moved by more than 0.004 us (fast) or 0.03 us (low-power). At
+ff_hot both runs are held up by the clock-edge excursions at VDD - 0.3 V and VDD - 0.1 V, and those
+read lower at 1e-3 (3.471 against 3.588 mV, 2.252 against 2.315 mV), so a settle figure that
+depends on an excursion near the 2 mV band needs its 1e-4 run. In
+follow, every level settled within 0.003 mV of its final mean two periods after its step, in fast
+mode at 1e-4 and in low-power mode at 1e-3 with 50 ns. The first level of follow, whose window
+starts at period 8 in fast mode, still holds start-up (period 8 read -1.177 mV against -0.827 mV
+later at tt), and at ss_cold period 8 of the offset deck was 6 mV from its final value.

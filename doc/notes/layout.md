@@ -21,11 +21,11 @@ surroundings.
 |---|---|---|---|
 | `ormvel_output` | 0 | 235 x 69 | transistor rows, resistor row, C1 and C2 |
 | `ormvel_gain` | 239 | 114 x 46 | transistor rows, R1, C1 |
-| `ormvel_scba` (xatp) | 358 | 249 x 160 | A switches, capacitor array, X switches |
-| `ormvel_input` | 611 | 119 x 40 | one NMOS and one PMOS row |
-| `ormvel_scba` (xatn, mirrored) | 734 | 249 x 160 | as xatp |
+| `ormvel_scba` (xatp) | 358 | 251 x 164 | A switches, capacitor array, X switches |
+| `ormvel_input` | 613 | 119 x 40 | one NMOS and one PMOS row |
+| `ormvel_scba` (xatn, mirrored) | 736 | 251 x 164 | as xatp |
 
-The core is 986 um by 183 um. Inside a leaf, each block (a set of transistor rows, a resistor row, a
+The core is 989 um by 187 um. Inside a leaf, each block (a set of transistor rows, a resistor row, a
 group of capacitors or the array) is a subcell, and the leaf has a small channel of its own for nets
 that join two of its blocks (A and X of each path in `ormvel_scba`).
 
@@ -45,6 +45,21 @@ Every transistor row has a substrate tie (ptap) or well tie (ntap) strip along b
 strapped to the supply track of each band. One NWell covers each PMOS row with its two ntap strips.
 With these strips the kit's latch-up rules (LU.a and LU.b) hold everywhere.
 
+A and X of a path float during the hold, so in `ormvel_scba` they are kept apart from the other path
+and from the switching nets:
+
+- In the array, path P drops A and X in the gap on the left of C1 and path Q in the gap on its right.
+  Where a spine passes the other row it runs under the VDD plate.
+- The A spines leave the A switch block on the side facing the array, with a VDD spine between
+  them. The X spines leave the X switch block on the side facing the array, in the order X of P,
+  VDD, X of Q, VDD, so the phase spines of that block sit behind a guard.
+- In the drain bands of both switch blocks a supply shield track separates A of P, the IN and PRE
+  tracks and A of Q, and in the X switch row X of P, G and X of Q.
+- The leaf channel holds A and X of both paths with a VDD shield track below, between and above
+  them. A shield is tied to every VDD spine that it crosses.
+- The VSS spine of the A switch block is the leftmost spine of the leaf, between the phase spines
+  and the neighbouring leaf.
+
 In the top channel G+ and G- share the lowest track, which they can do because G+ ends at the left
 edge of the input pair and G- starts at its right edge. The phase lines are the highest tracks, with
 both supplies between them and the amplifier nets. In the X switch block the G spine sits on the
@@ -58,8 +73,8 @@ side facing the input pair, away from the phase spines.
   C1/(C1 + C2) of each path, so the two paths keep equal ratios as well. The total capacitance of
   P and Q differs by the gradient across one row pitch, which does not enter the ratio.
 - Every unit but the two C1 sits on one Metal5 bottom plate on VDD. The bottom plate of each C1
-  (A) is an island cut out of that plate, and the joined top plates of a row (X) drop to a small Metal5
-  island in the gap beside C1. A dummy's top plate is tied to the VDD plate on its outer side, so LVS
+  (A) is an island cut out of that plate with a tab into the gap beside C1, and the joined top plates
+  of a row (X) drop to a small Metal5 island in the same gap (left of C1 for P, right of it for Q). A dummy's top plate is tied to the VDD plate on its outer side, so LVS
   drops it as a shorted device.
 - The input pair is split into two units each and drawn as dummy, M1, M2, M2, M1, dummy in the NMOS
   row. The NMOS mirror (M7, M8) and the PMOS fold sources (M3, M4) are interdigitated as
@@ -72,7 +87,8 @@ side facing the input pair, away from the phase spines.
 ## Results
 
 All figures come from `signoff run signoff/core.toml`, which ran DRC, LVS, C-only extraction and the
-`loop` bench on the extracted core, and passed.
+`loop` bench on the extracted core, and passed. The tables below were taken before the shields of
+the next sections were added; the README gives the figures of the final sign-off run.
 
 | check | result |
 |---|---|
@@ -123,3 +139,45 @@ deck's `xcore.xatp.a_p` onto `xcore.xatp_a_p` itself, so the probes work unchang
 | M4.b and LVS opens on the minus attenuator | the mirrored leaf was flipped about the x axis and stood upside down | mirrored about the y axis (rotation 180 with mirror) |
 | Gat.b, Gat.e and an open gate, with the g switches at 0.15 um in a trial netlist | the PCell draws a narrow device with a dog-bone active area and a shorter poly end, which the gate bar missed | the bar starts from the finger's own end, and the gate contact moves down for fingers under 0.47 um |
 | a failed table check left make thinking the GDS was built | `SystemExit` under `klayout -zz -r` returns 0 | the script raises `ValueError`, which returns 1 |
+| floating shield in the A switch block | VSS was only a bulk there, so its spine never reached the VSS port and the rows' VSS tracks floated | the bulk counts as a use, so the spine is exported |
+
+### Coupling onto A and X
+
+The settle bench on the extracted core showed edge excursions of about 6 mV at OUT against 0.4 mV
+on the schematic. During the hold A of the active path floats on about 1.6 pF, and it picked up
+the other path's A as the idle path was pre-charged, and the dip of INP. The A wires of P and Q
+ran side by side in the leaf channel, in the A switch block and in one gap of the array, as did the
+two X wires. The fix is the shielding and separation described under Floorplan.
+
+The table lists the wiring capacitance from `signoff extract signoff/core.toml ormvel_core`
+(C only) before and after the change. The xatn figures equal those of xatp.
+
+| coupling | before (fF) | after (fF) |
+|---|---|---|
+| `xatp_a_p` to `xatp_a_q` | 20.8 | 0.86 |
+| `xatp_x_p` to `xatp_x_q` | 16.7 | 2.43 |
+| INP to `xatp_a_p` (IN and PRE) | 7.4 | 4.47 |
+| INP to `xatp_a_q` (IN and PRE) | 6.4 | 4.99 |
+| INP to `xatn_a_p` / `xatn_a_q` (PRE) | 4.0 / 2.4 | 2.07 / 2.68 |
+| FB to `xatn_a_p` / `xatn_a_q` (IN) | 3.3 / 4.0 | 2.40 / 2.31 |
+| RQB to `xatp_a_p` | 1.5 | 0.10 |
+| RQB to `xatp_x_p` | 0.9 | 0.12 |
+| G+ to `xatp_x_q` | 1.1 | 0.71 |
+| `xatp_x_q` to Z1 | 1.0 | below 0.01 |
+| `xatp_a_q` to Z1 | 0.8 | below 0.01 |
+| AP to Z1 | 0.56 | 0.05 |
+
+What is left on A from INP and FB sits at the terminals of the switches, where the IN and PRE
+strips face the A strips. X of P to X of Q and G to X were not traced further. Z1 crosses the
+phase and INP spines of xatp on its way to the input pair, at about 0.05 fF per crossing, so RPB,
+RQB and INP, which cross it twice, reach 0.09 to 0.11 fF.
+
+### Coupling onto OUT and the bias lines
+
+With A and X shielded the settle bench still showed about 3 mV at OUT within 8 ns of each falling
+edge, too fast to have passed through the loop. The top channel had INP and FB (OUT at the level
+above) on neighbouring tracks across the whole core, 92 fF, so each pre-charge dip of the pin
+stepped OUT directly. The same channel put FB beside VBN (20 fF) and the phase line RPB beside VCP
+(20 fF). Narrow VSS shield tracks now sit between INP and FB, between FB and the bias lines, and
+between the bias lines and the phase lines, each tied to every VSS spine that it crosses. After the
+change `signoff extract signoff/core.toml ormvel_core` lists no coupling between those nets.
