@@ -8,6 +8,7 @@ import sys
 import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+NETLISTS = {}
 MODES = (("1", "fast"), ("0", "low-power"))
 
 
@@ -32,9 +33,8 @@ def values(path):
             where = re.match(r"(\S+) fast=(\d)(, sigma of (\d+) samples)?", record["where"])
             if not where:
                 sys.exit(f"results_table.py: can't read where '{record['where']}' in {path}")
-            if record["netlist"] != "schematic":
-                sys.exit(f"results_table.py: {record['row']} comes from the {record['netlist']}; the table says schematic")
             key = (record["row"], where.group(1), where.group(2))
+            NETLISTS.setdefault(record["row"], set()).add(record["netlist"])
             value = float(record["value"])
             table.setdefault(key, []).append(f"{value:.4g} (sigma, {where.group(4)} samples)" if where.group(3) else value)
     return table
@@ -58,7 +58,7 @@ def main(spec_folder, *configurations):
     rows = limits(configurations)
     figures = values(os.path.join(spec_folder, "values.csv"))
     worst = judged(os.path.join(spec_folder, "..", "report.json"))
-    header = ["row", "limit", "judged"] + [f"{corner} {mode}" for corner in CORNERS for _, mode in MODES]
+    header = ["row", "limit", "judged", "netlist"] + [f"{corner} {mode}" for corner in CORNERS for _, mode in MODES]
     print("| " + " | ".join(header) + " |")
     print("|" + "---|" * len(header))
     for name, row in rows.items():
@@ -67,7 +67,8 @@ def main(spec_folder, *configurations):
             continue
         stretch = " (stretch)" if row.get("stretch") else ""
         figure = f"{worst[name]:.4g}" if name in worst else "no value"
-        print(f"| {name}{stretch} | {bound(row)} | {figure} | " + " | ".join(cells) + " |")
+        netlist = ", ".join(sorted(NETLISTS.get(name, ())))
+        print(f"| {name}{stretch} | {bound(row)} | {figure} | {netlist} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":
