@@ -77,9 +77,10 @@ crossings: deps all
 
 # SOURCE TIME CONSTANT
 # The follower error at ff_hot in fast mode, the shortest hold, with 1 kohm and a growing pin
-# capacitance; outside CI.
+# capacitance; outside CI. The largest capacitance misses the row on purpose, so the status of the
+# run is ignored and its figures are read from the log.
 source-sweep: deps all
-	signoff sim signoff/ormvel.toml follow --corner ff_hot --at fast=1 --at csource=2p,20p,200p,500p,1n \
+	-signoff sim signoff/ormvel.toml follow --corner ff_hot --at fast=1 --at csource=2p,20p,200p,500p,1n \
 		--out build/signoff/source_sweep
 
 # MAIN JOB

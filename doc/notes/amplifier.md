@@ -14,7 +14,7 @@ gates between 2VDD/3 + 33 mV and VDD - 33 mV, so a plain NMOS pair serves the wh
 | input | NMOS mirror | 1.5u/6u | the gain device's current density, so Z1 rests where the mirror's diode does |
 | gain | common source | 5u/1u | 20 times the mirror's W/L at 20 times its current |
 | gain | load | ten 4u/2u units | 10 uA fast, 2.5 uA low-power |
-| gain | Cc, Rc | 2.5 pF, 37 kohm | crossover 1 to 2.6 MHz in fast mode; zero near the 1.6 MHz load pole |
+| gain | Cc, Rc | 3.5 pF, 37 kohm | crossover 0.7 to 2 MHz in fast mode; zero near the 1.6 MHz load pole; margin at slow transistors with fast passives |
 | output | PMOS, NMOS | 96u/0.2u, 32u/0.2u, 8 fingers | about 30 uA each at rest, 60 uA at 0.1 V from a rail |
 | output | replica | 16u/0.2u, 5.3u/0.2u | one sixth of the output devices |
 | output | R1, R2, replica | 47 + 156 kohm each side | 156 kohm segments bypassed in fast mode |
@@ -93,7 +93,8 @@ low-power column differs by under 0.3 mV.
 The fold sources weigh more than the pair (dOUT/dVth of 3.3 against 3.0), because they carry twice
 the pair's current in moderate inversion. The mirror did not grow four times like the others: its
 gate capacitance sets the pole at M, and 2u/8u cost up to 5 degrees of margin at ff_hot. The larger
-pair and mirror cost about 6 degrees in all, which Cc of 2.5 pF (from 2 pF) bought back. Beta
+pair and mirror cost about 6 degrees in all, which Cc of 2.5 pF (from 2 pF) bought back at the
+three corners. The crossings then asked for 3.5 pF (see below). Beta
 mismatch, the attenuators' capacitor ratios and switch charge are not in this split. The 30-sample
 row at tt is the figure that counts, and its result is in the README.
 
@@ -133,6 +134,20 @@ the tail, the fold sources (VBP follows VBN) and the delay of the mirror, a comm
 became a differential one at Z1. The sink's gate now sits behind a long NMOS channel of about
 0.5 Mohm and 1 pF in `ormvel_phase`, and OUT moved by +0.37 and -0.33 mV about its mean at ff_hot
 (scratch run, VSRC at VDD/2 + 0.1 V, schematic).
+
+**Wiring of the drawn core.** The first extraction put the edge excursions back at about 6 mV (settle
+at tt, `edge_mv` 5.9 mV, `ts_us` 3.9 us). The A wires of P and Q coupled 21 fF, so the idle path's
+pre-charge moved the active path's A while it floated in the hold, and INP beside FB coupled 92 fF
+straight onto OUT. Shields in the layout took `edge_mv` to 1.1 mV at tt and 1.3 mV at ff_hot, and
+`ts_us` to 0.77 and 0.73 us (scratch settle runs in fast mode on commit bda2022, Cc 2.5 pF). The
+layout note has the couplings before and after.
+
+**Margin at slow transistors with fast passives.** `make crossings` at ss, 0 C and 1.08 V with the
+passives at bcs read 49.3 degrees in fast mode with OUT at VDD - 0.1 V (55.2 at VDD/2), against 64.6
+at ss_cold, where the passives are at wcs. From wcs to bcs both Cc and Rc fall by 18%, so the
+crossover rises by a quarter while the slow output stage keeps its poles. Scratch runs of that
+crossing's extracted loop deck gave 49.3, 56.4 and 61.3 degrees with Cc of 2.5, 3.0 and 3.5 pF, and
+the worst low-power crossing (ff, 0 C, 1.32 V) went from 59.2 to 66.8 degrees. Cc is now 3.5 pF.
 
 ## Open failures
 
