@@ -4,9 +4,9 @@
 
 * VSRC rises from 0 V to VDD in 100 periods in fast mode and 50 in low-power mode. The steeper
 * low-power ramp adds tracking lag, which makes the test harder.
-* The error at 0.1 V still carries the fast-mode start-up, so fast mode waits eight periods at 0 V.
-* With three or four periods the peak read 0.11 and 0.06 mV lower (tt, reltol=1e-3).
-.param tstart={fast > 0.5 ? 8*tclk : 3*tclk}
+* The window opens at 0.1 V, so the ramp starts after the warm-up, whose end the error would
+* otherwise carry.
+.param tstart={warm*tclk}
 .param tramp={fast > 0.5 ? 100*tclk : 50*tclk}
 vsrc VSRC 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 .tran {tmax} {tstart+tramp} 0 {tmax}

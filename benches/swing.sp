@@ -2,20 +2,21 @@
 .include $ROOT/benches/frontend.inc
 .option reltol=1e-3
 
-* VSRC at 0 V, then at VDD, twelve periods each; the mean is taken over the last four.
-* OUT still creeps toward the rail at the end of each level (about 2 mV a period at tt, fast,
-* reltol=1e-3), so shorter levels would read a larger gap.
+* VSRC at 0 V for the warm-up and twelve periods, then at VDD for twelve; the mean is taken over
+* the last four of each. OUT still creeps toward the rail at the end of each level (about 2 mV a
+* period at tt, fast, reltol=1e-3), so shorter levels would read a larger gap.
 .param th={12*tclk}
-vsrc VSRC 0 pwl(0 0 {th} 0 {th+10n} {vdd} {2*th} {vdd})
-.tran {tmax} {2*th} 0 {tmax}
+.param t1={warm*tclk + th}
+vsrc VSRC 0 pwl(0 0 {t1} 0 {t1+10n} {vdd} {t1+th} {vdd})
+.tran {tmax} {t1+th} 0 {tmax}
 .save v(OUT)
 
 .control
 run
-let t2 = 12*period
+let t2 = (warm + 12)*period
 let t1 = t2 - 4*period
 meas tran out_low avg v(OUT) from=$&t1 to=$&t2
-let t2 = 24*period
+let t2 = (warm + 24)*period
 let t1 = t2 - 4*period
 meas tran out_high avg v(OUT) from=$&t1 to=$&t2
 let gap_low_mv = 1000 * out_low
