@@ -1,7 +1,7 @@
 # Crossings
 
 Each block's shortest bench was run once at each crossing below, with the core extracted and the
-bias and phase driver as schematics, by `make crossings` on commit a0f39c8. A figure
+bias and phase driver as schematics, by `make crossings` on commit 15873d3. A figure
 that misses its limit is marked with an asterisk. An empty cell is a run that printed no figure.
 
 | crossing | conditions |
@@ -18,8 +18,8 @@ that misses its limit is marked with an asterisk. An empty cell is a run that pr
 
 | row | limit | ss_cold_rbcs | ss_hot_low | ff_hot_low | ff_cold_high | ff_hot_rwcs | sf_low | fs_low |
 |---|---|---|---|---|---|---|---|---|
-| follower_error | at most 20 | 1.275 | 2.823 | 2.07 | 1.185 | 2.181 | 1.294 | 1.353 |
-| rail_gap | at most 80 | 31.06 | 124.9 * | 21.06 | 24.35 | 141.8 * | 41.34 | 63.12 |
+| follower_error | at most 20 |  |  |  |  |  |  |  |
+| rail_gap | at most 80 | 10.95 | 18.06 | 16.81 | 11.03 | 21.88 | 13.11 | 14.47 |
 | phase_margin | at least 55 | 61.31 | 83.4 | 78.21 | 76.8 | 91.6 | 80.88 | 80.77 |
 | startup | at most 20 | 8.635 | 8.45 | 8.145 | 8.17 | 7.97 | 8.385 | 8.405 |
 | phase_gg_gap | at least 2 | 6.273 | 7.284 | 5.794 | 3.802 | 4.549 | 5.75 | 6.017 |
@@ -31,8 +31,8 @@ that misses its limit is marked with an asterisk. An empty cell is a run that pr
 
 | row | limit | ss_cold_rbcs | ss_hot_low | ff_hot_low | ff_cold_high | ff_hot_rwcs | sf_low | fs_low |
 |---|---|---|---|---|---|---|---|---|
-| follower_error | at most 20 | 1.293 | 1.742 | 1.919 | 1.024 | 1.779 | 1.363 | 1.313 |
-| rail_gap | at most 80 | 6.535 | 10.03 | 8.551 | 7.334 | 11.6 | 8.189 | 7.974 |
+| follower_error | at most 20 |  |  |  |  |  |  |  |
+| rail_gap | at most 80 | 5.768 | 9.47 | 7.821 | 5.752 | 10.49 | 6.853 | 7.337 |
 | phase_margin | at least 55 | 68.16 | 76.45 | 70.98 | 66.86 | 76.75 | 73.08 | 72.24 |
 | startup | at most 20 | 8.335 | 8.2 | 7.89 | 7.99 | 7.765 | 8.16 | 8.155 |
 | phase_gg_gap | at least 2 | 6.27 | 7.29 | 5.8 | 3.81 | 4.56 | 5.75 | 6.02 |
@@ -42,5 +42,17 @@ that misses its limit is marked with an asterisk. An empty cell is a run that pr
 
 ## Misses
 
-- rail_gap at ff_hot_rwcs fast=1: 141.8
-- rail_gap at ss_hot_low fast=1: 124.9
+- follower_error ss_cold_rbcs fast=1: no figure
+- follower_error ss_hot_low fast=1: no figure
+- follower_error ff_hot_low fast=1: no figure
+- follower_error ff_cold_high fast=1: no figure
+- follower_error ff_hot_rwcs fast=1: no figure
+- follower_error sf_low fast=1: no figure
+- follower_error fs_low fast=1: no figure
+- follower_error ss_cold_rbcs fast=0: no figure
+- follower_error ss_hot_low fast=0: no figure
+- follower_error ff_hot_low fast=0: no figure
+- follower_error ff_cold_high fast=0: no figure
+- follower_error ff_hot_rwcs fast=0: no figure
+- follower_error sf_low fast=0: no figure
+- follower_error fs_low fast=0: no figure
