@@ -1,9 +1,7 @@
 * Ormvel DC follower error
 .include $ROOT/benches/frontend.inc
 
-* Five levels, six periods each after the warm-up; the mean is taken over the last four. The deck
-* stays at the front end's reltol=1e-4: at 1e-3 one crossing run (ss, 70 C, 1.08 V, fast) stopped
-* with "timestep too small" on INP at a rising clock edge.
+* Five levels, six periods each after the warm-up; the mean is taken over the last four.
 .param th={6*tclk}
 .param t0={warm*tclk}
 vsrc VSRC 0 pwl(0 0.1 {t0+th} 0.1 {t0+th+10n} 0.3 {t0+2*th} 0.3 {t0+2*th+10n} {vdd/2}

@@ -60,7 +60,6 @@ cload OUT 0 10p
 * reltol=1e-4 and the 1 Tohm node shunt stay from the search for the "timestep too small" stops.
 * Alone they still stopped 3 of 129 runs; the segmented clock edges and ramps above are the cure.
 * The shunt is 1 pA at 1 V, which droops a held 1.5 pF node by about 3 uV in a low-power period.
-* A deck whose figure does not move at reltol=1e-3 sets it in its own .option line after this
-* include. ngspice keeps the last value given, so that line wins over this one and over the
-* [spice] options that signoff writes at the top of the run.
+* Every deck runs at reltol=1e-4. At 1e-3 the figures did not move, but a whole sign-off run with
+* the extracted core stopped 4 of 123 such runs with "timestep too small" on INP at a clock edge.
 .option method=gear reltol=1e-4 rshunt=1e12

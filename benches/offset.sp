@@ -1,6 +1,5 @@
 * Ormvel input offset
 .include $ROOT/benches/frontend.inc
-.option reltol=1e-3
 
 * OUT repeats every P/Q pair of periods once settled, so the mean over one pair is the mean over
 * eight (offset samples 1 and 2 at tt, both modes).

@@ -1,6 +1,5 @@
 * Ormvel ramp tracking
 .include $ROOT/benches/frontend.inc
-.option reltol=1e-3
 
 * VSRC rises from 0 V to VDD in 100 periods in fast mode and 50 in low-power mode. The steeper
 * low-power ramp adds tracking lag, which makes the test harder.

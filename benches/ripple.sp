@@ -1,6 +1,5 @@
 * Ormvel P/Q ripple at half the clock
 .include $ROOT/benches/frontend.inc
-.option reltol=1e-3
 
 * The measure averages the last four P/Q pairs, all after the warm-up. Eight pairs from a 26-period
 * run read 0.9735 and 0.1579 mV on samples 1 and 2 at reltol=1e-4, four pairs from 20 periods 0.9720

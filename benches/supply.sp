@@ -1,6 +1,5 @@
 * Ormvel supply current
 .include $ROOT/benches/frontend.inc
-.option reltol=1e-3
 
 vsrc VSRC 0 {vdd/2}
 .tran {tmax} {(warm+2)*tclk} 0 {tmax}

@@ -1,10 +1,9 @@
 * Ormvel output swing with the input overdriven
 .include $ROOT/benches/frontend.inc
-.option reltol=1e-3
 
 * VSRC at 0 V for the warm-up and twelve periods, then at VDD for twelve; the mean is taken over
 * the last four of each. OUT still creeps toward the rail at the end of each level (about 2 mV a
-* period at tt, fast, reltol=1e-3), so shorter levels would read a larger gap.
+* period at tt, fast), so shorter levels would read a larger gap.
 .param th={12*tclk}
 .param t1={warm*tclk + th}
 vsrc VSRC 0 pwl(0 0 {t1} 0 {t1+10n} {vdd} {t1+th} {vdd})

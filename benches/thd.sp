@@ -1,6 +1,5 @@
 * Ormvel distortion, 20 kHz and 0.9 Vpp about mid-supply
 .include $ROOT/benches/frontend.inc
-.option reltol=1e-3
 
 * 10 us for the start-up, then one whole signal period analysed: 120 clock periods in fast mode.
 * At tt the result moved by 0.02 dB between one and two analysed periods and between starts at

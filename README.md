@@ -91,22 +91,27 @@ same CI run. The green band is the window in which the error is judged.
 ## Running it
 
 Two commands do all the set-up on a fresh machine of this project's kind (the kit under `PDK_ROOT`,
-ngspice 45, xschem, Yosys and `signoff` on the path):
+ngspice 45, xschem, Yosys, KLayout and `signoff` on the path):
 
 ```
 make ramp-plot    # the whole buffer follows a 0 V to VDD ramp at tt in both modes; plot in build/ramp_tt.png
 make test         # the tests of the project's own scripts
 ```
 
-`make` alone netlists the schematics and synthesises ctrl into `build/`. `make signoff` runs the
-whole sign-off, as CI does through `.ci/run`.
+`make` alone netlists the schematics, synthesises ctrl and draws the core into `build/`. `make rules`
+measures LU.b and the wide-metal spacing on the drawn core, and `make signoff` runs the whole
+sign-off, as CI does through `.ci/run`. Two longer runs stay outside CI: `make crossings` writes
+`doc/notes/crossings.md`, and `make source-sweep` runs the follower bench at ff_hot with a growing
+pin capacitance.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification at the
 corners of `signoff/ormvel.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
 While a row is unmet or a part is not built, it stands in `signoff/pending` with its reason, and
-the run ends SIGNOFF OPEN.
+the run ends SIGNOFF OPEN. `signoff/ormvel.toml` holds every row of the specification, with the
+drawn core extracted (C only). `signoff/core.toml` holds the drawn core alone, with DRC, LVS,
+extraction and its loop margin. CI runs both side by side.
 
 ## Files
 
@@ -114,11 +119,12 @@ the run ends SIGNOFF OPEN.
 |---|---|
 | `xschem/` | leaf schematics, one block a file |
 | `spice/` | `ormvel_core.spice` (both attenuators and the three stages) and `ormvel.spice` (the whole buffer), hand-written |
+| `layout/` | `core.py` (draws `ormvel_core` with the kit's PCells), `rules.py` (LU.b and wide-metal spacing), `plot.py` |
 | `rtl/` | `ormvel_ctrl.sv`, its Yosys script and the script that writes its SPICE netlist |
-| `benches/` | one ngspice deck a figure, the shared front ends and the waveform measurements |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | pytest of the scripts, with their inputs in `tests/cases/` |
-| `doc/` | the design review table, the design notes of each block, the ramp plot and the script that writes the table of results |
+| `benches/` | one ngspice deck a figure, the shared front ends, the waveform measurements and the crossings |
+| `signoff/` | the locked limits, both configurations and the pending list |
+| `tests/` | pytest of the scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design notes of each block, the crossings, plots and the script that writes the table of results |
 
 ## Ports
 

@@ -12,9 +12,9 @@ substrate load then sit on A and VDD, which are driven.
 | X to VDD (r) | PMOS 1u/0.3u | longer L to cut the off-state leakage while the path is active |
 | A to PRE (p) | transmission gate, 4u N and 4u P | the pre-charge has the whole second half period to settle |
 | A to IN (a) | transmission gate, 6u N and 6u P | keeps the pole at A near 23 MHz at ss_cold, mid-rail |
-| X to G (g) | PMOS 1u/0.3u | X stays above 2VDD/3, and G is only the pair gate |
+| X to G (g) | PMOS 0.3u/0.13u | X stays above 2VDD/3, and G is only the pair gate; small, because its turn-off charge lands on G while G floats |
 
-Wire loads of 30 fF on A, 15 fF on X and 10 fF on G are estimates.
+The schematic carries no wire loads, since the drawn core is extracted (layout note).
 
 The charge on X is fixed when reset ends, and at that time A and X both sit at VDD. What the reset
 switches leave on X therefore does not depend on the signal. Charge that the p and a switches leave on A
@@ -95,7 +95,15 @@ units gives at that level.
 - Half-size dummy transmission gates on A, driven in antiphase, raised the hold step on G from 1.2 mV to
   2.3 mV at tt, since the channel charge does not split evenly between A and the pin. We took them out.
 
+- The g switch of 1u/0.3u lifted G by 41 mV at tt and 48 mV at ff_hot during the 4.5 ns in which G
+  floats at each rising edge, which took the pair out of saturation near the top of the range
+  (amplifier note). At 0.3u/0.13u, with the larger pair, the step is 3.2 and 3.5 mV.
+- The hold sink of the phase driver has its gate on VBN, and its drain jumps when the ramp switch
+  closes at every falling edge. Through Cgd it kicked VBN by 1.9 mV, which reached OUT as a 2 mV dip.
+  The sink's gate now sits behind a 0.15u/10u NMOS channel (about 0.5 Mohm) and 1 pF of cap_cmim.
+  The hold time is set by DC and did not move.
+
 ## Open points
 
-- The mismatch runs above are four samples, run by hand. The ripple row needs the whole buffer.
+- The mismatch runs above are four samples of a scratch run. The ripple row runs on the whole buffer.
 - Leakage drains X by up to 0.4 mV over a low-power period at ff_hot. It is common to both attenuators.

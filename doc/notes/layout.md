@@ -2,7 +2,7 @@
 
 `ormvel_core` is drawn by `layout/core.py` from the kit's PCells (library SG13_dev) and straight
 wires. The script reads every W, L, ng and every capacitor and resistor size from the leaf netlists
-in `build/xschem/`, so a resized device needs no edit. Placement is given by hand in one table per
+in `build/xschem/`, so a resized device needs no edit. Placement is written out in one table per
 leaf, which names each instance and its row and order. The script stops when a table misses an
 instance of the netlist or names one that is not there. `make layout` writes
 `build/gds/ormvel_core.gds` and the LVS schematic `build/lvs/ormvel_core.spice`, and `make layout-plot`
