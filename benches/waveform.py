@@ -76,24 +76,31 @@ def source_steps(time, source, smallest=0.15, largest=0.25):
     return steps
 
 
-def settling_times(time, source, output, clock, band=2e-3):
-    """Time from each 0.2 V source edge after which the output stays within band of its final value.
+def step_levels(time, source, output, clock):
+    """Each 0.2 V source step with its level: (edge, size, stop, final, period).
 
-    The final value is the output's mean over the last two clock periods before the next edge
-    (or the end of the run).
+    The level lasts until the next source edge (or the end of the run), and its final value is the
+    output's mean over the last two clock periods of it.
     """
     period = clock_period(rising_edges(time, clock, 0.5 * (clock.max() + clock.min())))
     steps = source_steps(time, source)
     if not steps:
         raise MeasureError("no 0.2 V step in the source")
     all_edges = [edge for edge, _ in source_steps(time, source, 0.01, 10.0)]
-    results = []
+    levels = []
     for edge, size in steps:
         later = [other for other in all_edges if other > edge]
         stop = later[0] if later else time[-1]
         if stop - edge < 3 * period:
             raise MeasureError(f"the level after {edge:.4g} s is held for under three periods")
-        final = mean_between(time, output, stop - 2 * period, stop)
+        levels.append((edge, size, stop, mean_between(time, output, stop - 2 * period, stop), period))
+    return levels
+
+
+def settling_times(time, source, output, clock, band=2e-3):
+    """Time from each 0.2 V source edge after which the output stays within band of its final value."""
+    results = []
+    for edge, size, stop, final, _ in step_levels(time, source, output, clock):
         window = (time >= edge) & (time <= stop)
         outside = np.nonzero(np.abs(output[window] - final) > band)[0]
         if len(outside) == 0:
@@ -114,18 +121,8 @@ def level_excursions(time, source, output, clock):
     This is the window whose mean is the final value of settling_times, so the figure is what the
     clock edges still move the output once it has settled; (edge, excursion) pairs.
     """
-    period = clock_period(rising_edges(time, clock, 0.5 * (clock.max() + clock.min())))
-    steps = source_steps(time, source)
-    if not steps:
-        raise MeasureError("no 0.2 V step in the source")
-    all_edges = [edge for edge, _ in source_steps(time, source, 0.01, 10.0)]
     results = []
-    for edge, _ in steps:
-        later = [other for other in all_edges if other > edge]
-        stop = later[0] if later else time[-1]
-        if stop - edge < 3 * period:
-            raise MeasureError(f"the level after {edge:.4g} s is held for under three periods")
-        final = mean_between(time, output, stop - 2 * period, stop)
+    for edge, _, stop, final, period in step_levels(time, source, output, clock):
         inside = (time >= stop - 2 * period) & (time <= stop)
         results.append((edge, float(np.max(np.abs(output[inside] - final)))))
     return results

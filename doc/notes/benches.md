@@ -132,3 +132,12 @@ follow, every level settled within 0.003 mV of its final mean two periods after 
 mode at 1e-4 and in low-power mode at 1e-3 with 50 ns. The first level of follow, whose window
 starts at period 8 in fast mode, still holds start-up (period 8 read -1.177 mV against -0.827 mV
 later at tt), and at ss_cold period 8 of the offset deck was 6 mV from its final value.
+
+**Back to reltol=1e-4.** The pairs above were taken on the schematic core. The first whole sign-off
+run with the extracted core and the benches at 1e-3 (clean clone of commit 638fb93) stopped four
+runs with "timestep too small" on INP at a clock edge: ramp at tt in fast mode, offset samples 2 and
+one more in low-power mode, and ripple sample 30. A crossing run of follow at 1e-3 had stopped the
+same way. Every deck is back at 1e-4, and the shorter runs, the 50 ns step limit in low-power mode
+and the warm-up stay. The warm-up itself grew with Cc at 3.5 pF to 14 periods in fast mode and 5 in
+low-power mode, because OUT leaves the upper rail later after power-up. The closing figures of run
+time are in the README.
