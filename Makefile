@@ -93,7 +93,7 @@ ramp-plot: deps all
 # the commit checked out; run it on the commit that the sign-off ran.
 doc-plot:
 	$(PYTHON) benches/plot_ramp.py build/signoff/ormvel/spec/ramp doc/ramp_tt.png \
-		"Ramp at tt, schematic, from the sign-off run of commit $$(git rev-parse --short HEAD)"
+		"Ramp at tt, core extracted, from the sign-off run of commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -44,7 +44,7 @@ def main(bench_folder, output, corner="tt", title=None):
         bottom.set_ylim(-25, 25)
         bottom.set_ylabel("OUT - VSRC (mV)")
         bottom.set_xlabel("time (us)")
-    figure.suptitle(title or f"Ramp at {corner}, schematic", fontsize=10)
+    figure.suptitle(title or f"Ramp at {corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

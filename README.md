@@ -26,67 +26,105 @@ section II.C, scheme 1.
 
 ## Results
 
-The figures below come from the CI sign-off run of commit 7939efc (`.ci/run`, which calls
-`signoff run signoff/ormvel.toml`) on 25 December 2026. Every figure is from the schematic
-netlists, since the core is not drawn yet, with ctrl simulated as kit standard cells. The table was
-written by `doc/results_table.py` from that run's `values.csv` and `report.json`. The column
-"judged" is the figure that the sign-off holds to the limit (the worst value, or the sigma of the
-samples for `offset_sigma`). The ripple row gives the range over its 30 samples at tt.
+The figures below come from a clean-clone run of `.ci/run` on commit 7654755 on 25 December 2026
+(`signoff run signoff/ormvel.toml` and `signoff run signoff/core.toml` side by side). The core
+(both attenuators and the three stages) is drawn by `layout/core.py` and simulated as its C-only
+extraction, and the bias and the phase driver are schematics, with ctrl as kit standard cells. The
+table was written by `doc/results_table.py` from that run's `values.csv` and `report.json`; its
+netlist column repeats what signoff writes there, which says schematic whenever any block of the
+deck is a schematic. The column "judged" is the figure that the sign-off holds to the limit (the
+worst value, or the sigma of the samples for `offset_sigma`). The ripple row gives the range over
+its 30 samples at tt.
 
-| row | limit | judged | tt fast | tt low-power | ss_cold fast | ss_cold low-power | ff_hot fast | ff_hot low-power |
-|---|---|---|---|---|---|---|---|---|
-| track_tt | at most 20 mV | 6.054 | 6.054 | 3.105 |  |  |  |  |
-| track | at most 20 mV | 8.072 | 6.054 | 3.105 | 8.072 | 3.261 | 6.504 | 3.823 |
-| follower_error | at most 20 mV | 2.233 | 1.51 | 1.304 | 1.411 | 1.288 | 2.233 | 1.809 |
-| rail_gap | at most 80 mV | 22.16 | 18.46 | 6.491 | 22.16 | 6.168 | 15.75 | 7.641 |
-| offset_sigma | at most 10 mV | 8.152 | 8.152 (sigma, 30 samples) | 7.497 (sigma, 30 samples) |  |  |  |  |
-| ripple | at most 2 mV | 1.218 | 0.0696 to 1.218 (30 samples) |  |  |  |  |  |
-| phase_margin | at least 55 deg | 68.63 | 79.52 | 70.66 | 71.64 | 73.01 | 78.25 | 68.63 |
-| settle_fast | at most 2 us | 3.637 | 0.6397 |  | 0.7005 |  | 3.637 |  |
-| settle_lp | at most 20 us | 3.021 |  | 2.35 |  | 3.021 |  | 2.252 |
-| idd_fast | at most 160 uA | 69.94 | 69.94 |  |  |  |  |  |
-| idd_lp | at most 35 uA | 21.65 |  | 21.65 |  |  |  |  |
-| startup | at most 20 us | 8.585 | 8.315 | 8.095 | 8.585 | 8.255 | 8.01 | 7.8 |
-| thd (stretch) | at most -60 dBc | -52.97 | -52.97 |  |  |  |  |  |
-| noise (stretch) | at most 150 uV | 158.2 | 150.1 | 146.4 | 151.8 | 154.8 | 158.2 | 147.8 |
-| phase_gg_gap | at least 2 ns | 4.54 | 4.956 | 4.96 | 6.257 | 6.26 | 4.54 | 4.55 |
-| phase_rpa_gap | at least 1 ns | 1.66 | 1.899 | 1.9 | 2.512 | 2.51 | 1.665 | 1.66 |
-| phase_d_margin | at least 1 ns | 1.975 | 2.13 | 2.13 | 2.575 | 2.58 | 1.975 | 1.98 |
-| phase_hold | at least 25 ns | 29.2 | 40.87 | 132.5 | 57.07 | 187.8 | 29.2 | 92.75 |
+| row | limit | judged | netlist | tt fast | tt low-power | ss_cold fast | ss_cold low-power | ff_hot fast | ff_hot low-power |
+|---|---|---|---|---|---|---|---|---|---|
+| track_tt | at most 20 mV | 10.52 | schematic | 10.52 | 4.353 |  |  |  |  |
+| track | at most 20 mV | 19.46 | schematic | 10.52 | 4.353 | 9.226 | 5.345 | 19.46 | 4.808 |
+| follower_error | at most 20 mV | 2.098 | schematic | 1.326 | 1.261 | 1.249 | 1.273 | 2.098 | 1.753 |
+| rail_gap | at most 80 mV | 13.45 | schematic | 11.49 | 5.573 | 11.61 | 6.416 | 13.45 | 7.027 |
+| offset_sigma | at most 10 mV | 3.814 | schematic | 3.814 (sigma, 30 samples) | 3.724 (sigma, 30 samples) |  |  |  |  |
+| ripple | at most 2 mV | 1.574 | schematic | 0.3928 to 1.574 (30 samples) |  |  |  |  |  |
+| phase_margin | at least 55 deg | 61.46 | schematic | 70.62 | 65.22 | 64.62 | 69.22 | 67.47 | 61.46 |
+| settle_fast | at most 2 us | 0.8793 | schematic | 0.7686 |  | 0.8793 |  | 0.7301 |  |
+| settle_lp | at most 20 us | 6.257 | schematic |  | 2.597 |  | 6.257 |  | 2.483 |
+| idd_fast | at most 160 uA | 74.26 | schematic | 74.26 |  |  |  |  |  |
+| idd_lp | at most 35 uA | 22.03 | schematic |  | 22.03 |  |  |  |  |
+| startup | at most 20 us | 8.585 | schematic | 8.315 | 8.095 | 8.585 | 8.255 | 8.01 | 7.8 |
+| thd (stretch) | at most -60 dBc | -51.19 | schematic | -51.19 |  |  |  |  |  |
+| noise (stretch) | at most 150 uV | 93.27 | schematic | 83.72 | 86.61 | 85.8 | 93.27 | 89.1 | 87.68 |
+| phase_gg_gap | at least 2 ns | 4.549 | schematic | 4.969 | 4.98 | 6.268 | 6.27 | 4.549 | 4.56 |
+| phase_rpa_gap | at least 1 ns | 1.66 | schematic | 1.9 | 1.9 | 2.512 | 2.51 | 1.664 | 1.66 |
+| phase_d_margin | at least 1 ns | 1.975 | schematic | 2.129 | 2.12 | 2.575 | 2.57 | 1.975 | 1.98 |
+| phase_hold | at least 25 ns | 28.76 | schematic | 40.62 | 131.6 | 56.86 | 187.1 | 28.76 | 89.98 |
+
+`signoff/core.toml` ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck,
+an LVS match of 88 devices and 25 ports, C-only extraction, the planted layout fault caught by DRC,
+and the loop margin on the core alone met at every corner (61.5 deg worst, at ff_hot in low-power mode). The core measures 989 um by
+189 um (0.187 mm2). `make rules` found no LU.b or wide-metal spacing fault on it.
 
 Missed, or not built yet, and on the pending list (`signoff/pending`):
 
-- `settle_fast` is missed at ff_hot: 3.64 us against 2 us (0.64 us at tt, 0.70 us at ss_cold).
-  At VDD - 0.1 V the clock edges move OUT by +2.5 mV and -1.8 mV around its mean every period, so
-  OUT never stays inside the 2 mV band.
-- The stretch rows are printed and gate nothing. THD is -52.97 dBc at tt in fast mode against a goal of -60 dBc, and
-  the noise estimate reaches 158.2 uV at ff_hot in fast mode against 150 uV.
-- Not built yet: the drawn and extracted core with its own configuration (the rows specified on
-  the extracted core run on the schematic until then), the real-number model and its bench, READY,
-  the logic bench, reset test and OpenROAD flow of ctrl, the four planted faults and the datasheet.
+- `ci_time`: the run took 50.5 minutes on 8 cores with 18,306 s of user CPU, against 30
+  minutes and 10,000 s. Every deck runs at reltol=1e-4, because 1e-3 stopped 4 runs of a whole
+  sign-off with "timestep too small" on INP, and the 14-period warm-up after the slow power-up takes
+  most of each fast-mode offset and ripple run.
+- `crossing_margin`: 49.3 deg at ss, 0 C, 1.08 V with the passives at bcs (crossings note). A
+  larger Cc mended it and failed the ramp row, so Cc stayed at 2.5 pF.
+- The ramp rows are met, but their worst point is the window's opening at VSRC = 0.1 V in fast
+  mode, where OUT is still leaving the lower rail (19.6 mV at ff_hot, against 20 mV). One clock
+  period later the error is under 7 mV.
+- The stretch row thd is missed (-51.2 dBc at tt in fast mode against -60 dBc) and gates nothing. The
+  noise row is met (93.3 uV at worst against 150 uV), an estimate from `.noise`.
+- Not built yet: the real-number model and its bench, READY, the logic bench, reset test and
+  OpenROAD flow of ctrl, the model's circuit fault, the logic fault and the datasheet.
 
-Figures printed beside the judged ones, from the logs of the same run, at tt:
+Figures printed beside the judged ones, from the logs of the same run:
 
 | figure | fast mode | low-power mode |
 |---|---|---|
-| loop crossover at OUT = 0.1 V, VDD/2, VDD - 0.1 V | 1.38, 2.18, 2.45 MHz | 0.37, 0.44, 0.65 MHz |
-| loop gain-bandwidth at the same levels | 4.1, 6.5, 7.3 MHz | 1.1, 1.3, 1.9 MHz |
-| loop DC gain at the same levels | 63.2, 69.2, 70.8 dB | 62.0, 65.2, 70.8 dB |
-| phase margin at the same levels | 90.5, 79.5, 79.6 deg | 89.1, 79.1, 70.7 deg |
-| OUT - VSRC at the loop bench's operating point | -0.93, -1.22, -1.41 mV | -0.76, -1.10, -1.26 mV |
-| supply current at the loop bench's operating point (load included) | 37.9, 65.5, 96.5 uA | 9.9, 21.2, 54.1 uA |
-| bias current of the probe unit on VBN (loop bench) | 1.18 uA | 0.35 uA |
-| peak OUT glitch around the pre-charges, 30 samples, VSRC at 0.1 V | 0.66 to 0.96 mV | not run |
-| peak dip at the INP pin in the same runs | 374 to 380 mV | not run |
-| bias start-up, ramped copy and zero-current copy | 8.32 us, 0.33 us | 8.10 us, 0.88 us |
-| rising CLK to D, to the first phase, margin | 0.24, 2.37, 2.13 ns | 0.24, 2.37, 2.13 ns |
-| hold of the active path around each pre-charge | 40.9 ns | 132.5 ns |
+| loop crossover at OUT = 0.1 V, VDD/2, VDD - 0.1 V, tt | 1.10, 1.81, 2.05 MHz | 0.29, 0.35, 0.53 MHz |
+| loop DC gain at the same levels, tt | 64.1, 70.0, 71.6 dB | 62.3, 65.4, 71.0 dB |
+| phase margin at the same levels, tt | 86.4, 72.2, 70.6 deg | 85.1, 75.7, 65.2 deg |
+| OUT - VSRC at the loop bench's operating point, tt | -0.91, -1.16, -1.32 mV | -0.76, -1.08, -1.23 mV |
+| largest OUT move about its final value over the last two periods of a settled level (`edge_mv`), tt, ss_cold, ff_hot | 1.12, 0.91, 1.29 mV | 0.73, 0.64, 0.84 mV |
+| mean current into the INP pin at VSRC = 0.1 V, 0.3 V, VDD/2, VDD - 0.3 V, VDD - 0.1 V, tt (negative: out of the pin) | -4.76, -3.86, -2.56, -1.27, -0.43 uA | -0.48, -0.39, -0.25, -0.13, -0.04 uA |
+| peak OUT move around the pre-charges, 30 samples, VSRC at 0.1 V | 0.70 to 0.87 mV | not run |
+| peak move of the INP pin in the same runs (`pin_dip_mv`) | 336 to 342 mV | not run |
+| bias start-up, ramped copy and zero-current copy, tt | 8.32 us, 0.33 us | 8.10 us, 0.88 us |
+| hold of the active path around each pre-charge, tt | 40.6 ns | 131.6 ns |
 | kT/C sampling noise of the attenuators, estimate, 0.5 Hz to 10 kHz | 12.9 uV | 40.7 uV |
+
+The G step at the rising clock edge fell from 40.6 mV to 3.2 mV at tt and from 47.8 mV to 3.5 mV at
+ff_hot with VSRC at VDD - 0.1 V (scratch runs on the schematic, amplifier note). The offset split by
+device, the noise sources and the crossings are in `doc/notes/amplifier.md` and
+`doc/notes/crossings.md`.
 
 ![Ramp at tt in both modes](doc/ramp_tt.png)
 
 The plot (`doc/ramp_tt.png`) was drawn by `benches/plot_ramp.py` from the ramp runs at tt of the
-same CI run. The green band is the window in which the error is judged.
+same run. The green band is the window in which the error is judged.
+
+## Input source
+
+Each attenuator path leaves reset with A at VDD and is then pre-charged from INP, so every
+pre-charge moves about C1 C2 / (C1 + C2) (VDD - VIN) of charge through the pin, for both
+attenuators. A mean current of 4.8 uA flows out of the pin at 0.1 V in fast mode (0.48 uA in
+low-power mode), falling to 0.4 uA at VDD - 0.1 V, and each pre-charge kicks the pin by a few
+hundred millivolts. The kick must die away within the hold around the pre-charge (27.5 ns at the
+shortest, ff at 1.08 V and 70 C). The follower error therefore depends on the source's time
+constant as well as its resistance. `make source-sweep` on commit a0f39c8 (follow at ff_hot in fast
+mode, 1 kohm, follow then at reltol=1e-3 and with Cc at 3.5 pF) gave:
+
+| pin capacitance | time constant | follower error |
+|---|---|---|
+| 2 pF | 2 ns | 2.05 mV |
+| 20 pF | 20 ns | 1.92 mV |
+| 200 pF | 200 ns | 3.30 mV |
+| 500 pF | 500 ns | 13.9 mV |
+| 1 nF | 1 us | 63.9 mV, over the 20 mV limit |
+
+The rows hold up to a source time constant of 500 ns in that run. At 500 ns and above the pin
+itself no longer settles within the bench's 3 us level, which makes up part of the error.
 
 ## Running it
 

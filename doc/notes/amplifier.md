@@ -14,7 +14,7 @@ gates between 2VDD/3 + 33 mV and VDD - 33 mV, so a plain NMOS pair serves the wh
 | input | NMOS mirror | 1.5u/6u | the gain device's current density, so Z1 rests where the mirror's diode does |
 | gain | common source | 5u/1u | 20 times the mirror's W/L at 20 times its current |
 | gain | load | ten 4u/2u units | 10 uA fast, 2.5 uA low-power |
-| gain | Cc, Rc | 3.5 pF, 37 kohm | crossover 0.7 to 2 MHz in fast mode; zero near the 1.6 MHz load pole; margin at slow transistors with fast passives |
+| gain | Cc, Rc | 2.5 pF, 37 kohm | crossover 1 to 2.6 MHz in fast mode; zero near the 1.6 MHz load pole |
 | output | PMOS, NMOS | 96u/0.2u, 32u/0.2u, 8 fingers | about 30 uA each at rest, 60 uA at 0.1 V from a rail |
 | output | replica | 16u/0.2u, 5.3u/0.2u | one sixth of the output devices |
 | output | R1, R2, replica | 47 + 156 kohm each side | 156 kohm segments bypassed in fast mode |
@@ -94,7 +94,7 @@ The fold sources weigh more than the pair (dOUT/dVth of 3.3 against 3.0), becaus
 the pair's current in moderate inversion. The mirror did not grow four times like the others: its
 gate capacitance sets the pole at M, and 2u/8u cost up to 5 degrees of margin at ff_hot. The larger
 pair and mirror cost about 6 degrees in all, which Cc of 2.5 pF (from 2 pF) bought back at the
-three corners. The crossings then asked for 3.5 pF (see below). Beta
+three corners. Beta
 mismatch, the attenuators' capacitor ratios and switch charge are not in this split. The 30-sample
 row at tt is the figure that counts, and its result is in the README.
 
@@ -142,27 +142,26 @@ straight onto OUT. Shields in the layout took `edge_mv` to 1.1 mV at tt and 1.3 
 `ts_us` to 0.77 and 0.73 us (scratch settle runs in fast mode on commit bda2022, Cc 2.5 pF). The
 layout note has the couplings before and after.
 
-**Margin at slow transistors with fast passives.** `make crossings` at ss, 0 C and 1.08 V with the
-passives at bcs read 49.3 degrees in fast mode with OUT at VDD - 0.1 V (55.2 at VDD/2), against 64.6
-at ss_cold, where the passives are at wcs. From wcs to bcs both Cc and Rc fall by 18%, so the
-crossover rises by a quarter while the slow output stage keeps its poles. Scratch runs of that
-crossing's extracted loop deck gave 49.3, 56.4 and 61.3 degrees with Cc of 2.5, 3.0 and 3.5 pF, and
-the worst low-power crossing (ff, 0 C, 1.32 V) went from 59.2 to 66.8 degrees. Cc is now 3.5 pF.
+**Margin at slow transistors with fast passives (open).** `make crossings` at ss, 0 C and 1.08 V
+with the passives at bcs read 49.3 degrees in fast mode with OUT at VDD - 0.1 V, against 64.6 at
+ss_cold, where the passives are at wcs. Cc of 3.5 pF mended the margin but failed the ramp row at
+the window's start, so Cc is back at 2.5 pF and the crossing stands on the pending list. The
+crossings note gives both runs.
 
-## Open failures
+## Results and open points
 
-**Clock-edge glitch near the top rail at ff_hot (not fixed).** The `settle` bench at ff_hot in
-fast mode reads 3.64 us against 2 us, while every other step at that corner settles in 0.35 us to
-0.64 us. The slow one is the step to VDD - 0.1 V. There OUT moves every period by +2.5 mV around
-the rising CLK edge and -1.8 mV around the falling one, about its mean, so it never stays inside
-the 2 mV band. The time read is that of the last excursion past the band before the level ends.
-Around the falling edges the excursion is under 1 mV at tt with VSRC at 0.1 V (`ripple`). We have not yet split it into
-switch injection at the path change and the pre-charge kick, nor found why it grows near the top
-rail at ff_hot, where the output PMOS carries the load and the crossover is highest. The waveform
-is from the CI sign-off run of commit 7939efc; the row is on the pending list.
+In the clean-clone sign-off run of commit 7654755 (core extracted):
 
-**Offset twice its budget (not fixed, limit met).** The plan gave 4 mV sigma at the input for the
-pair and mirror. The 30-sample run reads 8.15 mV sigma in fast mode and 7.50 mV in low-power mode
-(CI sign-off run of commit 7939efc), under the 10 mV limit with little margin. The split between
-the pair, the NMOS mirror, the fold sources and the attenuators' switch injection has not been
-measured, so no device has been resized for it yet.
+- `settle_fast` reads 0.73 to 0.88 us and `settle_lp` 2.5 to 6.3 us over the corners. `edge_mv`
+  reads 0.64 to 1.29 mV, under the 2 mV band but not yet at the 0.5 mV that we aim for. What is left comes from
+  couplings onto A and INP that the layout note lists, and from the a switch's charge, which splits
+  differently between A and INP (plus attenuator) and A and OUT (minus attenuator).
+- The offset sigma at tt is 3.81 mV in fast mode and 3.72 mV in low-power mode over 30 samples,
+  near the 4 mV budget.
+- The ramp rows are met, but their worst point is the window's opening at VSRC = 0.1 V in fast mode
+  (19.6 mV at ff_hot, 10.5 mV at tt), where OUT is still leaving the lower rail after the ramp's
+  start at 0 V. The first stage slews Cc at 1 uA / 2.5 pF, 0.4 V/us. A larger tail current, with Cc
+  scaled to keep the crossover, would shorten this and the power-up (the benches wait 14 periods
+  in fast mode), and would leave room for the Cc that the crossing margin asks for.
+
+The loop table above was taken on the first schematic and is kept for the history of the margin.
