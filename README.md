@@ -70,9 +70,9 @@ Missed, or not built yet, and on the pending list (`signoff/pending`):
   most of each fast-mode offset and ripple run.
 - `crossing_margin`: 49.3 deg at ss, 0 C, 1.08 V with the passives at bcs (crossings note). A
   larger Cc mended it and failed the ramp row, so Cc stayed at 2.5 pF.
-- The ramp rows are met, but their worst point is the window's opening at VSRC = 0.1 V in fast
-  mode, where OUT is still leaving the lower rail (19.6 mV at ff_hot, against 20 mV). One clock
-  period later the error is under 7 mV.
+- Met with little margin, so not on the list: the ramp rows, whose worst point is the window's
+  opening at VSRC = 0.1 V in fast mode, where OUT is still leaving the lower rail (19.5 mV at
+  ff_hot, against 20 mV). One clock period later the error is under 7 mV.
 - The stretch row thd is missed (-51.2 dBc at tt in fast mode against -60 dBc) and gates nothing. The
   noise row is met (93.3 uV at worst against 150 uV), an estimate from `.noise`.
 - Not built yet: the real-number model and its bench, READY, the logic bench, reset test and

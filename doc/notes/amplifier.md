@@ -159,7 +159,7 @@ In the clean-clone sign-off run of commit 7654755 (core extracted):
 - The offset sigma at tt is 3.81 mV in fast mode and 3.72 mV in low-power mode over 30 samples,
   near the 4 mV budget.
 - The ramp rows are met, but their worst point is the window's opening at VSRC = 0.1 V in fast mode
-  (19.6 mV at ff_hot, 10.5 mV at tt), where OUT is still leaving the lower rail after the ramp's
+  (19.5 mV at ff_hot, 10.5 mV at tt), where OUT is still leaving the lower rail after the ramp's
   start at 0 V. The first stage slews Cc at 1 uA / 2.5 pF, 0.4 V/us. A larger tail current, with Cc
   scaled to keep the crossover, would shorten this and the power-up (the benches wait 14 periods
   in fast mode), and would leave room for the Cc that the crossing margin asks for.
