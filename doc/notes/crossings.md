@@ -3,8 +3,9 @@
 Each block's shortest bench was run once at each crossing below, with the core extracted and the
 bias and phase driver as schematics, by `make crossings` on commit bda2022 (Cc 2.5 pF). In that
 run follow and swing were at reltol=1e-3, the fast-mode warm-up was 10 periods, and swing's low
-level began at power-up. A figure that misses its limit is marked with an asterisk. The table was
-written by `benches/crossings_table.py` from that run's `values.csv`.
+level began at power-up. A figure that misses its limit is marked with an asterisk. The tables are
+those that `benches/crossings_table.py` wrote from that run's `values.csv`; the text under "Misses"
+and the last section were added to them, and a new `make crossings` writes the tables alone.
 
 | crossing | conditions |
 |---|---|
