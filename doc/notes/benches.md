@@ -138,6 +138,7 @@ run with the extracted core and the benches at 1e-3 (clean clone of commit 638fb
 runs with "timestep too small" on INP at a clock edge: ramp at tt in fast mode, offset samples 2 and
 one more in low-power mode, and ripple sample 30. A crossing run of follow at 1e-3 had stopped the
 same way. Every deck is back at 1e-4, and the shorter runs, the 50 ns step limit in low-power mode
-and the warm-up stay. The warm-up itself grew with Cc at 3.5 pF to 14 periods in fast mode and 5 in
-low-power mode, because OUT leaves the upper rail later after power-up. The closing figures of run
+and the warm-up stay. The warm-up itself grew to 14 periods in fast mode and 5 in low-power mode while
+Cc was 3.5 pF, because OUT left the upper rail later after power-up. Cc is back at 2.5 pF and the
+longer warm-up was kept, which costs CPU in every fast-mode run. The closing figures of run
 time are in the README.
