@@ -10,13 +10,17 @@
 .csparam supply={vdd}
 
 * WARM-UP
-* OUT sits at the upper rail after power-up until the bias, FASTS and then the first stage's slewing
-* of Cc have happened. With Cc at 3.5 pF the period means of OUT - VSRC in the offset deck were
-* steady from period 11 at tt and period 13 at ss_cold in fast mode, and from period 5 at ss_cold in
-* low-power mode, so measures start after warm periods. Cc is back at 2.5 pF, which slews faster, and
-* the warm-up was kept.
-.param warm={fast > 0.5 ? 14 : 5}
+* OUT sits at the upper rail after power-up until the bias has started, FASTS has risen and the first
+* stage has slewed Cc. In scratch runs of the offset deck on the extracted core (VSRC at VDD/2, no
+* mismatch) the period means of OUT - VSRC were steady within 0.15 mV from period 9 at tt, period 12
+* at ss_cold and period 7 at ff_hot in fast mode, and from period 4 at every corner in low-power
+* mode. The ripple deck (VSRC at 0.1 V, samples 1, 7 and 30) was steady from period 10 at tt.
+* Measures start after warm periods; warm_tt serves the decks that run at tt alone (offset, ripple,
+* supply).
+.param warm={fast > 0.5 ? 12 : 4}
+.param warm_tt={fast > 0.5 ? 10 : 4}
 .csparam warm={warm}
+.csparam warm_tt={warm_tt}
 vdd VDD 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
 vss VSS 0 0
 vddclk VDDCLK 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
@@ -39,7 +43,9 @@ vclk9 clk9 0 pulse(0 {vdd/10} {tclk/4+0.9n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
 xclkbuf CLK CLKSRC VDDCLK VSS sg13g2_buf_2
 vfast FASTSRC 0 pwl(0 0 10n {0.05*fast*vdd} 20n {0.10*fast*vdd} 30n {0.15*fast*vdd} 40n {0.20*fast*vdd} 50n {0.25*fast*vdd} 60n {0.30*fast*vdd} 70n {0.35*fast*vdd} 80n {0.40*fast*vdd} 90n {0.45*fast*vdd} 100n {0.50*fast*vdd} 110n {0.55*fast*vdd} 120n {0.60*fast*vdd} 130n {0.65*fast*vdd} 140n {0.70*fast*vdd} 150n {0.75*fast*vdd} 160n {0.80*fast*vdd} 170n {0.85*fast*vdd} 180n {0.90*fast*vdd} 190n {0.95*fast*vdd} 200n {fast*vdd})
 rfast FASTSRC FAST 1k
-vrst RST_N 0 pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdd})
+* RST_N rises in ten 100 ps segments like the clock: with one 1 ns edge a scratch offset run at
+* ff_hot stopped with "timestep too small" at the release.
+vrst RST_N 0 pwl(0 0 {2*tclk} 0 {2*tclk+0.1n} {0.1*vdd} {2*tclk+0.2n} {0.2*vdd} {2*tclk+0.3n} {0.3*vdd} {2*tclk+0.4n} {0.4*vdd} {2*tclk+0.5n} {0.5*vdd} {2*tclk+0.6n} {0.6*vdd} {2*tclk+0.7n} {0.7*vdd} {2*tclk+0.8n} {0.8*vdd} {2*tclk+0.9n} {0.9*vdd} {2*tclk+1n} {1*vdd})
 
 * SOURCE AND PIN
 rsrc VSRC INP 1k
@@ -61,6 +67,12 @@ cload OUT 0 10p
 * reltol=1e-4 and the 1 Tohm node shunt stay from the search for the "timestep too small" stops.
 * Alone they still stopped 3 of 129 runs; the segmented clock edges and ramps above are the cure.
 * The shunt is 1 pA at 1 V, which droops a held 1.5 pF node by about 3 uV in a low-power period.
-* Every deck runs at reltol=1e-4. At 1e-3 the figures did not move, but a whole sign-off run with
-* the extracted core stopped 4 of 123 such runs with "timestep too small" on INP at a clock edge.
-.option method=gear reltol=1e-4 rshunt=1e12
+* Every deck runs at reltol=1e-4: at 1e-3 a whole sign-off run with the extracted core stopped 4 of
+* 123 runs with "timestep too small" on INP at a clock edge. The time step is set by trtol=100 (the
+* kit's default is 7), which keeps Newton's tolerance and lets the truncation error grow between
+* edges. Pairs at tt in fast mode from the clean-clone run of commit 7654755, trtol 7 against 100:
+* ripple sample 1 pp_mv 1.2437 against 1.2398 and 131 s against 76 s; settle edge_mv 1.1159 against
+* 1.1246, ts_us 0.7686 against 0.7697, 373 s against 202 s. At trtol=200 the ramp (err_mv 10.517
+* against 10.541, 600 s against 275 s) and THD (-51.19 dBc both) still held, but the divider of the
+* phase_timing deck, whose clock has one 1 ns edge, missed a toggle, so no deck goes beyond 100.
+.option method=gear reltol=1e-4 rshunt=1e12 trtol=100

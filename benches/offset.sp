@@ -2,15 +2,15 @@
 .include $ROOT/benches/frontend.inc
 
 * OUT repeats every P/Q pair of periods once settled, so the mean over one pair is the mean over
-* eight (offset samples 1 and 2 at tt, both modes).
+* eight (offset samples 1 and 2 at tt, both modes). The deck runs at tt alone, so it waits warm_tt.
 vsrc VSRC 0 {vdd/2}
-.tran {tmax} {(warm+2)*tclk} 0 {tmax}
+.tran {tmax} {(warm_tt+2)*tclk} 0 {tmax}
 .save v(VSRC) v(OUT)
 
 .control
 run
 let error = v(OUT) - v(VSRC)
-let t1 = warm*period
+let t1 = warm_tt*period
 let t2 = t1 + 2*period
 meas tran vos avg error from=$&t1 to=$&t2
 let vos_mv = 1000 * vos
