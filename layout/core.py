@@ -15,7 +15,8 @@ SCBA = {
     'ormvel_scba_a': ('mos', [
         ('nmos', ['XM3', 'XM5', 'XM12', 'XM10']),
         ('pmos', ['XM1', 'XM4', 'XM6', 'XM13', 'XM11', 'XM8']),
-    ], ['a_p', 'VDD', 'a_q'], ['VSS'], [
+    ], ['a_p', 'VDD', 'a_q'], ['VSS', 'AP', 'APB', 'AQ', 'AQB', 'PP', 'PPB', 'PQ', 'PQB', 'RPB', 'RQB',
+                               'VSS', 'IN', 'VSS', 'PRE', 'VSS'], [
         ['a_p', 'VSS', 'PRE', 'IN', 'VSS', 'a_q', 'VSS'],
         ['a_p', 'VDD', 'PRE', 'IN', 'VDD', 'a_q', 'VDD'],
     ]),
@@ -31,6 +32,11 @@ SCBA = {
         ['x_p', 'VDD', 'G', 'VDD', 'x_q', 'VDD'],
     ]),
 }
+
+# In the switch block the phase spines come first and VSS guard spines stand between them, IN and
+# PRE. In alphabetical order IN ran beside PP and AQB and PRE beside PQB and RPB, about 4 fF each
+# over the block's height; in the minus attenuator IN is FB, so each pre-charge and hold edge
+# kicked OUT by up to 0.7 mV in one path's periods and not in the other's.
 
 # Leaf channels from the blocks upwards. A supply named between two nets is a shield track that is
 # tied to every spine of that supply it crosses.
@@ -349,6 +355,7 @@ def mos_block(name, rows, devices, exported, right=(), first=(), bands=()):
                 for guard, gx in guards:
                     if guard == net:
                         via(cell, 'Via3', gx, ty)
+                        xs.append(gx)
                 half = track_width(net) / 2
                 rect(cell, 'Metal3', min(xs) - 0.3, ty - half, max(xs) + 0.3, ty + half)
                 if band is drain_y:
@@ -591,6 +598,39 @@ def join(cell, net, xs, y, ends=()):
     rect(cell, 'Metal3', min(span) - 0.3, y - half, max(span) + 0.3, y + half)
 
 
+# Z1 crosses the attenuator between the input and gain leaves, and every phase-line spine of that
+# attenuator crossed its track. The r and g lines have no complement in the attenuator, so each
+# edge put about 0.1 fF x 1.2 V onto Z1, whose fast capacitance is about 0.15 pF with Rc between
+# it and K, and OUT moved by about 0.8 mV at every falling clock edge. Such a net runs on Metal2
+# under a Metal3 cover of VSS, tied to every VSS spine that crosses it, with a gap at its own
+# landings.
+COVERED = ('Z1',)
+LANDING = 0.4        # Metal3 pad where a covered net's spine comes down
+COVER_GAP = 0.3      # Metal3 space between that pad and the cover
+
+
+def covered_join(cell, net, xs, y, ground):
+    half = track_width(net) / 2
+    lo, hi = min(xs) - 0.3, max(xs) + 0.3
+    for sx in xs:
+        rect(cell, 'Metal4', sx - SPINE / 2, -0.01, sx + SPINE / 2, y + 0.2)
+        rect(cell, 'Metal3', sx - LANDING / 2, y - LANDING / 2, sx + LANDING / 2, y + LANDING / 2)
+        via(cell, 'Via3', sx, y)
+        via(cell, 'Via2', sx, y)
+    rect(cell, 'Metal2', lo, y - half, hi, y + half)
+    edges = [lo - COVER_GAP - LANDING] + sorted(xs) + [hi + COVER_GAP + LANDING]
+    for a, b in zip(edges, edges[1:]):
+        start, stop = a + LANDING / 2 + COVER_GAP, b - LANDING / 2 - COVER_GAP
+        if stop - start < 1.0:
+            continue
+        rect(cell, 'Metal3', start, y - half, stop, y + half)
+        ties = [gx for gx in ground if start + SPINE / 2 <= gx <= stop - SPINE / 2]
+        if not ties:
+            raise ValueError(f'the cover of {net} between {start:.2f} and {stop:.2f} um crosses no VSS spine')
+        for gx in ties:
+            via(cell, 'Via3', gx, y)
+
+
 def block_devices(kind, entries):
     if kind == 'mos':
         return [entry if isinstance(entry, str) else entry[0] for _, row in entries for entry in row]
@@ -679,7 +719,10 @@ def core():
     for net in nets:
         xs = by_net.get(net.split('/')[0], [])
         ends = [left, left + 6.0] if net in ports or '/' in net else []
-        join(cell, net, xs, level[net], ends)
+        if net in COVERED:
+            covered_join(cell, net, xs, level[net], by_net['VSS'])
+        else:
+            join(cell, net, xs, level[net], ends)
         if net in ports:
             half = track_width(net) / 2
             rect(cell, 'Metal3.pin', left - 0.3, level[net] - half, left + 1.0, level[net] + half)
