@@ -39,7 +39,20 @@ vclk5 clk5 clk6 pulse(0 {vdd/10} {tclk/4+0.5n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
 vclk6 clk6 clk7 pulse(0 {vdd/10} {tclk/4+0.6n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
 vclk7 clk7 clk8 pulse(0 {vdd/10} {tclk/4+0.7n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
 vclk8 clk8 clk9 pulse(0 {vdd/10} {tclk/4+0.8n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
-vclk9 clk9 0 pulse(0 {vdd/10} {tclk/4+0.9n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk9 clk9 bp0 pulse(0 {vdd/10} {tclk/4+0.9n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+* Ten more sources of zero amplitude add a breakpoint every 200 ps for 2 ns after each edge, while
+* the clock buffer and the flip-flops switch. Without them, at trtol=100, the settle deck at ff_hot
+* in fast mode stopped with "timestep too small" on CLK 1.6 ns after a falling edge of the source.
+vbp0 bp0 bp1 pulse(0 0 {tclk/4+1.0n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp1 bp1 bp2 pulse(0 0 {tclk/4+1.2n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp2 bp2 bp3 pulse(0 0 {tclk/4+1.4n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp3 bp3 bp4 pulse(0 0 {tclk/4+1.6n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp4 bp4 bp5 pulse(0 0 {tclk/4+1.8n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp5 bp5 bp6 pulse(0 0 {tclk/4+2.0n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp6 bp6 bp7 pulse(0 0 {tclk/4+2.2n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp7 bp7 bp8 pulse(0 0 {tclk/4+2.4n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp8 bp8 bp9 pulse(0 0 {tclk/4+2.6n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp9 bp9 0 pulse(0 0 {tclk/4+2.8n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 xclkbuf CLK CLKSRC VDDCLK VSS sg13g2_buf_2
 vfast FASTSRC 0 pwl(0 0 10n {0.05*fast*vdd} 20n {0.10*fast*vdd} 30n {0.15*fast*vdd} 40n {0.20*fast*vdd} 50n {0.25*fast*vdd} 60n {0.30*fast*vdd} 70n {0.35*fast*vdd} 80n {0.40*fast*vdd} 90n {0.45*fast*vdd} 100n {0.50*fast*vdd} 110n {0.55*fast*vdd} 120n {0.60*fast*vdd} 130n {0.65*fast*vdd} 140n {0.70*fast*vdd} 150n {0.75*fast*vdd} 160n {0.80*fast*vdd} 170n {0.85*fast*vdd} 180n {0.90*fast*vdd} 190n {0.95*fast*vdd} 200n {fast*vdd})
 rfast FASTSRC FAST 1k
@@ -68,11 +81,7 @@ cload OUT 0 10p
 * Alone they still stopped 3 of 129 runs; the segmented clock edges and ramps above are the cure.
 * The shunt is 1 pA at 1 V, which droops a held 1.5 pF node by about 3 uV in a low-power period.
 * Every deck runs at reltol=1e-4: at 1e-3 a whole sign-off run with the extracted core stopped 4 of
-* 123 runs with "timestep too small" on INP at a clock edge. The time step is set by trtol=100 (the
+* 123 runs with "timestep too small" on INP at a clock edge. The time step is set by trtol=70 (the
 * kit's default is 7), which keeps Newton's tolerance and lets the truncation error grow between
-* edges. Pairs at tt in fast mode from the clean-clone run of commit 7654755, trtol 7 against 100:
-* ripple sample 1 pp_mv 1.2437 against 1.2398 and 131 s against 76 s; settle edge_mv 1.1159 against
-* 1.1246, ts_us 0.7686 against 0.7697, 373 s against 202 s. At trtol=200 the ramp (err_mv 10.517
-* against 10.541, 600 s against 275 s) and THD (-51.19 dBc both) still held, but the divider of the
-* phase_timing deck, whose clock has one 1 ns edge, missed a toggle, so no deck goes beyond 100.
-.option method=gear reltol=1e-4 rshunt=1e12 trtol=100
+* edges; the benches note has the pairs of figures and CPU times that chose it.
+.option method=gear reltol=1e-4 rshunt=1e12 trtol=70

@@ -8,7 +8,8 @@
 .param tstart={warm*tclk}
 .param tramp={fast > 0.5 ? 100*tclk : 50*tclk}
 vsrc VSRC 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
-.tran {tmax} {tstart+tramp} 0 {tmax}
+* The run stops one period after VSRC passes VDD - 0.1 V, where the window closes.
+.tran {tmax} {tstart+tramp*(1-0.1/vdd)+tclk} 0 {tmax}
 .save v(VSRC) v(INP) v(OUT)
 
 .control

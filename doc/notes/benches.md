@@ -140,5 +140,44 @@ one more in low-power mode, and ripple sample 30. A crossing run of follow at 1e
 same way. Every deck is back at 1e-4, and the shorter runs, the 50 ns step limit in low-power mode
 and the warm-up stay. The warm-up itself grew to 14 periods in fast mode and 5 in low-power mode while
 Cc was 3.5 pF, because OUT left the upper rail later after power-up. Cc is back at 2.5 pF and the
-longer warm-up was kept, which costs CPU in every fast-mode run. The closing figures of run
-time are in the README.
+longer warm-up was kept, which costs CPU in every fast-mode run.
+
+**trtol instead of reltol.** reltol sets both Newton's tolerance and the truncation-error bound.
+trtol (the kit's default is 7) scales the truncation-error bound alone, so a larger one lets the
+step grow between edges while Newton converges as tightly as before. Pairs on copies of the runs of
+the clean-clone sign-off of commit 7654755 (extracted core, tt, fast mode unless named):
+
+| run | trtol 7 | trtol 20 | trtol 50 | trtol 100 | trtol 200 |
+|---|---|---|---|---|---|
+| ripple sample 1, pp_mv | 1.2437 (131 s) | 1.2426 (104 s) | 1.2422 (93 s) | 1.2398 (76 s) | 1.2360 (54 s) |
+| ripple sample 1, precharge_glitch_mv | 0.8732 | 0.8710 | 0.8689 | 0.8642 | 0.8762 |
+| settle, ts_us | 0.7686 (373 s) | 0.7719 (295 s) | 0.7703 (235 s) | 0.7697 (202 s) | 0.7711 (163 s) |
+| settle, edge_mv | 1.1159 | 1.1162 | 1.1144 | 1.1246 | 1.1213 |
+| ramp, err_mv | 10.517 (about 600 s) | | | | 10.541 (275 s) |
+| thd, thd_dbc | -51.19 (682 s) | | | | -51.19 (294 s) |
+| offset sample 2, low-power, vos_mv | -2.4295 (42 s) | | -2.4311 (27 s) | | |
+| offset sample 3, fast, vos_mv | 3.2534 | | | | 3.2329 |
+| supply, idd_ua | 74.257 | | | | 74.217 |
+| swing, gap_mv | 11.486 | | | | 11.481 |
+| startup at ss_cold, t_bias_us | 8.585 | | | | 8.585 |
+
+At trtol=200 the `phase_timing` deck, whose clock has one 1 ns edge, failed: its divider missed the
+toggle at the second clock edge, so D ran a period out of step and `d_margin_ns` read -997.9. At 50
+and 100 it toggled at every edge and the gaps moved by 0.05 ns at most. The configurations and
+`frontend.inc` therefore run at trtol=100, and `phase_timing` at 50. The buffer's clock edges are
+the segmented ones, so every breakpoint of an edge still restarts the step.
+
+**Reset edge.** A scratch run of the offset deck at ff_hot (no mismatch, 24 periods) stopped with
+"timestep too small" at the release of RST_N, on the clock buffer's inner node. RST_N now rises in
+ten 100 ps segments like the clock, and the same run went through.
+
+**Warm-up, again.** Period means of OUT - VSRC in the offset deck on the extracted core (no
+mismatch, trtol 7, Cc 2.5 pF, Rc 37 kohm) were steady within 0.15 mV from period 9 at tt, 12 at
+ss_cold and 7 at ff_hot in fast mode, and from period 4 at every corner in low-power mode. In the
+ripple deck (VSRC at 0.1 V, samples 1, 7 and 30) they were steady from period 10. The fast-mode
+power-up is the bias (FASTS rises at period 3 after RST_N at period 2, and VBN and VBP take two
+more periods at ss_cold) and then the first stage slewing Cc with its 1 uA tail. `warm` is now 12
+periods in fast mode and 4 in low-power mode; `warm_tt` (10 and 4) serves the decks whose rows are
+judged at tt alone: offset, ripple and supply.
+
+The closing figures of run time are in the README.

@@ -181,3 +181,30 @@ stepped OUT directly. The same channel put FB beside VBN (20 fF) and the phase l
 (20 fF). Narrow VSS shield tracks now sit between INP and FB, between FB and the bias lines, and
 between the bias lines and the phase lines, each tied to every VSS spine that it crosses. After the
 change `signoff extract signoff/core.toml ormvel_core` lists no coupling between those nets.
+
+### Z1 and the spines of the switch block
+
+After the shields above, `settle` on the extracted core read `edge_mv` 1.33 mV at tt in fast mode
+(`signoff sim`, commit 36a2aae). A scratch run with VSRC at VDD - 0.1 V, saving every node of the
+core, traced what remained. Each number below is the largest move within 200 ns of an edge,
+against the value 5 ns before it.
+
+- Z1 jumped +0.92 mV 6 ns after each falling edge, and OUT followed with +0.82 mV 20 ns later.
+  Z1 crossed every phase spine of xatp at about 0.05 fF each. The complementary lines cancel, but
+  the r and g lines have no complement in the attenuator (RPB and RQB crossed twice, about
+  0.1 fF each). Within a few nanoseconds Z1 holds only its own 0.15 pF, since Rc stands between
+  Cc and K, so 0.1 fF x 1.2 V is 0.8 mV there. Removing the couplings of Z1, Rc and K in a copy of
+  the extracted netlist took Z1's jump to 0.08 mV and OUT's to 0.33 mV.
+- Z1 now runs on Metal2 under a Metal3 cover of VSS wherever it crosses the attenuator, with gaps
+  only at its own landings (`covered_join` in `layout/core.py`). Its couplings to the phase lines
+  went from 0.05 to 0.11 fF each to none listed, Z1's jump to 0.21 mV, and `edge_mv` to 0.82 mV.
+- OUT then moved by +0.74 mV after the falling edges of one path's periods and +0.33 mV after the
+  other's. FB, the IN of the minus attenuator, coupled 4.08 fF to PP and 3.06 fF to AQB, against
+  0.16 and 0.12 fF to PQ and APB, and INP (PRE) 6.2 fF to RPB and 5.7 fF to PQB. Removing every
+  phase-line coupling in a copy of the netlist left 0.2 mV at every edge. The spines of the switch
+  block stood in alphabetical order, so IN ran beside AQB and PP, and PRE beside PQB and RPB, over
+  the block's height.
+- The phase spines now come first, and VSS guard spines stand between them, IN and PRE. FB's and
+  INP's couplings to the phase lines fell to 0.27 fF or less, OUT moved by +0.33 to +0.36 mV at
+  every edge, the two paths' period means agreed within 0.005 mV, and `edge_mv` read 0.474 mV at tt
+  (`signoff sim`, commit be34975). The core grew by 6 um in width.
