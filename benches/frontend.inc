@@ -5,7 +5,10 @@
 * edges below. With one segment, one run in 60 stopped near 60 ns as the flip-flops resolved.
 * The clock buffer has its own supply so that supply.idd_ua counts the buffer's input load only.
 .param tclk={fast > 0.5 ? 500n : 5u}
-.param tmax={fast > 0.5 ? 5n : 50n}
+* tmax is 10 ns in fast mode: at trtol=70 ripple sample 1 took 71.5 s at 5 ns, 65.6 s at 10 ns and
+* 67.2 s at 20 ns, with pp_mv 0.3848, 0.3819 and 0.3824 mV; in low-power mode 50, 100 and 200 ns
+* cost the same (offset sample 2: 24.6, 24.9 and 23.4 s, vos_mv within 0.0005 mV).
+.param tmax={fast > 0.5 ? 10n : 50n}
 .csparam period={tclk}
 .csparam supply={vdd}
 
@@ -15,8 +18,8 @@
 * mismatch) the period means of OUT - VSRC were steady within 0.15 mV from period 9 at tt, period 12
 * at ss_cold and period 7 at ff_hot in fast mode, and from period 4 at every corner in low-power
 * mode. The ripple deck (VSRC at 0.1 V, samples 1, 7 and 30) was steady from period 10 at tt.
-* Measures start after warm periods; warm_tt serves the decks that run at tt alone (offset, ripple,
-* supply).
+* Measures start after warm periods; warm_tt serves the decks that run at tt alone (offset and
+* supply; the ripple deck waits longer, see there).
 .param warm={fast > 0.5 ? 12 : 4}
 .param warm_tt={fast > 0.5 ? 10 : 4}
 .csparam warm={warm}

@@ -145,7 +145,9 @@ run at ff_hot, gave these cases.
        steps by 3.5 mV. A second cause showed once the first was gone: the phase driver's hold sink
        kicked VBN at every falling edge, and its gate now sits behind a 0.5 Mohm channel and 1 pF.
        Wiring of the drawn core coupled the two paths' A and X wires, which a third change of the
-       layout mends (layout note).
+       layout mends (layout note). Two more layout changes took ``edge_mv`` at tt from 1.33 to
+       0.47 mV: Z1 runs on Metal2 under a VSS cover where it crosses the attenuator's phase
+       spines, and VSS guard spines keep the phase spines of the switch block from IN and PRE.
      - ``settle`` at every corner, figure ``edge_mv``; the amplifier note gives G and OUT per edge
        before and after.
    * - 14
@@ -177,8 +179,11 @@ run at ff_hot, gave these cases.
      - The sign-off time does not close: about 18,700 CPU seconds before the core, faults, model and
        flow, close to three hours on a 2-core machine.
      - high
-     - reltol=1e-3 where a measured pair shows the figure unmoved, runs cut to what each measure
-       needs, the longest benches first, both configurations side by side.
+     - Runs cut to what each measure needs, the longest benches first, both configurations side
+       by side. reltol=1e-3 stopped 4 of 123 runs in a whole sign-off, so reltol stays at 1e-4 and
+       trtol=70 widens the truncation-error bound alone, with extra breakpoints for 2 ns after each
+       clock edge (trtol=100 without them stopped a settle run). The warm-up waits 12 fast periods
+       (10 in the decks judged at tt alone) and 4 low-power ones.
      - CPU and wall time of ``.ci/run`` in the closing note; the benches note, section "Run time".
 
 Figures at typical

@@ -14,7 +14,7 @@ gates between 2VDD/3 + 33 mV and VDD - 33 mV, so a plain NMOS pair serves the wh
 | input | NMOS mirror | 1.5u/6u | the gain device's current density, so Z1 rests where the mirror's diode does |
 | gain | common source | 5u/1u | 20 times the mirror's W/L at 20 times its current |
 | gain | load | ten 4u/2u units | 10 uA fast, 2.5 uA low-power |
-| gain | Cc, Rc | 2.5 pF, 37 kohm | crossover 1 to 2.6 MHz in fast mode; zero near the 1.6 MHz load pole |
+| gain | Cc, Rc | 2.5 pF, 53 kohm | crossover 1 to 2.6 MHz in fast mode; zero at 1.2 MHz, under the 1.6 MHz load pole |
 | output | PMOS, NMOS | 96u/0.2u, 32u/0.2u, 8 fingers | about 30 uA each at rest, 60 uA at 0.1 V from a rail |
 | output | replica | 16u/0.2u, 5.3u/0.2u | one sixth of the output devices |
 | output | R1, R2, replica | 47 + 156 kohm each side | 156 kohm segments bypassed in fast mode |
@@ -142,11 +142,43 @@ straight onto OUT. Shields in the layout took `edge_mv` to 1.1 mV at tt and 1.3 
 `ts_us` to 0.77 and 0.73 us (scratch settle runs in fast mode on commit bda2022, Cc 2.5 pF). The
 layout note has the couplings before and after.
 
-**Margin at slow transistors with fast passives (open).** `make crossings` at ss, 0 C and 1.08 V
-with the passives at bcs read 49.3 degrees in fast mode with OUT at VDD - 0.1 V, against 64.6 at
-ss_cold, where the passives are at wcs. Cc of 3.5 pF mended the margin but failed the ramp row at
-the window's start, so Cc is back at 2.5 pF and the crossing stands on the pending list. The
-crossings note gives both runs.
+**Phase spines across Z1, and beside IN and PRE.** What remained (`edge_mv` 1.33 mV at tt after
+Rc went to 53 kohm) came from two more couplings, which the layout note traces. Z1 crossed the
+attenuator's phase spines, and the r and g lines have no complement there, so each edge put
+about 0.1 fF x 1.2 V onto Z1, which for a few nanoseconds holds only its own 0.15 pF because Rc
+stands between Cc and K. And the spines of IN (FB in the minus attenuator) and PRE (INP) ran
+beside the PP, AQB, PQB and RPB spines, 4 to 6 fF each. Z1 now runs under a VSS cover across the
+attenuator and VSS guard spines stand beside IN and PRE; `edge_mv` read 0.47 mV at tt in a settle
+run on commit be34975 (`signoff sim`), and the README gives every corner.
+
+**Margin at slow transistors with fast passives.** `make crossings` on commit bda2022 at ss, 0 C
+and 1.08 V with the passives at bcs read 49.3 degrees in fast mode with OUT at VDD - 0.1 V, against
+64.6 at ss_cold, where the passives are at wcs. Three attempts, each on the crossing's extracted
+loop deck:
+
+| attempt | margin at the crossing | what else it did |
+|---|---|---|
+| Cc 3.0 pF | 56.4 deg | |
+| Cc 3.5 pF | 61.3 deg | the clean-clone run of commit 308b957 failed `track_tt` (20.7 mV) and `track` (35.5 mV at ff_hot) at the ramp window's opening, because the first stage leaves the rail more slowly |
+| Rc 37 to 53 kohm (rppd 70 to 100 um), Cc 2.5 pF | 58.1 deg | worst margin over the three corners 68.7 deg (was 61.5); ramp at ff_hot in fast mode 14.6 mV (was 19.5) |
+
+Removing every wiring capacitance in a copy of the extracted netlist gave 57.3 degrees there, and
+removing only the input stage's (the mirror node alone about 4 degrees) gave 54.9. The margin is
+lost at OUT = VDD - 0.1 V, where the output PMOS carries the load and the crossover is highest.
+Above the Rc zero the first two stages together give about gm1 Rc, so the crossover rises with gm of the
+output devices, and the lower zero (1.2 MHz) gives phase back below the crossover. A sweep of the
+rppd length on the same deck:
+
+| Rc | crossing, fast | crossing, low-power | worst of the three corners |
+|---|---|---|---|
+| 37 kohm (70 um) | 49.3 | 61.4 | 61.5 |
+| 48 kohm (90 um) | 55.9 | | |
+| 53 kohm (100 um) | 58.1 | 67.1 | 68.7 |
+| 56 kohm (105 um) | 58.8 | 68.0 | 69.9 |
+| 63 kohm (120 um) | 59.9 | 70.8 | 69.1 |
+
+Rc is 100 um, four 25 um segments in the layout as before. The loop row on the drawn core
+(`signoff/core.toml`) reads 68.7 degrees worst, and `make crossings` gives the rest.
 
 ## Results and open points
 

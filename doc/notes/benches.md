@@ -163,9 +163,25 @@ the clean-clone sign-off of commit 7654755 (extracted core, tt, fast mode unless
 
 At trtol=200 the `phase_timing` deck, whose clock has one 1 ns edge, failed: its divider missed the
 toggle at the second clock edge, so D ran a period out of step and `d_margin_ns` read -997.9. At 50
-and 100 it toggled at every edge and the gaps moved by 0.05 ns at most. The configurations and
-`frontend.inc` therefore run at trtol=100, and `phase_timing` at 50. The buffer's clock edges are
-the segmented ones, so every breakpoint of an edge still restarts the step.
+and 100 it toggled at every edge and the gaps moved by 0.05 ns at most, so that deck runs at 50.
+
+At trtol=100 the settle deck at ff_hot in fast mode (commit be34975) stopped with "timestep too
+small" on CLK 1.6 ns after the source's falling edge at 2.375 us, where the clock buffer switches;
+at 7, 20 and 50 the same deck went through, and more Newton iterations (itl4 of 40 or 100) did not
+help. Ten more sources of zero amplitude in series with the clock now add a breakpoint every
+200 ps for 2 ns after each edge, and with them the deck went through at trtol=100, the whole settle
+run included. The breakpoints cost part of the gain. CPU seconds of ripple sample 1 (24 periods)
+against 131 s at trtol 7:
+
+| trtol | without the breakpoints | with them |
+|---|---|---|
+| 50 | 93 s | 100 s |
+| 70 | | 87 s |
+| 100 | 76 s | 88 s |
+
+Its pp_mv read 1.2413, 1.2399 and 1.2361 mV with the breakpoints at 50, 70 and 100. The benches run
+at trtol=70 with the breakpoints, which costs the same as 100 and keeps a margin to the value that
+stopped.
 
 **Reset edge.** A scratch run of the offset deck at ff_hot (no mismatch, 24 periods) stopped with
 "timestep too small" at the release of RST_N, on the clock buffer's inner node. RST_N now rises in
@@ -178,6 +194,7 @@ ripple deck (VSRC at 0.1 V, samples 1, 7 and 30) they were steady from period 10
 power-up is the bias (FASTS rises at period 3 after RST_N at period 2, and VBN and VBP take two
 more periods at ss_cold) and then the first stage slewing Cc with its 1 uA tail. `warm` is now 12
 periods in fast mode and 4 in low-power mode; `warm_tt` (10 and 4) serves the decks whose rows are
-judged at tt alone: offset, ripple and supply.
+judged at tt alone: offset, ripple and supply. The ramp now stops one period after VSRC passes
+VDD - 0.1 V, where its window closes, instead of at VDD.
 
 The closing figures of run time are in the README.
