@@ -11,10 +11,11 @@
 .param period={fast > 0.5 ? 500n : 5u}
 .csparam period={period}
 * X floats in the operating point, so every node gets 1e12 ohm to ground.
-* The 1 pA this draws does not move the timing. trtol=50 overrides the configuration's 70: at 200
-* the divider, whose clock has one 1 ns edge, missed a toggle (scratch run at tt, fast mode); at 50
-* and 100 it did not, and the gaps moved by 0.05 ns at most against the kit's default of 7.
-.option method=gear reltol=1e-4 rshunt=1e12 trtol=50
+* The 1 pA this draws does not move the timing. trtol=20 overrides the configuration's 50: at 200
+* the divider, whose clock has one 1 ns edge, missed a toggle (scratch run at tt, fast mode), and at
+* 50 the crossing run at ff, 70 C, 1.08 V in low-power mode stopped with "timestep too small" on CLK.
+* At 50 and 100 the gaps at tt moved by 0.05 ns at most against the kit's default of 7.
+.option method=gear reltol=1e-4 rshunt=1e12 trtol=20 klu
 
 * SUPPLY, CLOCK AND DIVIDER
 vdd vdd 0 {vdd}

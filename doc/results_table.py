@@ -26,6 +26,12 @@ def bound(row):
     return f"at least {row['min']} {row['unit']}"
 
 
+def margin(row, value):
+    """Distance of the judged figure from its limit, in the row's unit; negative when missed."""
+    room = row["max"] - value if "max" in row else value - row["min"]
+    return f"{room:.4g} {row['unit']}"
+
+
 def values(path):
     table = {}
     with open(path, newline="") as handle:
@@ -58,7 +64,7 @@ def main(spec_folder, *configurations):
     rows = limits(configurations)
     figures = values(os.path.join(spec_folder, "values.csv"))
     worst = judged(os.path.join(spec_folder, "..", "report.json"))
-    header = ["row", "limit", "judged", "netlist"] + [f"{corner} {mode}" for corner in CORNERS for _, mode in MODES]
+    header = ["row", "limit", "judged", "margin", "netlist"] + [f"{corner} {mode}" for corner in CORNERS for _, mode in MODES]
     print("| " + " | ".join(header) + " |")
     print("|" + "---|" * len(header))
     for name, row in rows.items():
@@ -67,8 +73,9 @@ def main(spec_folder, *configurations):
             continue
         stretch = " (stretch)" if row.get("stretch") else ""
         figure = f"{worst[name]:.4g}" if name in worst else "no value"
+        room = margin(row, worst[name]) if name in worst else ""
         netlist = ", ".join(sorted(NETLISTS.get(name, ())))
-        print(f"| {name}{stretch} | {bound(row)} | {figure} | {netlist} | " + " | ".join(cells) + " |")
+        print(f"| {name}{stretch} | {bound(row)} | {figure} | {room} | {netlist} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":

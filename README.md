@@ -26,53 +26,69 @@ section II.C, scheme 1.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on commit 7654755 on 25 December 2026
+The figures below come from a clean-clone run of `.ci/run` on commit 1254384 on 26 December 2026
 (`signoff run signoff/ormvel.toml` and `signoff run signoff/core.toml` side by side). The core
 (both attenuators and the three stages) is drawn by `layout/core.py` and simulated as its C-only
 extraction, and the bias and the phase driver are schematics, with ctrl as kit standard cells. The
 table was written by `doc/results_table.py` from that run's `values.csv` and `report.json`; its
 netlist column repeats what signoff writes there, which says schematic whenever any block of the
 deck is a schematic. The column "judged" is the figure that the sign-off holds to the limit (the
-worst value, or the sigma of the samples for `offset_sigma`). The ripple row gives the range over
-its 30 samples at tt.
+worst value, or the sigma of the samples for `offset_sigma`), and "margin" its distance from the
+limit. The ripple row gives the range over its 30 samples at tt.
 
-| row | limit | judged | netlist | tt fast | tt low-power | ss_cold fast | ss_cold low-power | ff_hot fast | ff_hot low-power |
-|---|---|---|---|---|---|---|---|---|---|
-| track_tt | at most 20 mV | 10.52 | schematic | 10.52 | 4.353 |  |  |  |  |
-| track | at most 20 mV | 19.46 | schematic | 10.52 | 4.353 | 9.226 | 5.345 | 19.46 | 4.808 |
-| follower_error | at most 20 mV | 2.098 | schematic | 1.326 | 1.261 | 1.249 | 1.273 | 2.098 | 1.753 |
-| rail_gap | at most 80 mV | 13.45 | schematic | 11.49 | 5.573 | 11.61 | 6.416 | 13.45 | 7.027 |
-| offset_sigma | at most 10 mV | 3.814 | schematic | 3.814 (sigma, 30 samples) | 3.724 (sigma, 30 samples) |  |  |  |  |
-| ripple | at most 2 mV | 1.574 | schematic | 0.3928 to 1.574 (30 samples) |  |  |  |  |  |
-| phase_margin | at least 55 deg | 61.46 | schematic | 70.62 | 65.22 | 64.62 | 69.22 | 67.47 | 61.46 |
-| settle_fast | at most 2 us | 0.8793 | schematic | 0.7686 |  | 0.8793 |  | 0.7301 |  |
-| settle_lp | at most 20 us | 6.257 | schematic |  | 2.597 |  | 6.257 |  | 2.483 |
-| idd_fast | at most 160 uA | 74.26 | schematic | 74.26 |  |  |  |  |  |
-| idd_lp | at most 35 uA | 22.03 | schematic |  | 22.03 |  |  |  |  |
-| startup | at most 20 us | 8.585 | schematic | 8.315 | 8.095 | 8.585 | 8.255 | 8.01 | 7.8 |
-| thd (stretch) | at most -60 dBc | -51.19 | schematic | -51.19 |  |  |  |  |  |
-| noise (stretch) | at most 150 uV | 93.27 | schematic | 83.72 | 86.61 | 85.8 | 93.27 | 89.1 | 87.68 |
-| phase_gg_gap | at least 2 ns | 4.549 | schematic | 4.969 | 4.98 | 6.268 | 6.27 | 4.549 | 4.56 |
-| phase_rpa_gap | at least 1 ns | 1.66 | schematic | 1.9 | 1.9 | 2.512 | 2.51 | 1.664 | 1.66 |
-| phase_d_margin | at least 1 ns | 1.975 | schematic | 2.129 | 2.12 | 2.575 | 2.57 | 1.975 | 1.98 |
-| phase_hold | at least 25 ns | 28.76 | schematic | 40.62 | 131.6 | 56.86 | 187.1 | 28.76 | 89.98 |
+| row | limit | judged | margin | netlist | tt fast | tt low-power | ss_cold fast | ss_cold low-power | ff_hot fast | ff_hot low-power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| track_tt | at most 20 mV | 9.398 | 10.6 mV | schematic | 9.398 | 4.219 |  |  |  |  |
+| track | at most 20 mV | 14.35 | 5.653 mV | schematic | 9.398 | 4.219 | 8.994 | 5.09 | 14.35 | 4.887 |
+| follower_error | at most 20 mV | 2.129 | 17.87 mV | schematic | 1.356 | 1.266 | 1.263 | 1.279 | 2.129 | 1.756 |
+| rail_gap | at most 80 mV | 13.68 | 66.33 mV | schematic | 11.74 | 5.781 | 11.91 | 6.391 | 13.68 | 7.133 |
+| offset_sigma | at most 10 mV | 4.51 | 5.49 mV | schematic | 4.51 (sigma, 30 samples) | 4.293 (sigma, 30 samples) |  |  |  |  |
+| ripple | at most 2 mV | 0.9008 | 1.099 mV | schematic | 0.053 to 0.9008 (30 samples) |  |  |  |  |  |
+| phase_margin | at least 55 deg | 68.66 | 13.66 deg | schematic | 76.32 | 72.12 | 72.19 | 75.34 | 72.41 | 68.66 |
+| settle_fast | at most 2 us | 0.879 | 1.121 us | schematic | 0.879 |  | 0.875 |  | 0.6898 |  |
+| settle_lp | at most 20 us | 6.269 | 13.73 us | schematic |  | 2.706 |  | 6.269 |  | 2.532 |
+| idd_fast | at most 160 uA | 74.27 | 85.73 uA | schematic | 74.27 |  |  |  |  |  |
+| idd_lp | at most 35 uA | 22.02 | 12.98 uA | schematic |  | 22.02 |  |  |  |  |
+| startup | at most 20 us | 8.585 | 11.41 us | schematic | 8.315 | 8.095 | 8.585 | 8.255 | 8.01 | 7.8 |
+| thd (stretch) | at most -60 dBc | -51.21 | -8.79 dBc | schematic | -51.21 |  |  |  |  |  |
+| noise (stretch) | at most 150 uV | 93.27 | 56.73 uV | schematic | 83.72 | 86.61 | 85.8 | 93.27 | 89.1 | 87.68 |
+| phase_gg_gap | at least 2 ns | 4.51 | 2.51 ns | schematic | 4.937 | 4.91 | 6.249 | 6.19 | 4.521 | 4.51 |
+| phase_rpa_gap | at least 1 ns | 1.62 | 0.62 ns | schematic | 1.852 | 1.87 | 2.476 | 2.48 | 1.628 | 1.62 |
+| phase_d_margin | at least 1 ns | 1.965 | 0.965 ns | schematic | 2.139 | 2.13 | 2.578 | 2.58 | 1.965 | 1.98 |
+| phase_hold | at least 25 ns | 28.8 | 3.802 ns | schematic | 40.61 | 131.3 | 56.7 | 186.3 | 28.8 | 89.9 |
 
 `signoff/core.toml` ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck,
-an LVS match of 88 devices and 25 ports, C-only extraction, the planted layout fault caught by DRC,
-and the loop margin on the core alone met at every corner (61.5 deg worst, at ff_hot in low-power mode). The core measures 989 um by
-189 um (0.187 mm2). `make rules` found no LU.b or wide-metal spacing fault on it.
+an LVS match of 88 devices and 25 ports, C-only extraction (3925 fF of wiring), the planted layout
+fault caught by DRC, and the loop margin on the core alone met at every corner (68.7 deg worst, at
+ff_hot in low-power mode). The core measures 995 um by 189 um (0.188 mm2). `make rules` found no
+LU.b or wide-metal spacing fault on it.
+
+The run took 26 min 45 s on 8 cores with 9,637 s of user CPU and 17 s of system CPU, under the
+budget of 30 minutes and 10,000 s. Summed ngspice time per bench (each run's wall time on one
+thread, from its folder), before this issue's changes (clean-clone run of commit 7654755) and in
+this run:
+
+| bench | runs | before (s) | now (s) |
+|---|---|---|---|
+| ripple | 30 | 4,515 | 2,424 |
+| offset | 60 | 4,294 | 1,952 |
+| ramp | 6 | 3,002 | 1,603 |
+| settle | 6 | 2,424 | 1,309 |
+| follow | 6 | 1,482 | 791 |
+| swing | 6 | 1,289 | 692 |
+| thd | 1 | 682 | 391 |
+| phase_timing | 6 | 326 | 272 |
+| supply | 2 | 152 | 66 |
+| loop, noise, startup, the fault | 24 | 66 | 61 |
+| all | | 18,233 | 9,560 |
+
+The benches note (`doc/notes/benches.md`) gives the pairs of runs behind each cut: trtol=70 with
+breakpoints for 2 ns after each clock edge in place of the default trtol at reltol=1e-4, a warm-up
+of 12 fast periods (10 for offset and supply, 14 for ripple) and 4 low-power ones, a 10 ns step limit
+in fast mode, and a ramp that stops where its window closes.
 
 Missed, or not built yet, and on the pending list (`signoff/pending`):
 
-- `ci_time`: the run took 50.5 minutes on 8 cores with 18,306 s of user CPU, against 30
-  minutes and 10,000 s. Every deck runs at reltol=1e-4, because 1e-3 stopped 4 runs of a whole
-  sign-off with "timestep too small" on INP, and the 14-period warm-up after the slow power-up takes
-  most of each fast-mode offset and ripple run.
-- `crossing_margin`: 49.3 deg at ss, 0 C, 1.08 V with the passives at bcs (crossings note). A
-  larger Cc mended it and failed the ramp row, so Cc stayed at 2.5 pF.
-- Met with little margin, so not on the list: the ramp rows, whose worst point is the window's
-  opening at VSRC = 0.1 V in fast mode, where OUT is still leaving the lower rail (19.5 mV at
-  ff_hot, against 20 mV). One clock period later the error is under 7 mV.
 - The stretch row thd is missed (-51.2 dBc at tt in fast mode against -60 dBc) and gates nothing. The
   noise row is met (93.3 uV at worst against 150 uV), an estimate from `.noise`.
 - Not built yet: the real-number model and its bench, READY, the logic bench, reset test and
@@ -82,22 +98,26 @@ Figures printed beside the judged ones, from the logs of the same run:
 
 | figure | fast mode | low-power mode |
 |---|---|---|
-| loop crossover at OUT = 0.1 V, VDD/2, VDD - 0.1 V, tt | 1.10, 1.81, 2.05 MHz | 0.29, 0.35, 0.53 MHz |
+| loop crossover at OUT = 0.1 V, VDD/2, VDD - 0.1 V, tt | 1.30, 2.36, 2.74 MHz | 0.29, 0.35, 0.55 MHz |
 | loop DC gain at the same levels, tt | 64.1, 70.0, 71.6 dB | 62.3, 65.4, 71.0 dB |
-| phase margin at the same levels, tt | 86.4, 72.2, 70.6 deg | 85.1, 75.7, 65.2 deg |
+| phase margin at the same levels, tt | 97.3, 79.7, 76.3 deg | 89.1, 80.5, 72.1 deg |
 | OUT - VSRC at the loop bench's operating point, tt | -0.91, -1.16, -1.32 mV | -0.76, -1.08, -1.23 mV |
-| largest OUT move about its final value over the last two periods of a settled level (`edge_mv`), tt, ss_cold, ff_hot | 1.12, 0.91, 1.29 mV | 0.73, 0.64, 0.84 mV |
-| mean current into the INP pin at VSRC = 0.1 V, 0.3 V, VDD/2, VDD - 0.3 V, VDD - 0.1 V, tt (negative: out of the pin) | -4.76, -3.86, -2.56, -1.27, -0.43 uA | -0.48, -0.39, -0.25, -0.13, -0.04 uA |
-| peak OUT move around the pre-charges, 30 samples, VSRC at 0.1 V | 0.70 to 0.87 mV | not run |
+| largest OUT move about its final value over the last two periods of a settled level (`edge_mv`), tt, ss_cold, ff_hot | 0.47, 0.45, 0.58 mV | 0.46, 0.46, 0.51 mV |
+| mean current into the INP pin at VSRC = 0.1 V, 0.3 V, VDD/2, VDD - 0.3 V, VDD - 0.1 V, tt (negative: out of the pin) | -4.63, -3.68, -2.38, -1.18, -0.40 uA | -0.46, -0.37, -0.23, -0.12, -0.04 uA |
+| peak OUT move around the pre-charges, 30 samples, VSRC at 0.1 V | 0.45 to 0.48 mV | not run |
 | peak move of the INP pin in the same runs (`pin_dip_mv`) | 336 to 342 mV | not run |
 | bias start-up, ramped copy and zero-current copy, tt | 8.32 us, 0.33 us | 8.10 us, 0.88 us |
-| hold of the active path around each pre-charge, tt | 40.6 ns | 131.6 ns |
+| hold of the active path around each pre-charge, tt | 40.6 ns | 131.3 ns |
 | kT/C sampling noise of the attenuators, estimate, 0.5 Hz to 10 kHz | 12.9 uV | 40.7 uV |
 
 The G step at the rising clock edge fell from 40.6 mV to 3.2 mV at tt and from 47.8 mV to 3.5 mV at
 ff_hot with VSRC at VDD - 0.1 V (scratch runs on the schematic, amplifier note). The offset split by
-device, the noise sources and the crossings are in `doc/notes/amplifier.md` and
-`doc/notes/crossings.md`.
+device, the noise sources, the clock-edge excursions and the crossings are in
+`doc/notes/amplifier.md`, `doc/notes/layout.md` and `doc/notes/crossings.md`. The samples of the
+same seeds came out differently once the extracted netlist had changed (ripple of sample 1:
+1.24 mV on commit 7654755, 0.38 mV here). The offset sigma read 3.81 and 3.72 mV on commit 7654755
+and 4.51 and 4.29 mV here, against a budget of 4 mV and a limit of 10 mV; 30 samples estimate a
+sigma to about 13%.
 
 ![Ramp at tt in both modes](doc/ramp_tt.png)
 

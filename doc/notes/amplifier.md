@@ -182,18 +182,20 @@ Rc is 100 um, four 25 um segments in the layout as before. The loop row on the d
 
 ## Results and open points
 
-In the clean-clone sign-off run of commit 7654755 (core extracted):
+In the clean-clone sign-off run of commit 1254384 (core extracted):
 
-- `settle_fast` reads 0.73 to 0.88 us and `settle_lp` 2.5 to 6.3 us over the corners. `edge_mv`
-  reads 0.64 to 1.29 mV, under the 2 mV band but not yet at the 0.5 mV that we aim for. What is left comes from
-  couplings onto A and INP that the layout note lists, and from the a switch's charge, which splits
-  differently between A and INP (plus attenuator) and A and OUT (minus attenuator).
-- The offset sigma at tt is 3.81 mV in fast mode and 3.72 mV in low-power mode over 30 samples,
-  near the 4 mV budget.
-- The ramp rows are met, but their worst point is the window's opening at VSRC = 0.1 V in fast mode
-  (19.5 mV at ff_hot, 10.5 mV at tt), where OUT is still leaving the lower rail after the ramp's
-  start at 0 V. The first stage slews Cc at 1 uA / 2.5 pF, 0.4 V/us. A larger tail current, with Cc
-  scaled to keep the crossover, would shorten this and the power-up (the benches wait 14 periods
-  in fast mode), and would leave room for the Cc that the crossing margin asks for.
+- `settle_fast` reads 0.69 to 0.88 us and `settle_lp` 2.5 to 6.3 us over the corners. `edge_mv`
+  reads 0.45 to 0.58 mV (0.64 to 1.29 mV in the run of commit 7654755). What is left is about 0.35 mV
+  at every clock edge, equal in the two paths' periods (scratch run at tt, VSRC at VDD - 0.1 V).
+  Before the last layout change a copy of the netlist with every phase-line coupling removed
+  left 0.2 mV, so the phase lines' remaining coupling onto A, X and G (common to both attenuators,
+  0.1 fF or less a line) still carries part of it.
+- The offset sigma at tt is 4.51 mV in fast mode and 4.29 mV in low-power mode over 30 samples,
+  near the 4 mV budget (3.81 and 3.72 mV with the samples of commit 7654755).
+- The ramp rows read 14.4 mV at worst (ff_hot, fast mode, at the window's opening), against
+  19.5 mV before Rc went to 53 kohm. At VSRC below the rail gap the loop saturates and Z1 winds down
+  toward VSS; once VSRC passes OUT, the first stage lifts it again with a current set by the small
+  error, not by its tail, so OUT lags until VSRC is near 0.1 V. A clamp on Z1's lower excursion
+  would shorten this recovery from the rail; it was not tried.
 
 The loop table above was taken on the first schematic and is kept for the history of the margin.

@@ -179,9 +179,26 @@ against 131 s at trtol 7:
 | 70 | | 87 s |
 | 100 | 76 s | 88 s |
 
-Its pp_mv read 1.2413, 1.2399 and 1.2361 mV with the breakpoints at 50, 70 and 100. The benches run
-at trtol=70 with the breakpoints, which costs the same as 100 and keeps a margin to the value that
-stopped.
+Its pp_mv read 1.2413, 1.2399 and 1.2361 mV with the breakpoints at 50, 70 and 100. The clean-clone
+sign-off of commit 1254384 ran at trtol=70 with the breakpoints and no run stopped (151 transient
+runs, 9,637 s of user CPU). `make crossings` on the same commit then stopped two of its 70 runs:
+swing at ss, 70 C, 1.08 V in low-power mode, on INP 3.5 ns after a rising edge, and `phase_timing`
+(trtol=50, its own clock of one 1 ns edge) at ff, 70 C, 1.08 V in low-power mode, on CLK. The swing
+run went through at trtol 50 and 30, and with the breakpoints stretched to 5 ns; the phase_timing
+run went through at trtol 20. The buffer's decks therefore run at trtol=50 with the breakpoints,
+and `phase_timing` at 20.
+
+To pay for the lower trtol, those decks solve with KLU, which ngspice offers for transient and AC
+but not for noise, so it is set in `frontend.inc` and `phase_timing.sp` and not in the
+configurations. On ripple sample 1 (commit 1254384, 24 periods, 10 ns step limit):
+
+| trtol | sparse solver | KLU |
+|---|---|---|
+| 50 | 85.8 s, pp_mv 0.3988 | 81.0 s, pp_mv 0.3988 |
+| 70 | 78.9 s, pp_mv 0.4015 | 72.7 s, pp_mv 0.4015 |
+
+`loop` gave the same margins with KLU (76.32 deg at tt in fast mode). The THD run is 57 us, one
+signal period from 7 us.
 
 **Reset edge.** A scratch run of the offset deck at ff_hot (no mismatch, 24 periods) stopped with
 "timestep too small" at the release of RST_N, on the clock buffer's inner node. RST_N now rises in

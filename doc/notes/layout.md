@@ -19,13 +19,13 @@ surroundings.
 
 | leaf | placed at x (um) | size (um) | contents |
 |---|---|---|---|
-| `ormvel_output` | 0 | 235 x 69 | transistor rows, resistor row, C1 and C2 |
+| `ormvel_output` | 0 | 235 x 68 | transistor rows, resistor row, C1 and C2 |
 | `ormvel_gain` | 239 | 114 x 46 | transistor rows, R1, C1 |
-| `ormvel_scba` (xatp) | 358 | 251 x 164 | A switches, capacitor array, X switches |
-| `ormvel_input` | 613 | 119 x 40 | one NMOS and one PMOS row |
-| `ormvel_scba` (xatn, mirrored) | 736 | 251 x 164 | as xatp |
+| `ormvel_scba` (xatp) | 358 | 254 x 164 | A switches, capacitor array, X switches |
+| `ormvel_input` | 616 | 119 x 39 | one NMOS and one PMOS row |
+| `ormvel_scba` (xatn, mirrored) | 739 | 254 x 164 | as xatp |
 
-The core is 989 um by 187 um. Inside a leaf, each block (a set of transistor rows, a resistor row, a
+The core is 995 um by 189 um (GDS of commit 1254384). Inside a leaf, each block (a set of transistor rows, a resistor row, a
 group of capacitors or the array) is a subcell, and the leaf has a small channel of its own for nets
 that join two of its blocks (A and X of each path in `ormvel_scba`).
 
