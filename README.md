@@ -26,7 +26,7 @@ section II.C, scheme 1.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on commit 1254384 on 26 December 2026
+The figures below come from a clean-clone run of `.ci/run` on commit ec04b03 on 26 December 2026
 (`signoff run signoff/ormvel.toml` and `signoff run signoff/core.toml` side by side). The core
 (both attenuators and the three stages) is drawn by `layout/core.py` and simulated as its C-only
 extraction, and the bias and the phase driver are schematics, with ctrl as kit standard cells. The
@@ -38,24 +38,24 @@ limit. The ripple row gives the range over its 30 samples at tt.
 
 | row | limit | judged | margin | netlist | tt fast | tt low-power | ss_cold fast | ss_cold low-power | ff_hot fast | ff_hot low-power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| track_tt | at most 20 mV | 9.398 | 10.6 mV | schematic | 9.398 | 4.219 |  |  |  |  |
-| track | at most 20 mV | 14.35 | 5.653 mV | schematic | 9.398 | 4.219 | 8.994 | 5.09 | 14.35 | 4.887 |
-| follower_error | at most 20 mV | 2.129 | 17.87 mV | schematic | 1.356 | 1.266 | 1.263 | 1.279 | 2.129 | 1.756 |
-| rail_gap | at most 80 mV | 13.68 | 66.33 mV | schematic | 11.74 | 5.781 | 11.91 | 6.391 | 13.68 | 7.133 |
-| offset_sigma | at most 10 mV | 4.51 | 5.49 mV | schematic | 4.51 (sigma, 30 samples) | 4.293 (sigma, 30 samples) |  |  |  |  |
-| ripple | at most 2 mV | 0.9008 | 1.099 mV | schematic | 0.053 to 0.9008 (30 samples) |  |  |  |  |  |
+| track_tt | at most 20 mV | 9.388 | 10.61 mV | schematic | 9.388 | 4.226 |  |  |  |  |
+| track | at most 20 mV | 14.3 | 5.696 mV | schematic | 9.388 | 4.226 | 9.001 | 5.095 | 14.3 | 4.887 |
+| follower_error | at most 20 mV | 2.124 | 17.88 mV | schematic | 1.355 | 1.266 | 1.262 | 1.279 | 2.124 | 1.756 |
+| rail_gap | at most 80 mV | 13.68 | 66.32 mV | schematic | 11.74 | 5.782 | 11.91 | 6.39 | 13.68 | 7.133 |
+| offset_sigma | at most 10 mV | 4.511 | 5.489 mV | schematic | 4.511 (sigma, 30 samples) | 4.293 (sigma, 30 samples) |  |  |  |  |
+| ripple | at most 2 mV | 0.8999 | 1.1 mV | schematic | 0.0546 to 0.8999 (30 samples) |  |  |  |  |  |
 | phase_margin | at least 55 deg | 68.66 | 13.66 deg | schematic | 76.32 | 72.12 | 72.19 | 75.34 | 72.41 | 68.66 |
-| settle_fast | at most 2 us | 0.879 | 1.121 us | schematic | 0.879 |  | 0.875 |  | 0.6898 |  |
-| settle_lp | at most 20 us | 6.269 | 13.73 us | schematic |  | 2.706 |  | 6.269 |  | 2.532 |
-| idd_fast | at most 160 uA | 74.27 | 85.73 uA | schematic | 74.27 |  |  |  |  |  |
-| idd_lp | at most 35 uA | 22.02 | 12.98 uA | schematic |  | 22.02 |  |  |  |  |
+| settle_fast | at most 2 us | 0.879 | 1.121 us | schematic | 0.879 |  | 0.8733 |  | 0.6934 |  |
+| settle_lp | at most 20 us | 6.258 | 13.74 us | schematic |  | 2.675 |  | 6.258 |  | 2.558 |
+| idd_fast | at most 160 uA | 74.26 | 85.74 uA | schematic | 74.26 |  |  |  |  |  |
+| idd_lp | at most 35 uA | 22.01 | 12.99 uA | schematic |  | 22.01 |  |  |  |  |
 | startup | at most 20 us | 8.585 | 11.41 us | schematic | 8.315 | 8.095 | 8.585 | 8.255 | 8.01 | 7.8 |
-| thd (stretch) | at most -60 dBc | -51.21 | -8.79 dBc | schematic | -51.21 |  |  |  |  |  |
+| thd (stretch) | at most -60 dBc | -51.22 | -8.78 dBc | schematic | -51.22 |  |  |  |  |  |
 | noise (stretch) | at most 150 uV | 93.27 | 56.73 uV | schematic | 83.72 | 86.61 | 85.8 | 93.27 | 89.1 | 87.68 |
-| phase_gg_gap | at least 2 ns | 4.51 | 2.51 ns | schematic | 4.937 | 4.91 | 6.249 | 6.19 | 4.521 | 4.51 |
-| phase_rpa_gap | at least 1 ns | 1.62 | 0.62 ns | schematic | 1.852 | 1.87 | 2.476 | 2.48 | 1.628 | 1.62 |
-| phase_d_margin | at least 1 ns | 1.965 | 0.965 ns | schematic | 2.139 | 2.13 | 2.578 | 2.58 | 1.965 | 1.98 |
-| phase_hold | at least 25 ns | 28.8 | 3.802 ns | schematic | 40.61 | 131.3 | 56.7 | 186.3 | 28.8 | 89.9 |
+| phase_gg_gap | at least 2 ns | 4.534 | 2.534 ns | schematic | 4.956 | 4.96 | 6.268 | 6.27 | 4.534 | 4.54 |
+| phase_rpa_gap | at least 1 ns | 1.654 | 0.654 ns | schematic | 1.888 | 1.89 | 2.483 | 2.48 | 1.654 | 1.66 |
+| phase_d_margin | at least 1 ns | 1.977 | 0.977 ns | schematic | 2.132 | 2.13 | 2.572 | 2.58 | 1.977 | 1.98 |
+| phase_hold | at least 25 ns | 28.77 | 3.77 ns | schematic | 40.62 | 131.5 | 56.82 | 186.9 | 28.77 | 89.87 |
 
 `signoff/core.toml` ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck,
 an LVS match of 88 devices and 25 ports, C-only extraction (3925 fF of wiring), the planted layout
@@ -63,29 +63,34 @@ fault caught by DRC, and the loop margin on the core alone met at every corner (
 ff_hot in low-power mode). The core measures 995 um by 189 um (0.188 mm2). `make rules` found no
 LU.b or wide-metal spacing fault on it.
 
-The run took 26 min 45 s on 8 cores with 9,637 s of user CPU and 17 s of system CPU, under the
-budget of 30 minutes and 10,000 s. Summed ngspice time per bench (each run's wall time on one
-thread, from its folder), before this issue's changes (clean-clone run of commit 7654755) and in
-this run:
+The run took 26 min 51 s on 8 cores with 9,815 s of user CPU and 18 s of system CPU, under the
+budget of 30 minutes and 10,000 s, and no simulation stopped. Summed ngspice time per bench (each
+run's wall time on one thread, from its folder) in `signoff/ormvel.toml`, before this issue's
+changes (clean-clone run of commit 7654755) and in this run; `signoff/core.toml` added 86 s of
+loop runs beside it:
 
 | bench | runs | before (s) | now (s) |
 |---|---|---|---|
-| ripple | 30 | 4,515 | 2,424 |
-| offset | 60 | 4,294 | 1,952 |
-| ramp | 6 | 3,002 | 1,603 |
-| settle | 6 | 2,424 | 1,309 |
-| follow | 6 | 1,482 | 791 |
-| swing | 6 | 1,289 | 692 |
-| thd | 1 | 682 | 391 |
-| phase_timing | 6 | 326 | 272 |
-| supply | 2 | 152 | 66 |
-| loop, noise, startup, the fault | 24 | 66 | 61 |
-| all | | 18,233 | 9,560 |
+| ripple | 30 | 4,515 | 2,453 |
+| offset | 60 | 4,294 | 1,962 |
+| ramp | 6 | 3,002 | 1,682 |
+| settle | 6 | 2,424 | 1,335 |
+| follow | 6 | 1,482 | 838 |
+| swing | 6 | 1,289 | 693 |
+| thd | 1 | 682 | 371 |
+| phase_timing | 6 | 326 | 279 |
+| supply | 2 | 152 | 64 |
+| loop, noise, startup, the fault | 24 | 66 | 60 |
+| all | | 18,233 | 9,738 |
 
-The benches note (`doc/notes/benches.md`) gives the pairs of runs behind each cut: trtol=70 with
-breakpoints for 2 ns after each clock edge in place of the default trtol at reltol=1e-4, a warm-up
-of 12 fast periods (10 for offset and supply, 14 for ripple) and 4 low-power ones, a 10 ns step limit
-in fast mode, and a ramp that stops where its window closes.
+The benches note (`doc/notes/benches.md`) gives the pairs of runs behind each cut: trtol=50 with
+KLU and with breakpoints for 2 ns after each clock edge, in place of the default trtol at
+reltol=1e-4 (`phase_timing` at trtol=20), a warm-up of 12 fast periods (10 for offset and supply,
+14 for ripple) and 4 low-power ones, a 10 ns step limit in fast mode, a 57 us THD run, and a ramp
+that stops where its window closes. The first clean-clone run of these changes (commit bc6a9ab,
+9,869 s, 27 min 15 s) failed the ripple row: its four pairs began at period 10.25, before sample 4
+had settled at 0.1 V (2.11 mV). The next (commit 1254384, trtol=70, 9,637 s) passed, but two runs
+of `make crossings` on that commit stopped with "timestep too small", so trtol went to 50.
 
 Missed, or not built yet, and on the pending list (`signoff/pending`):
 
@@ -102,12 +107,12 @@ Figures printed beside the judged ones, from the logs of the same run:
 | loop DC gain at the same levels, tt | 64.1, 70.0, 71.6 dB | 62.3, 65.4, 71.0 dB |
 | phase margin at the same levels, tt | 97.3, 79.7, 76.3 deg | 89.1, 80.5, 72.1 deg |
 | OUT - VSRC at the loop bench's operating point, tt | -0.91, -1.16, -1.32 mV | -0.76, -1.08, -1.23 mV |
-| largest OUT move about its final value over the last two periods of a settled level (`edge_mv`), tt, ss_cold, ff_hot | 0.47, 0.45, 0.58 mV | 0.46, 0.46, 0.51 mV |
-| mean current into the INP pin at VSRC = 0.1 V, 0.3 V, VDD/2, VDD - 0.3 V, VDD - 0.1 V, tt (negative: out of the pin) | -4.63, -3.68, -2.38, -1.18, -0.40 uA | -0.46, -0.37, -0.23, -0.12, -0.04 uA |
+| largest OUT move about its final value over the last two periods of a settled level (`edge_mv`), tt, ss_cold, ff_hot | 0.47, 0.45, 0.58 mV | 0.47, 0.46, 0.51 mV |
+| mean current into the INP pin at VSRC = 0.1 V, 0.3 V, VDD/2, VDD - 0.3 V, VDD - 0.1 V, tt (negative: out of the pin) | -4.66, -3.74, -2.42, -1.21, -0.40 uA | -0.46, -0.37, -0.24, -0.12, -0.04 uA |
 | peak OUT move around the pre-charges, 30 samples, VSRC at 0.1 V | 0.45 to 0.48 mV | not run |
-| peak move of the INP pin in the same runs (`pin_dip_mv`) | 336 to 342 mV | not run |
+| peak move of the INP pin in the same runs (`pin_dip_mv`) | 336 to 341 mV | not run |
 | bias start-up, ramped copy and zero-current copy, tt | 8.32 us, 0.33 us | 8.10 us, 0.88 us |
-| hold of the active path around each pre-charge, tt | 40.6 ns | 131.3 ns |
+| hold of the active path around each pre-charge, tt | 40.6 ns | 131.5 ns |
 | kT/C sampling noise of the attenuators, estimate, 0.5 Hz to 10 kHz | 12.9 uV | 40.7 uV |
 
 The G step at the rising clock edge fell from 40.6 mV to 3.2 mV at tt and from 47.8 mV to 3.5 mV at
@@ -128,20 +133,20 @@ same run. The green band is the window in which the error is judged.
 
 Each attenuator path leaves reset with A at VDD and is then pre-charged from INP, so every
 pre-charge moves about C1 C2 / (C1 + C2) (VDD - VIN) of charge through the pin, for both
-attenuators. A mean current of 4.8 uA flows out of the pin at 0.1 V in fast mode (0.48 uA in
+attenuators. A mean current of 4.6 uA flows out of the pin at 0.1 V in fast mode at tt (0.46 uA in
 low-power mode), falling to 0.4 uA at VDD - 0.1 V, and each pre-charge kicks the pin by a few
 hundred millivolts. The kick must die away within the hold around the pre-charge (27.5 ns at the
 shortest, ff at 1.08 V and 70 C). The follower error therefore depends on the source's time
-constant as well as its resistance. `make source-sweep` on commit a0f39c8 (follow at ff_hot in fast
-mode, 1 kohm, follow then at reltol=1e-3 and with Cc at 3.5 pF) gave:
+constant as well as its resistance. `make source-sweep` on commit 1254384 (follow at ff_hot in fast
+mode, 1 kohm, trtol=70 as the benches then ran) gave:
 
 | pin capacitance | time constant | follower error |
 |---|---|---|
-| 2 pF | 2 ns | 2.05 mV |
-| 20 pF | 20 ns | 1.92 mV |
-| 200 pF | 200 ns | 3.30 mV |
-| 500 pF | 500 ns | 13.9 mV |
-| 1 nF | 1 us | 63.9 mV, over the 20 mV limit |
+| 2 pF | 2 ns | 2.13 mV |
+| 20 pF | 20 ns | 1.99 mV |
+| 200 pF | 200 ns | 3.28 mV |
+| 500 pF | 500 ns | 13.5 mV |
+| 1 nF | 1 us | 62.9 mV, over the 20 mV limit |
 
 The rows hold up to a source time constant of 500 ns in that run. At 500 ns and above the pin
 itself no longer settles within the bench's 3 us level, which makes up part of the error.

@@ -182,7 +182,7 @@ Rc is 100 um, four 25 um segments in the layout as before. The loop row on the d
 
 ## Results and open points
 
-In the clean-clone sign-off run of commit 1254384 (core extracted):
+In the clean-clone sign-off run of commit ec04b03 (core extracted):
 
 - `settle_fast` reads 0.69 to 0.88 us and `settle_lp` 2.5 to 6.3 us over the corners. `edge_mv`
   reads 0.45 to 0.58 mV (0.64 to 1.29 mV in the run of commit 7654755). What is left is about 0.35 mV
@@ -192,10 +192,12 @@ In the clean-clone sign-off run of commit 1254384 (core extracted):
   0.1 fF or less a line) still carries part of it.
 - The offset sigma at tt is 4.51 mV in fast mode and 4.29 mV in low-power mode over 30 samples,
   near the 4 mV budget (3.81 and 3.72 mV with the samples of commit 7654755).
-- The ramp rows read 14.4 mV at worst (ff_hot, fast mode, at the window's opening), against
-  19.5 mV before Rc went to 53 kohm. At VSRC below the rail gap the loop saturates and Z1 winds down
-  toward VSS; once VSRC passes OUT, the first stage lifts it again with a current set by the small
-  error, not by its tail, so OUT lags until VSRC is near 0.1 V. A clamp on Z1's lower excursion
-  would shorten this recovery from the rail; it was not tried.
+- The ramp rows read 14.3 mV at worst (ff_hot, fast mode, at the window's opening), against
+  19.5 mV before Rc went to 53 kohm. While VSRC is under the rail gap the loop is saturated. Once
+  VSRC passes OUT, OUT leaves the rail slowly at first: at ff_hot in the run of commit 7654755 its
+  period means from 7.5 us were 12.4, 13.2, 15.1, 18.9, 26.5, 43.8 and 77.1 mV while VSRC rose
+  13 mV a period, as from a stage whose drive is set by the small error and not by its tail.
+  Z1 and K were not saved in that run. A clamp on the inner nodes' excursion at the rail would
+  shorten this recovery; it was not tried.
 
 The loop table above was taken on the first schematic and is kept for the history of the margin.

@@ -88,7 +88,9 @@ side facing the input pair, away from the phase spines.
 
 All figures come from `signoff run signoff/core.toml`, which ran DRC, LVS, C-only extraction and the
 `loop` bench on the extracted core, and passed. The tables below were taken before the shields of
-the next sections were added; the README gives the figures of the final sign-off run.
+the next sections were added and before Rc went to 53 kohm; the README gives the figures of the
+final sign-off run (commit ec04b03: 88 devices and 25 ports match, 3925 fF of wiring, loop margin
+68.7 deg at worst).
 
 | check | result |
 |---|---|
