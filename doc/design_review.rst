@@ -181,10 +181,12 @@ run at ff_hot, gave these cases.
      - high
      - Runs cut to what each measure needs, the longest benches first, both configurations side
        by side. reltol=1e-3 stopped 4 of 123 runs in a whole sign-off, so reltol stays at 1e-4 and
-       trtol=70 widens the truncation-error bound alone, with extra breakpoints for 2 ns after each
-       clock edge (trtol=100 without them stopped a settle run). The warm-up waits 12 fast periods
-       (10 in the decks judged at tt alone) and 4 low-power ones.
-     - CPU and wall time of ``.ci/run`` in the closing note; the benches note, section "Run time".
+       trtol=50 widens the truncation-error bound alone (70 stopped two crossing runs, 100 a settle
+       run), with KLU and with extra breakpoints for 2 ns after each clock edge. The warm-up waits
+       12 fast periods (10 for offset and supply, 14 for ripple) and 4 low-power ones. The
+       clean-clone run of commit ec04b03 took 26 min 51 s with 9,815 s of user CPU.
+     - CPU and wall time of ``.ci/run`` in the README and the closing note; the benches note,
+       section "Run time".
 
 Figures at typical
 ------------------
