@@ -17,9 +17,8 @@
 * stage has slewed Cc. In scratch runs of the offset deck on the extracted core (VSRC at VDD/2, no
 * mismatch) the period means of OUT - VSRC were steady within 0.15 mV from period 9 at tt, period 12
 * at ss_cold and period 7 at ff_hot in fast mode, and from period 4 at every corner in low-power
-* mode. The ripple deck (VSRC at 0.1 V, samples 1, 7 and 30) was steady from period 10 at tt.
-* Measures start after warm periods; warm_tt serves the decks that run at tt alone (offset and
-* supply; the ripple deck waits longer, see there).
+* mode. Measures start after warm periods; warm_tt serves the decks that run at tt alone (offset
+* and supply). With VSRC at 0.1 V OUT settles later, so the ripple deck waits longer (see there).
 .param warm={fast > 0.5 ? 12 : 4}
 .param warm_tt={fast > 0.5 ? 10 : 4}
 .csparam warm={warm}
@@ -86,7 +85,7 @@ cload OUT 0 10p
 * Every deck runs at reltol=1e-4: at 1e-3 a whole sign-off run with the extracted core stopped 4 of
 * 123 runs with "timestep too small" on INP at a clock edge. The time step is set by trtol=50 (the
 * kit's default is 7), which keeps Newton's tolerance and lets the truncation error grow between
-* edges. At 70, two crossing runs stopped with "timestep too small" (swing at ss, 70 C, 1.08 V in
+* edges. At 70 a crossing run of swing stopped with "timestep too small" (ss, 70 C, 1.08 V,
 * low-power mode, on INP 3.5 ns after a rising edge); at 50 the same run went through. KLU solves
 * the matrix (ngspice's noise analysis has no KLU, so only these decks use it): ripple sample 1 took
 * 81.0 s against 85.8 s with the same figures to four digits. The benches note has the pairs.
