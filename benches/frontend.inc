@@ -15,7 +15,7 @@
 * WARM-UP
 * OUT sits at the upper rail after power-up until the bias has started, FASTS has risen and the first
 * stage has slewed Cc. In scratch runs of the offset deck on the extracted core (VSRC at VDD/2, no
-* mismatch) the period means of OUT - VSRC were steady within 0.15 mV from period 9 at tt, period 12
+* mismatch, trtol 7, Rc 37 kohm) the period means of OUT - VSRC were steady within 0.15 mV from period 9 at tt, period 12
 * at ss_cold and period 7 at ff_hot in fast mode, and from period 4 at every corner in low-power
 * mode. Measures start after warm periods; warm_tt serves the decks that run at tt alone (offset
 * and supply). With VSRC at 0.1 V OUT settles later, so the ripple deck waits longer (see there).

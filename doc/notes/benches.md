@@ -214,4 +214,16 @@ periods in fast mode and 4 in low-power mode; `warm_tt` (10 and 4) serves the de
 judged at tt alone: offset, ripple and supply. The ramp now stops one period after VSRC passes
 VDD - 0.1 V, where its window closes, instead of at VDD.
 
+**Ripple read start-up (failure).** The first clean-clone run of these cuts (commit bc6a9ab) failed
+the ripple row: sample 4 read 2.11 mV against 2 mV. The deck then ran warm_tt + 10 = 20 periods, so
+its four P/Q pairs began at period 10.25. With VSRC at 0.1 V, OUT comes down from the upper rail and
+creeps the last millivolts; sample 4's period means were -4.24, -1.88, -1.12 and -0.96 mV from
+period 10, and its first pair alone differed by 6.5 mV. The warm-up had been chosen from nominal
+runs at VDD/2 and three samples at 0.1 V. The deck now runs 24 periods, so the pairs begin at period
+14.25; sample 4 then read 0.316 mV, and the 30 samples 0.055 to 0.900 mV (commit ec04b03).
+
+**Offset warm-up checked on the largest samples.** The offset deck waits 10 fast periods at VDD/2.
+Sample 24 in fast mode (-10.873 mV, the largest of run ec04b03) read -10.872 mV with its window moved
+four periods later, and sample 1 in low-power mode 4.0795 against 4.0798 mV.
+
 The closing figures of run time are in the README.

@@ -141,6 +141,7 @@ deck's `xcore.xatp.a_p` onto `xcore.xatp_a_p` itself, so the probes work unchang
 | M4.b and LVS opens on the minus attenuator | the mirrored leaf was flipped about the x axis and stood upside down | mirrored about the y axis (rotation 180 with mirror) |
 | Gat.b, Gat.e and an open gate, with the g switches at 0.15 um in a trial netlist | the PCell draws a narrow device with a dog-bone active area and a shorter poly end, which the gate bar missed | the bar starts from the finger's own end, and the gate contact moves down for fingers under 0.47 um |
 | a failed table check left make thinking the GDS was built | `SystemExit` under `klayout -zz -r` returns 0 | the script raises `ValueError`, which returns 1 |
+| V3.c1, 12 errors, when the switch block got its VSS guard spines | a guard spine's Via3 landed on VSS tracks that had no device strap and so were drawn only as a stub at the first VSS spine | a track reaches every guard spine that lands on it |
 | floating shield in the A switch block | VSS was only a bulk there, so its spine never reached the VSS port and the rows' VSS tracks floated | the bulk counts as a use, so the spine is exported |
 
 ### Coupling onto A and X
