@@ -7,7 +7,7 @@ CELLS := ormvel_scba ormvel_phase ormvel_input ormvel_gain ormvel_output ormvel_
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all deps netlists ctrl layout layout-plot rules test signoff crossings source-sweep ramp-plot doc-plot clean
+.PHONY: all deps netlists ctrl layout layout-plot rules test signoff crossings source-sweep mode-change model-thd ramp-plot doc-plot doc-plots clean
 
 all: netlists ctrl layout
 
@@ -83,6 +83,18 @@ source-sweep: deps all
 	-signoff sim signoff/ormvel.toml follow --corner ff_hot --at fast=1 --at csource=2p,20p,200p,500p,1n \
 		--out build/signoff/source_sweep
 
+# MODE CHANGE
+# FAST and the clock change together while the buffer runs, in both directions, at the three
+# corners of the sign-off, outside CI; the figures chose ctrl's settling count (doc/notes/ctrl.md).
+mode-change: deps all
+	signoff sim benches/mode_change.toml mode_change --at start=0,1 --out build/signoff/mode_change
+
+# MODEL THD
+# The model, fitted at tt by its bench, on the THD input for 20 signal periods, outside CI.
+model-thd: deps all
+	signoff sim signoff/ormvel.toml model --corner tt --out build/signoff/model_tt
+	$(PYTHON) model/thd.py build/signoff/model_tt/spec/model/tt/parameters.json build/model_thd
+
 # MAIN JOB
 # The whole buffer follows a rail-to-rail ramp at typical in both modes; the plot lands in build/.
 ramp-plot: deps all
@@ -94,6 +106,13 @@ ramp-plot: deps all
 doc-plot:
 	$(PYTHON) benches/plot_ramp.py build/signoff/ormvel/spec/ramp doc/ramp_tt.png \
 		"Ramp at tt, core extracted, from the sign-off run of commit $$(git rev-parse --short HEAD)"
+
+# The datasheet's curves, from the run folders of a sign-off run (SPEC, by default the last one here)
+# of the commit RUN.
+SPEC ?= build/signoff/ormvel/spec
+RUN ?= commit $$(git rev-parse --short HEAD)
+doc-plots:
+	$(PYTHON) doc/plots.py $(SPEC) doc "$(RUN)"
 
 clean:
 	rm -rf build

@@ -82,11 +82,15 @@ cload OUT 0 10p
 * reltol=1e-4 and the 1 Tohm node shunt stay from the search for the "timestep too small" stops.
 * Alone they still stopped 3 of 129 runs; the segmented clock edges and ramps above are the cure.
 * The shunt is 1 pA at 1 V, which droops a held 1.5 pF node by about 3 uV in a low-power period.
-* Every deck runs at reltol=1e-4: at 1e-3 a whole sign-off run with the extracted core stopped 4 of
-* 123 runs with "timestep too small" on INP at a clock edge. The time step is set by trtol=50 (the
-* kit's default is 7), which keeps Newton's tolerance and lets the truncation error grow between
-* edges. At 70 a crossing run of swing stopped with "timestep too small" (ss, 70 C, 1.08 V,
-* low-power mode, on INP 3.5 ns after a rising edge); at 50 the same run went through. KLU solves
+* reltol is 1e-4 here. At 1e-3 a whole sign-off run with the extracted core once stopped 4 of 123
+* runs with "timestep too small" on INP at a clock edge, before the clock edges were cut into
+* segments. The decks whose figure a measured pair shows moved by under 2% of its limit at 1e-3
+* (ripple, offset, follow, ramp, swing, thd and the model bench's step pair) now set it themselves.
+* That pays for the settling count of ctrl, whose flip-flops cost as much CPU as analog devices.
+* The time step is set by trtol=50 (the kit's default is 7), which keeps Newton's tolerance and lets
+* the truncation error grow between edges. At 70 a crossing run of swing stopped with "timestep
+* too small" (ss, 70 C, 1.08 V, low-power mode, on INP 3.5 ns after a rising edge); at 50 the same
+* run went through. KLU solves
 * the matrix (ngspice's noise analysis has no KLU, so only these decks use it): ripple sample 1 took
 * 81.0 s against 85.8 s with the same figures to four digits. The benches note has the pairs.
 .option method=gear reltol=1e-4 rshunt=1e12 trtol=50 klu

@@ -21,6 +21,7 @@ foreach level 0.1 0.5 0.9
   let loop = -v(OUT) / v(FB)
   let gain_db = db(loop)
   let phase_deg = 180 / pi * cph(loop)
+  wrdata loop_gain_$level gain_db phase_deg
   meas ac fc when gain_db=0 fall=1
   meas ac phase_at_fc find phase_deg at=fc
   meas ac dc_gain_db find gain_db at=10

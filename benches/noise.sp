@@ -12,6 +12,8 @@ if abs(op_error_mv) > 20
   quit 1
 end
 noise v(OUT) vsrc dec 20 0.5 10k 1
+setplot noise1
+wrdata noise_density inoise_spectrum
 setplot noise2
 let vn_uv = 1e6 * inoise_total
 print vn_uv

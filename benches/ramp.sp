@@ -1,6 +1,12 @@
 * Ormvel ramp tracking
 .include $ROOT/benches/frontend.inc
 
+* RELTOL
+* The figure moves by under 2% of its limit at reltol=1e-3 (see the front end). On the runs of
+* commit a17dbe9, ss_cold in fast mode read 9.001 mV at 1e-4 and 8.977 mV at 1e-3 (357 s against 214 s), tt
+* in low-power mode 4.226 and 4.114 mV (185 s against 119 s).
+.option reltol=1e-3
+
 * VSRC rises from 0 V to VDD in 100 periods in fast mode and 50 in low-power mode. The steeper
 * low-power ramp adds tracking lag, which makes the test harder.
 * The window opens at 0.1 V, so the ramp starts after the warm-up, whose end the error would

@@ -9,7 +9,7 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 NETLISTS = {}
-MODES = (("1", "fast"), ("0", "low-power"))
+MODES = (("1", "fast"), ("0", "low-power"), ("", "one run"))
 
 
 def limits(paths):
@@ -36,10 +36,10 @@ def values(path):
     table = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            where = re.match(r"(\S+) fast=(\d)(, sigma of (\d+) samples)?", record["where"])
+            where = re.match(r"(\S+)(?: fast=(\d))?(, sigma of (\d+) samples)?$", record["where"])
             if not where:
                 sys.exit(f"results_table.py: can't read where '{record['where']}' in {path}")
-            key = (record["row"], where.group(1), where.group(2))
+            key = (record["row"], where.group(1), where.group(2) or "")
             NETLISTS.setdefault(record["row"], set()).add(record["netlist"])
             value = float(record["value"])
             table.setdefault(key, []).append(f"{value:.4g} (sigma, {where.group(4)} samples)" if where.group(3) else value)

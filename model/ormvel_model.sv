@@ -1,0 +1,243 @@
+// Real-number model of the Ormvel buffer.
+`timescale 1ns / 1ps
+
+module ormvel_model #(
+    // ATTENUATORS
+    parameter real ATT_POS_FAST = 1.0 / 3.0,
+    parameter real ATT_POS_LOW_POWER = 1.0 / 3.0,
+    parameter real ATT_NEG_FAST = 1.0 / 3.0,
+    parameter real ATT_NEG_LOW_POWER = 1.0 / 3.0,
+    parameter real HOLD_FAST = 40.0e-9,           // s
+    parameter real HOLD_LOW_POWER = 40.0e-9,
+
+    // AMPLIFIER
+    parameter real GAIN_LO_FAST = 3000.0,         // open-loop DC gain at LEVEL_LO
+    parameter real GAIN_HI_FAST = 3000.0,         // and at LEVEL_HI
+    parameter real GAIN_LO_LOW_POWER = 3000.0,
+    parameter real GAIN_HI_LOW_POWER = 3000.0,
+    parameter real GBW_LO_FAST = 3.0e6,           // Hz
+    parameter real GBW_HI_FAST = 3.0e6,
+    parameter real GBW_LO_LOW_POWER = 0.8e6,
+    parameter real GBW_HI_LOW_POWER = 0.8e6,
+    parameter real LEVEL_LO_FAST = 0.1,           // V at OUT
+    parameter real LEVEL_HI_FAST = 0.3,
+    parameter real LEVEL_LO_LOW_POWER = 0.1,
+    parameter real LEVEL_HI_LOW_POWER = 0.3,
+    parameter real SLEW_UP_FAST = 1.5e6,          // V/s
+    parameter real SLEW_DOWN_FAST = 1.5e6,
+    parameter real SLEW_UP_LOW_POWER = 0.4e6,
+    parameter real SLEW_DOWN_LOW_POWER = 0.4e6,
+    parameter real OFFSET_FAST = 0.0,             // V, referred to the amplifier input
+    parameter real OFFSET_LOW_POWER = 0.0,
+    parameter real GAP_FAST = 0.015,              // V from either rail
+    parameter real GAP_LOW_POWER = 0.015,
+
+    // INTEGRATION
+    parameter real TIME_STEP = 1.0e-9             // s
+) (
+    input  logic CLK,
+    input  logic D,
+    input  logic FASTS,
+    input  real  VDD,
+    input  real  INP,
+    output real  OUT
+);
+
+    localparam bit LOW_POWER = 1'b0;
+    localparam bit FAST = 1'b1;
+    localparam bit PATH_Q = 1'b0;
+    localparam bit PATH_P = 1'b1;
+    localparam real TWO_PI = 6.283185307179586;
+
+    real att_pos[2], att_neg[2], hold[2];
+    real gain_lo[2], gain_hi[2], gbw_lo[2], gbw_hi[2], level_lo[2], level_hi[2];
+    real slew_up[2], slew_down[2], offset[2], gap[2];
+    real time_step;
+
+    real level;                                   // amplifier output, which is OUT
+    bit powered = 1'b0;
+    real hold_until[2];                           // s, per path
+    real held_inp[2], held_out[2];
+
+    // RUN-TIME SETTINGS
+    // A plusarg of the parameter's own name (+GBW_LO_FAST=2.5e6) overrides it, so one build serves
+    // every set of parameters. Each override is echoed for the runner to check.
+    function automatic real setting(string name, real value);
+        real given;
+        if ($value$plusargs({name, "=%g"}, given)) begin
+            $display("ormvel_model: %s = %.17g", name, given);
+            return given;
+        end
+        return value;
+    endfunction
+
+    function automatic void read_settings();
+        att_pos[FAST] = setting("ATT_POS_FAST", ATT_POS_FAST);
+        att_pos[LOW_POWER] = setting("ATT_POS_LOW_POWER", ATT_POS_LOW_POWER);
+        att_neg[FAST] = setting("ATT_NEG_FAST", ATT_NEG_FAST);
+        att_neg[LOW_POWER] = setting("ATT_NEG_LOW_POWER", ATT_NEG_LOW_POWER);
+        hold[FAST] = setting("HOLD_FAST", HOLD_FAST);
+        hold[LOW_POWER] = setting("HOLD_LOW_POWER", HOLD_LOW_POWER);
+        gain_lo[FAST] = setting("GAIN_LO_FAST", GAIN_LO_FAST);
+        gain_hi[FAST] = setting("GAIN_HI_FAST", GAIN_HI_FAST);
+        gain_lo[LOW_POWER] = setting("GAIN_LO_LOW_POWER", GAIN_LO_LOW_POWER);
+        gain_hi[LOW_POWER] = setting("GAIN_HI_LOW_POWER", GAIN_HI_LOW_POWER);
+        gbw_lo[FAST] = setting("GBW_LO_FAST", GBW_LO_FAST);
+        gbw_hi[FAST] = setting("GBW_HI_FAST", GBW_HI_FAST);
+        gbw_lo[LOW_POWER] = setting("GBW_LO_LOW_POWER", GBW_LO_LOW_POWER);
+        gbw_hi[LOW_POWER] = setting("GBW_HI_LOW_POWER", GBW_HI_LOW_POWER);
+        level_lo[FAST] = setting("LEVEL_LO_FAST", LEVEL_LO_FAST);
+        level_hi[FAST] = setting("LEVEL_HI_FAST", LEVEL_HI_FAST);
+        level_lo[LOW_POWER] = setting("LEVEL_LO_LOW_POWER", LEVEL_LO_LOW_POWER);
+        level_hi[LOW_POWER] = setting("LEVEL_HI_LOW_POWER", LEVEL_HI_LOW_POWER);
+        slew_up[FAST] = setting("SLEW_UP_FAST", SLEW_UP_FAST);
+        slew_down[FAST] = setting("SLEW_DOWN_FAST", SLEW_DOWN_FAST);
+        slew_up[LOW_POWER] = setting("SLEW_UP_LOW_POWER", SLEW_UP_LOW_POWER);
+        slew_down[LOW_POWER] = setting("SLEW_DOWN_LOW_POWER", SLEW_DOWN_LOW_POWER);
+        offset[FAST] = setting("OFFSET_FAST", OFFSET_FAST);
+        offset[LOW_POWER] = setting("OFFSET_LOW_POWER", OFFSET_LOW_POWER);
+        gap[FAST] = setting("GAP_FAST", GAP_FAST);
+        gap[LOW_POWER] = setting("GAP_LOW_POWER", GAP_LOW_POWER);
+        time_step = setting("TIME_STEP", TIME_STEP);
+    endfunction
+
+    function automatic void check_settings();
+        foreach (att_pos[mode]) begin
+            if (!(att_pos[mode] > 0.0 && att_pos[mode] <= 1.0 && att_neg[mode] > 0.0 && att_neg[mode] <= 1.0))
+                $fatal(1, "ormvel_model: ATT must lie in (0, 1]");
+            if (!(gain_lo[mode] > 0.0 && gain_hi[mode] > 0.0 && gbw_lo[mode] > 0.0 && gbw_hi[mode] > 0.0))
+                $fatal(1, "ormvel_model: GAIN and GBW must be positive");
+            if (!(slew_up[mode] > 0.0 && slew_down[mode] > 0.0))
+                $fatal(1, "ormvel_model: SLEW must be positive");
+            if (!(level_hi[mode] > level_lo[mode]))
+                $fatal(1, "ormvel_model: LEVEL_HI must lie above LEVEL_LO");
+            if (!(gap[mode] >= 0.0 && hold[mode] >= 0.0))
+                $fatal(1, "ormvel_model: GAP and HOLD must not be negative");
+        end
+        if (!(time_step >= 1.0e-12))
+            $fatal(1, "ormvel_model: TIME_STEP must be at least 1 ps");
+    endfunction
+
+    // Scaled inside one expression, $realtime comes out rounded to whole nanoseconds in Verilator
+    // 5.046, so it is copied to a variable first.
+    function automatic real seconds();
+        real nanoseconds = $realtime;
+        return nanoseconds * 1.0e-9;
+    endfunction
+
+    // An unknown D or FASTS, before the logic is reset, counts as 0.
+    function automatic bit active_mode();
+        return (FASTS === 1'b1) ? FAST : LOW_POWER;
+    endfunction
+
+    function automatic bit driving_path();
+        return (D === 1'b1) ? PATH_P : PATH_Q;
+    endfunction
+
+    // AMPLIFIER HELPERS
+    function automatic real between_levels(bit mode, real low, real high);
+        real fraction = (level - level_lo[mode]) / (level_hi[mode] - level_lo[mode]);
+        if (fraction < 0.0)
+            fraction = 0.0;
+        if (fraction > 1.0)
+            fraction = 1.0;
+        return low + fraction * (high - low);
+    endfunction
+
+    // (1 - exp(-x)) / x, with its series where the closed form cancels
+    function automatic real relaxed(real x);
+        if (x < 1.0e-6)
+            return 1.0 - 0.5 * x;
+        return (1.0 - $exp(-x)) / x;
+    endfunction
+
+    // TIME STEP
+    // Inputs are taken at the start of the step. The loop through SCBA - is solved in closed form
+    // over the step, so the result stays exact for any loop time constant.
+    function automatic void advance();
+        bit mode = active_mode();
+        bit path = driving_path();
+        bit holding = seconds() < hold_until[path];
+        real gain = between_levels(mode, gain_lo[mode], gain_hi[mode]);
+        real rate_per_volt = TWO_PI * between_levels(mode, gbw_lo[mode], gbw_hi[mode]);
+        real g_pos, g_neg, drive, loss, rate, knee, reach;
+        real remaining = time_step;
+
+        g_pos = VDD + att_pos[mode] * ((holding ? held_inp[path] : INP) - VDD);
+        if (holding) begin
+            g_neg = VDD + att_neg[mode] * (held_out[path] - VDD);
+            drive = g_pos - g_neg + offset[mode];
+            loss = 1.0 / gain;
+        end else begin
+            drive = g_pos - (1.0 - att_neg[mode]) * VDD + offset[mode];
+            loss = att_neg[mode] + 1.0 / gain;
+        end
+
+        // slewing part of the step
+        rate = rate_per_volt * (drive - loss * level);
+        if (rate > slew_up[mode]) begin
+            knee = (drive - slew_up[mode] / rate_per_volt) / loss;
+            reach = (knee - level) / slew_up[mode];
+            if (reach >= remaining) begin
+                level += slew_up[mode] * remaining;
+                remaining = 0.0;
+            end else begin
+                level = knee;
+                remaining -= reach;
+            end
+        end else if (rate < -slew_down[mode]) begin
+            knee = (drive + slew_down[mode] / rate_per_volt) / loss;
+            reach = (level - knee) / slew_down[mode];
+            if (reach >= remaining) begin
+                level -= slew_down[mode] * remaining;
+                remaining = 0.0;
+            end else begin
+                level = knee;
+                remaining -= reach;
+            end
+        end
+
+        // linear part
+        if (remaining > 0.0)
+            level += rate_per_volt * (drive - loss * level) * remaining
+                     * relaxed(rate_per_volt * loss * remaining);
+
+        // rail gap
+        if (level < gap[mode])
+            level = gap[mode];
+        if (level > VDD - gap[mode])
+            level = VDD - gap[mode];
+        OUT = level;
+    endfunction
+
+    // HOLD
+    // At each falling CLK edge the driving path opens a, so A of both attenuators keeps its value
+    // for HOLD while the idle paths are pre-charged from the pin.
+    always @(negedge CLK) begin
+        if (powered) begin
+            hold_until[driving_path()] <= seconds() + hold[active_mode()];
+            held_inp[driving_path()] <= INP;
+            held_out[driving_path()] <= level;
+        end
+    end
+
+    // STEPPING
+    // OUT starts at mid-supply on the first step, once VDD is driven.
+    initial begin
+        read_settings();
+        check_settings();
+        hold_until = '{-1.0, -1.0};
+        OUT = 0.0;
+        forever begin
+            // verilator lint_off ZERODLY
+            #(time_step * 1.0e9);
+            // verilator lint_on ZERODLY
+            if (!powered) begin
+                level = 0.5 * VDD;
+                powered = 1'b1;
+            end
+            advance();
+        end
+    end
+
+endmodule

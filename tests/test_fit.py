@@ -1,0 +1,106 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import fit  # noqa: E402
+
+SUPPLY = 1.2
+KNOWN = {"gain": (2000.0, 5000.0), "gbw": (2.0e6, 4.0e6), "att_pos": 0.321, "att_neg": 0.319,
+         "slew_up": 2.5e6, "slew_down": 4.0e6, "offset": -1.5e-3, "gap": 0.004}
+
+
+def write_pairs(path, x, *columns):
+    rows = np.column_stack([value for column in columns for value in (x, column)])
+    np.savetxt(path, rows)
+
+
+def model_output(source, gain, offset):
+    """OUT at equilibrium of the model's loop for a source level."""
+    att_pos, att_neg = KNOWN["att_pos"], KNOWN["att_neg"]
+    return gain * (att_pos * (source - SUPPLY) + att_neg * SUPPLY + offset) / (1 + gain * att_neg)
+
+
+def block_runs(folder, known=KNOWN):
+    frequency = np.logspace(1, 8, 141)
+    lines = []
+    for index, (gain, gbw, level) in enumerate(zip(known["gain"], known["gbw"], (0.1, 0.3))):
+        amplifier = gain / (1 + 1j * frequency * gain / gbw) / (1 + 1j * frequency / (100 * gbw))
+        loop = known["att_neg"] * amplifier
+        write_pairs(folder / f"loop_{index}", frequency, loop.real, loop.imag)
+        positive = np.full_like(frequency, known["att_pos"])
+        negative = np.full_like(frequency, known["att_neg"])
+        write_pairs(folder / f"ratios_{index}", frequency, positive, 0 * frequency, negative, 0 * frequency)
+        lines.append(f"{level} {model_output(level, gain, known['offset'])}")
+    (folder / "levels.txt").write_text("\n".join(lines) + "\n")
+    time = np.linspace(0, 6e-6, 3001)
+    rise = 1.0 / known["slew_up"]
+    fall = 1.0 / known["slew_down"]
+    output = np.interp(time, [0, 1e-7, 1e-7 + rise, 3e-6, 3e-6 + fall, 6e-6], [0.1, 0.1, 1.1, 1.1, 0.1, 0.1])
+    write_pairs(folder / "slew", time, np.where((time > 1e-7) & (time < 3e-6), 1.1, 0.1), output)
+    (folder / "rails.txt").write_text(f"{known['gap']}\n{SUPPLY - known['gap'] / 2}\n")
+
+
+def test_recovers_known_parameters(tmp_path):
+    block_runs(tmp_path)
+    result = fit.fit(str(tmp_path), SUPPLY)
+    assert result["GAIN_LO_FAST"] == pytest.approx(KNOWN["gain"][0], rel=0.01)
+    assert result["GAIN_HI_FAST"] == pytest.approx(KNOWN["gain"][1], rel=0.01)
+    assert result["GBW_LO_FAST"] == pytest.approx(KNOWN["gbw"][0], rel=0.02)
+    assert result["GBW_HI_FAST"] == pytest.approx(KNOWN["gbw"][1], rel=0.02)
+    assert result["ATT_POS_FAST"] == pytest.approx(KNOWN["att_pos"], rel=1e-6)
+    assert result["ATT_NEG_FAST"] == pytest.approx(KNOWN["att_neg"], rel=1e-6)
+    assert result["SLEW_UP_FAST"] == pytest.approx(KNOWN["slew_up"], rel=0.03)
+    assert result["SLEW_DOWN_FAST"] == pytest.approx(KNOWN["slew_down"], rel=0.03)
+    assert result["OFFSET_FAST"] == pytest.approx(KNOWN["offset"], abs=1e-5)
+    assert result["GAP_FAST"] == pytest.approx(KNOWN["gap"], rel=1e-6)
+    assert (result["LEVEL_LO_FAST"], result["LEVEL_HI_FAST"]) == (0.1, 0.3)
+
+
+def test_offset_sign(tmp_path):
+    known = dict(KNOWN, offset=+2e-3)
+    block_runs(tmp_path, known)
+    assert fit.fit(str(tmp_path), SUPPLY)["OFFSET_FAST"] == pytest.approx(2e-3, abs=1e-5)
+
+
+def test_slow_loop_halves_gbw(tmp_path):
+    known = dict(KNOWN, gbw=(1.0e6, 2.0e6))
+    block_runs(tmp_path, known)
+    result = fit.fit(str(tmp_path), SUPPLY)
+    assert result["GBW_LO_FAST"] == pytest.approx(1.0e6, rel=0.02)
+    assert result["GBW_HI_FAST"] == pytest.approx(2.0e6, rel=0.02)
+
+
+def test_crossover_interpolates():
+    frequency = np.logspace(3, 8, 51)
+    loop = 1e6 / (1j * frequency)
+    assert fit.crossover(frequency, loop) == pytest.approx(1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["levels.txt", "loop_1", "ratios_0", "slew", "rails.txt"])
+def test_missing_output_fails(tmp_path, name):
+    block_runs(tmp_path)
+    os.remove(tmp_path / name)
+    with pytest.raises(fit.FitError):
+        fit.fit(str(tmp_path), SUPPLY)
+
+
+def test_garbled_output_fails(tmp_path):
+    block_runs(tmp_path)
+    (tmp_path / "loop_0").write_text("1e3 nan\n" * 40)
+    with pytest.raises(fit.FitError):
+        fit.fit(str(tmp_path), SUPPLY)
+    block_runs(tmp_path)
+    (tmp_path / "rails.txt").write_text("0.004\n")
+    with pytest.raises(fit.FitError):
+        fit.fit(str(tmp_path), SUPPLY)
+
+
+def test_loop_that_never_crosses_fails(tmp_path):
+    frequency = np.logspace(1, 8, 141)
+    with pytest.raises(fit.FitError):
+        fit.crossover(frequency, np.full(frequency.shape, 10.0 + 0j))
+    assert math.isfinite(fit.attenuation(frequency, np.full(frequency.shape, 0.3 + 0j)))
