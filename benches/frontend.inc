@@ -85,12 +85,13 @@ cload OUT 0 10p
 * reltol is 1e-4 here. At 1e-3 a whole sign-off run with the extracted core once stopped 4 of 123
 * runs with "timestep too small" on INP at a clock edge, before the clock edges were cut into
 * segments. The decks whose figure a measured pair shows moved by under 2% of its limit at 1e-3
-* (ripple, offset, follow, ramp, swing, thd and the model bench's step pair) now set it themselves.
-* That pays for the settling count of ctrl, whose flip-flops cost as much CPU as analog devices.
+* (ripple, offset, follow, ramp, swing, thd, settle in low-power mode and the model bench's step
+* pair) set it themselves. That pays for the settling count of ctrl, whose flip-flops cost as much CPU as analog
+* devices. Two runs with VSRC at 0 V still stopped at 1e-3, so ramp and swing add trtol=30.
 * The time step is set by trtol=50 (the kit's default is 7), which keeps Newton's tolerance and lets
 * the truncation error grow between edges. At 70 a crossing run of swing stopped with "timestep
 * too small" (ss, 70 C, 1.08 V, low-power mode, on INP 3.5 ns after a rising edge); at 50 the same
-* run went through. KLU solves
-* the matrix (ngspice's noise analysis has no KLU, so only these decks use it): ripple sample 1 took
-* 81.0 s against 85.8 s with the same figures to four digits. The benches note has the pairs.
+* run went through. KLU solves the matrix (ngspice's noise analysis has no KLU, so only these decks
+* use it): ripple sample 1 took 81.0 s against 85.8 s with the same figures to four digits. The
+* benches note has the pairs.
 .option method=gear reltol=1e-4 rshunt=1e12 trtol=50 klu

@@ -3,9 +3,11 @@
 
 * RELTOL
 * The figure moves by under 2% of its limit at reltol=1e-3 (see the front end). On the runs of
-* commit a17dbe9, ss_cold in fast mode read 9.001 mV at 1e-4 and 8.977 mV at 1e-3 (357 s against 214 s), tt
-* in low-power mode 4.226 and 4.114 mV (185 s against 119 s).
-.option reltol=1e-3
+* commit a17dbe9, ss_cold in fast mode read 9.001 mV at 1e-4 and 8.977 mV at 1e-3 (357 s against
+* 214 s), tt in low-power mode 4.226 and 4.114 mV (185 s against 119 s). With VSRC at 0 V, ss_cold
+* in fast mode then stopped with "timestep too small" on INP 3.5 ns after the first rising edge
+* after reset (sign-off run of commit 732539d). trtol=30 passes it, in 317 s, and reads 8.975 mV.
+.option reltol=1e-3 trtol=30
 
 * VSRC rises from 0 V to VDD in 100 periods in fast mode and 50 in low-power mode. The steeper
 * low-power ramp adds tracking lag, which makes the test harder.

@@ -3,8 +3,10 @@
 
 * RELTOL
 * The figure moves by under 2% of its limit at reltol=1e-3 (see the front end). On the runs of
-* commit a17dbe9, ss_cold in fast mode read 11.907 mV at 1e-4 and 11.911 mV at 1e-3, in 122 s against 77 s.
-.option reltol=1e-3
+* commit a17dbe9, ss_cold in fast mode read 11.907 mV at 1e-4 and 11.911 mV at 1e-3, in 122 s
+* against 77 s. It then stopped as the ramp did with VSRC at 0 V (see there), and trtol=30 passes
+* it, reading 11.911 mV in 110 s.
+.option reltol=1e-3 trtol=30
 
 * VSRC at 0 V for the warm-up and twelve periods, then at VDD for twelve; the mean is taken over
 * the last four of each. OUT still creeps toward the rail at the end of each level (about 2 mV a

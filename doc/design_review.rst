@@ -97,7 +97,8 @@ First review
      - medium
      - The model bench runs its own transistor steps; the model's bandwidth is fitted at the step's
        output levels.
-     - Not built yet: the model and its bench are on the pending list.
+     - ``model_settle`` at every corner: ``model/bench.py`` fits GBW and gain at 0.1 V and 0.3 V
+       and runs settle's 0.1 V to 0.3 V pair on the transistors itself.
 
 Second review
 -------------
@@ -156,7 +157,8 @@ run at ff_hot, gave these cases.
      - medium
      - The per-edge excursion is driven well under the 2 mV band (fault 13).
      - ``settle`` prints ``edge_mv``, the largest move of OUT about its final value over the last
-       two periods of each level.
+       two periods of each level; the model bench measures transistors and model with settle's
+       function (``model_settle``).
    * - 15
      - The core's row in its own analog configuration cannot run, because the loop deck needs the
        bias and phase driver, which a configuration listing only the core does not supply.
@@ -174,7 +176,8 @@ run at ff_hot, gave these cases.
      - medium
      - The circuit fault is aimed at the bias, which stays schematic.
      - ``[[fault]]`` ``bias_no_startup`` fails ``startup`` (at ss_cold the bias never starts
-       without its start-up device).
+       without its start-up device), and ``bias_reference_width`` fails ``phase_margin`` and moves
+       the model's fitted GBW from 2.5 to 14.5 MHz (model note).
    * - 18
      - The sign-off time does not close: about 18,700 CPU seconds before the core, faults, model and
        flow, close to three hours on a 2-core machine.
@@ -184,7 +187,11 @@ run at ff_hot, gave these cases.
        trtol=50 widens the truncation-error bound alone (70 stopped two crossing runs, 100 a settle
        run), with KLU and with extra breakpoints for 2 ns after each clock edge. The warm-up waits
        12 fast periods (10 for offset and supply, 14 for ripple) and 4 low-power ones. The
-       clean-clone run of commit ec04b03 took 26 min 51 s with 9,815 s of user CPU.
+       clean-clone run of commit ec04b03 took 26 min 51 s with 9,815 s of user CPU. READY's three
+       flip-flops then raised a whole-buffer run's CPU by 37%, and the segmented clock edges had
+       since cured the stops, so the decks whose figure moved by under 2% of its limit in a
+       measured pair went to reltol=1e-3 (ripple, offset, follow, ramp, swing, thd, the model
+       bench's steps). CI_SENTENCE
      - CPU and wall time of ``.ci/run`` in the README and the closing note; the benches note,
        section "Run time".
 

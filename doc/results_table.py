@@ -9,7 +9,7 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 NETLISTS = {}
-MODES = (("1", "fast"), ("0", "low-power"), ("", "one run"))
+MODES = (("1", "fast"), ("0", "low-power"), ("", "no mode"))
 
 
 def limits(paths):
@@ -32,17 +32,23 @@ def margin(row, value):
     return f"{room:.4g} {row['unit']}"
 
 
-def values(path):
-    table = {}
+def records(path):
+    """Each record of values.csv with its corner, mode ("" for none) and sample count (None)."""
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            where = re.match(r"(\S+)(?: fast=(\d))?(, sigma of (\d+) samples)?$", record["where"])
+            where = re.match(r"(\S+)(?: fast=(\d))?(?: sample \d+)?(?:, sigma of (\d+) samples)?$", record["where"])
             if not where:
-                sys.exit(f"results_table.py: can't read where '{record['where']}' in {path}")
-            key = (record["row"], where.group(1), where.group(2) or "")
-            NETLISTS.setdefault(record["row"], set()).add(record["netlist"])
-            value = float(record["value"])
-            table.setdefault(key, []).append(f"{value:.4g} (sigma, {where.group(4)} samples)" if where.group(3) else value)
+                sys.exit(f"{os.path.basename(sys.argv[0])}: can't read where '{record['where']}' in {path}")
+            yield record, where.group(1), where.group(2) or "", where.group(3)
+
+
+def values(path):
+    table = {}
+    for record, corner, mode, samples in records(path):
+        key = (record["row"], corner, mode)
+        NETLISTS.setdefault(record["row"], set()).add(record["netlist"])
+        value = float(record["value"])
+        table.setdefault(key, []).append(f"{value:.4g} (sigma, {samples} samples)" if samples else value)
     return table
 
 

@@ -6,8 +6,8 @@
 * measured with VSRC at 0.1 V.
 * reltol=1e-3 moves these settling times by under 1%: settle at tt and at ss_cold in fast mode read
 * 0.555 and 0.879 us, and 0.873 and 0.631 us, for this pair at 1e-4, and 0.560 and 0.879 us, and
-* 0.869 and 0.625 us at 1e-3 (runs of commit a17dbe9, 220 s against 137 s). settle itself stays at
-* 1e-4 for its edge_mv, which moved from 0.47 to 0.65 mV at tt.
+* 0.869 and 0.625 us at 1e-3 (runs of commit a17dbe9, 220 s against 137 s), and settle runs at 1e-3
+* too.
 .option reltol=1e-3
 .param th=3u
 .param t0={(warm+2)*tclk}

@@ -1,0 +1,112 @@
+"""Tables of the datasheet, from the run folders of one sign-off run of signoff/ormvel.toml."""
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from results_table import limits as rows, records  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+MODES = {"1": "fast", "0": "low-power", "": ""}
+# What each bench simulates, beside what signoff writes in values.csv
+SOURCES = {
+    "ramp": "extracted core", "follow": "extracted core", "swing": "extracted core",
+    "offset": "extracted core", "ripple": "extracted core", "loop": "extracted core",
+    "settle": "extracted core", "supply": "extracted core", "thd": "extracted core",
+    "noise": "extracted core", "startup": "schematic (bias)", "phase_timing": "schematic (phase driver)",
+    "model": "model against extracted core", "logic": "RTL and netlist", "flow": "ctrl through the flow",
+}
+LEVELS = ("0.1 V", "0.3 V", "VDD/2", "VDD - 0.3 V", "VDD - 0.1 V")
+
+
+class TableError(Exception):
+    pass
+
+
+def values(path):
+    table = {}
+    for record, corner, mode, _ in records(path):
+        table.setdefault((record["row"], mode), {}).setdefault(corner, []).append(float(record["value"]))
+    return table
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"min {row['min']}")
+    if "max" in row:
+        parts.append(f"max {row['max']}")
+    return ", ".join(parts) + (" (goal)" if row.get("stretch") else "")
+
+
+def electrical(spec, configurations, run):
+    print("| row | what | mode | min | typ (tt) | max | limit | unit | simulated | run |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    found = values(os.path.join(spec, "values.csv"))
+    for name, row in rows(configurations).items():
+        bench = row["figure"].split(".")[0]
+        for mode in ("1", "0", ""):
+            corners = found.get((name, mode))
+            if not corners:
+                continue
+            every = [value for corner in CORNERS for value in corners.get(corner, [])]
+            typical = corners.get("tt", [])
+            typ = number(typical[0]) if len(typical) == 1 else ""
+            about = row.get("about", "").replace("|", "/")
+            print(f"| {name} | {about} | {MODES[mode]} | {number(min(every))} | {typ} | {number(max(every))} | "
+                  f"{limit(row)} | {row['unit']} | {SOURCES.get(bench, '')} | {run} |")
+
+
+def input_current(spec, run):
+    print("| VIN | " + " | ".join(f"{corner} {MODES[mode]}" for corner in CORNERS for mode in ("1", "0")) + " |")
+    print("|---|" + "---|" * 6)
+    columns = []
+    for corner in CORNERS:
+        for mode in ("1", "0"):
+            folder = next((os.path.join(spec, "follow", name) for name in (f"{corner}_fast_{mode}", f"{corner}_fast_{mode}.0")
+                           if os.path.isdir(os.path.join(spec, "follow", name))), None)
+            if folder is None:
+                raise TableError(f"no follow run at {corner}, fast={mode}")
+            with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
+                found = [float(value) for value in re.findall(r"^iin_ua\s*=\s*(\S+)", handle.read(), re.MULTILINE)]
+            if len(found) != len(LEVELS):
+                raise TableError(f"{folder}: {len(found)} input currents, expected {len(LEVELS)}")
+            columns.append(found)
+    for index, level in enumerate(LEVELS):
+        print(f"| {level} | " + " | ".join(f"{column[index]:.3g}" for column in columns) + " |")
+    print(f"\nMean current into INP in uA (negative: out of the pin), follow bench, extracted core, {run}.")
+
+
+def model(spec, run):
+    names = ("gbw_lo_fast", "gbw_hi_fast", "gain_lo_fast", "gain_hi_fast", "slew_up_fast", "slew_down_fast",
+             "att_pos_fast", "att_neg_fast", "offset_fast", "gap_fast", "step1_transistors_us",
+             "step2_transistors_us", "step1_verilator_us", "step2_verilator_us", "step1_icarus_us",
+             "step2_icarus_us", "err_verilator_pct", "err_icarus_pct")
+    print("| figure | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|---|")
+    logs = {}
+    for corner in CORNERS:
+        path = os.path.join(spec, "model", corner, "command.log")
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            logs[corner] = dict(re.findall(r"^(\w+) = (\S+)$", handle.read(), re.MULTILINE))
+    for name in names:
+        if any(name not in logs[corner] for corner in CORNERS):
+            raise TableError(f"model bench log lacks {name}")
+        print(f"| {name} | " + " | ".join(f"{float(logs[corner][name]):.4g}" for corner in CORNERS) + " |")
+    print(f"\nModel bench, {run}.")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 5 or sys.argv[1] not in ("electrical", "input", "model"):
+        sys.exit("usage: datasheet_table.py electrical|input|model SPEC_FOLDER RUN_NAME TOML...")
+    kind, spec, run, *tomls = sys.argv[1:]
+    try:
+        {"electrical": lambda: electrical(spec, tomls, run), "input": lambda: input_current(spec, run),
+         "model": lambda: model(spec, run)}[kind]()
+    except (TableError, OSError, ValueError) as error:
+        sys.exit(f"datasheet_table.py: {error}")

@@ -154,7 +154,8 @@ itself no longer settles within the bench's 3 us level, which makes up part of t
 ## Running it
 
 Two commands do all the set-up on a fresh machine of this project's kind (the kit under `PDK_ROOT`,
-ngspice 45, xschem, Yosys, KLayout and `signoff` on the path):
+ngspice 45, xschem, Yosys, KLayout, Icarus Verilog, Verilator, OpenROAD with its flow scripts in
+`FLOW_HOME` and `signoff` on the path):
 
 ```
 make ramp-plot    # the whole buffer follows a 0 V to VDD ramp at tt in both modes; plot in build/ramp_tt.png
@@ -163,9 +164,11 @@ make test         # the tests of the project's own scripts
 
 `make` alone netlists the schematics, synthesises ctrl and draws the core into `build/`. `make rules`
 measures LU.b and the wide-metal spacing on the drawn core, and `make signoff` runs the whole
-sign-off, as CI does through `.ci/run`. Two longer runs stay outside CI: `make crossings` writes
-`doc/notes/crossings.md`, and `make source-sweep` runs the follower bench at ff_hot with a growing
-pin capacitance.
+sign-off, as CI does through `.ci/run`. Longer runs stay outside CI: `make crossings` writes
+`doc/notes/crossings.md`, `make source-sweep` runs the follower bench at ff_hot with a growing pin
+capacitance, `make mode-change` changes FAST and the clock while the buffer runs, and `make
+model-thd` runs the fitted model on the THD input for a long record and a spectrum. `make
+doc-plots` draws the datasheet's curves from a sign-off run.
 
 ## Sign-off
 
@@ -173,8 +176,9 @@ The project needs the `signoff` command, which judges every row of the specifica
 corners of `signoff/ormvel.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
 While a row is unmet or a part is not built, it stands in `signoff/pending` with its reason, and
 the run ends SIGNOFF OPEN. `signoff/ormvel.toml` holds every row of the specification, with the
-drawn core extracted (C only). `signoff/core.toml` holds the drawn core alone, with DRC, LVS,
-extraction and its loop margin. CI runs both side by side.
+drawn core extracted (C only), the model bench, ctrl's logic bench and reset test and its OpenROAD
+flow. `signoff/core.toml` holds the drawn core alone, with DRC, LVS, extraction and its loop margin.
+CI runs both side by side.
 
 ## Files
 
@@ -184,10 +188,12 @@ extraction and its loop margin. CI runs both side by side.
 | `spice/` | `ormvel_core.spice` (both attenuators and the three stages) and `ormvel.spice` (the whole buffer), hand-written |
 | `layout/` | `core.py` (draws `ormvel_core` with the kit's PCells), `rules.py` (LU.b and wide-metal spacing), `plot.py` |
 | `rtl/` | `ormvel_ctrl.sv`, its Yosys script and the script that writes its SPICE netlist |
-| `benches/` | one ngspice deck a figure, the shared front ends, the waveform measurements and the crossings |
+| `model/` | the real-number model `ormvel_model.sv`, its harness and runner, the fit, the block and step decks and the model bench |
+| `flow/` | the OpenROAD flow configuration, SDC and slack script of ctrl, and the `flow` bench |
+| `benches/` | one ngspice deck a figure, the shared front ends, the waveform measurements, the logic testbench, the mode change and the crossings |
 | `signoff/` | the locked limits, both configurations and the pending list |
 | `tests/` | pytest of the scripts, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes of each block, the crossings, plots and the script that writes the table of results |
+| `doc/` | the datasheet, the design review table, the design notes of each block and of the model, the crossings, plots and the scripts that write the tables and the curves |
 
 ## Ports
 
@@ -198,5 +204,5 @@ extraction and its loop margin. CI runs both side by side.
 | CLK | in | 2 MHz in fast mode, 200 kHz in low-power mode |
 | FAST | in | 1 for fast mode, 0 for low-power mode |
 | RST_N | in | logic reset, low active |
-| READY | out | not built yet, held low |
+| READY | out | high once OUT has settled after reset or a mode change (seven clock periods) |
 | VDD, VSS | supply | 1.08 V to 1.32 V |

@@ -227,3 +227,47 @@ Sample 24 in fast mode (-10.873 mV, the largest of run ec04b03) read -10.872 mV 
 four periods later, and sample 1 in low-power mode 4.0795 against 4.0798 mV.
 
 The closing figures of run time are in the README.
+
+**reltol=1e-3 again, for READY.** READY's count added three flip-flops and ten gates to ctrl, and a
+flip-flop costs as much CPU as an analog device whether it switches or not: ripple sample 1 took
+78.7 s with the old ctrl and 107.9 s with the new one, and the same 118 s with five extra
+flip-flops whether they toggled, saw only the clock or saw no clock at all. The stops of the first
+whole run at 1e-3 came with one-segment clock edges, before the cure above. Pairs on the runs of
+commit a17dbe9 at 1e-3 against 1e-4:
+
+| bench | run | 1e-4 | 1e-3 | CPU s, 1e-4 / 1e-3 |
+|---|---|---|---|---|
+| ripple | samples 1, 2, 3 | 0.3988, 0.0875, 0.3445 mV | 0.4044, 0.1196, 0.3205 mV | 80 / 50 |
+| offset | fast samples 1, 2 | 4.333, -2.577 mV | 4.264, -2.686 mV | 39 / 25 |
+| offset | low-power sample 1 | 4.080 mV | 4.082 mV | 24 / 15 |
+| follow | ff_hot fast | 2.124 mV | 2.152 mV | 143 / 85 |
+| ramp | ss_cold fast | 9.001 mV | 8.977 mV | 357 / 214 |
+| ramp | tt low-power | 4.226 mV | 4.114 mV | 185 / 119 |
+| swing | ss_cold fast | 11.907 mV | 11.911 mV | 122 / 77 |
+| thd | tt fast | -51.22 dBc | -51.14 dBc | 372 / 239 |
+| settle | tt fast, ts_us / edge_mv | 0.879 us / 0.468 mV | 0.879 us / 0.648 mV | 220 / 137 |
+| settle | ss_cold fast, ts_us / edge_mv | 0.873 us / 0.451 mV | 0.869 us / 0.387 mV | 228 / 137 |
+
+Every judged figure moved by under 2% of its limit, so those decks set `.option reltol=1e-3` after
+including the front end. settle does so only in low-power mode (`.option reltol={fast > 0.5 ?
+1e-4 : 1e-3}`): in scratch runs of the whole deck at 1e-3 with the new ctrl, its fast-mode edge_mv, a
+printed peak of a fraction of a millivolt, read 0.91 and 1.86 mV at tt and ff_hot, against 0.47 and
+0.58 mV at 1e-4, while the low-power runs read 0.46, 0.41 and 0.52 mV against 0.47, 0.46 and 0.51 mV
+and their ts_us moved by under 1%. An `.if` around `.option` lines does not work in ngspice (the
+last option wins whatever the condition), but a braced expression as the option's value does.
+
+**Stops at 1e-3 (failure).** The clean-clone run of commit 732539d stopped two runs, ramp and swing
+at ss_cold in fast mode, both with VSRC at 0 V and both at 1.12845 us with "timestep too small" on
+INP. That is 3.5 ns into the first rising clock edge after reset, just past the last breakpoint of
+the front end. A 2 us cut of the ramp run stopped there again in 10 s, and passed with the
+breakpoints carried on to 5.7 ns, with trtol=20 or 30, or with reltol=5e-4. Whole ramp runs at
+ss_cold in fast mode took 353, 335, 317 and 322 s and read 8.990, 8.984, 8.975 and 8.988 mV, so
+ramp and swing now run at reltol=1e-3 with trtol=30 (swing 110 s, 11.911 mV). The same run showed
+that three flip-flops more in ctrl shift every mismatch draw: offset sample 1 read 4.333 mV on
+commit a17dbe9 and -0.077 mV here, so samples can't be compared across that change.
+
+**Mode-change clock (failure).** The first `benches/mode_change.sp` switched the clock with a B
+source choosing between two pulse sources. It stopped with "timestep too small" in the clock
+buffer at the tenth rising edge, as the one-segment edges of the first sign-off run did. The deck
+now builds each clock train from the front end's ten 100 ps segments and breakpoint sources, with
+ngspice's pulse count ending the old train, and its reset and mode edges in ten segments too.
