@@ -10,6 +10,7 @@
 * cost the same (offset sample 2: 24.6, 24.9 and 23.4 s, vos_mv within 0.0005 mV).
 .param tmax={fast > 0.5 ? 10n : 50n}
 .csparam period={tclk}
+.csparam modefast={fast}
 .csparam supply={vdd}
 
 * WARM-UP
@@ -87,7 +88,8 @@ cload OUT 0 10p
 * segments. The decks whose figure a measured pair shows moved by under 2% of its limit at 1e-3
 * (ripple, offset, follow, ramp, swing, thd, settle in low-power mode and the model bench's step
 * pair) set it themselves. That pays for the settling count of ctrl, whose flip-flops cost as much CPU as analog
-* devices. Two runs with VSRC at 0 V still stopped at 1e-3, so ramp and swing add trtol=30.
+* devices. Two runs with VSRC at 0 V still stopped at 1e-3, so ramp and swing add trtol=30 in fast
+* mode.
 * The time step is set by trtol=50 (the kit's default is 7), which keeps Newton's tolerance and lets
 * the truncation error grow between edges. At 70 a crossing run of swing stopped with "timestep
 * too small" (ss, 70 C, 1.08 V, low-power mode, on INP 3.5 ns after a rising edge); at 50 the same

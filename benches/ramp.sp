@@ -7,7 +7,10 @@
 * 214 s), tt in low-power mode 4.226 and 4.114 mV (185 s against 119 s). With VSRC at 0 V, ss_cold
 * in fast mode then stopped with "timestep too small" on INP 3.5 ns after the first rising edge
 * after reset (sign-off run of commit 732539d). trtol=30 passes it, in 317 s, and reads 8.975 mV.
-.option reltol=1e-3 trtol=30
+* It costs 10% in fast mode and 14% in low-power mode (sign-off run of commit 521bc1b), so only fast
+* mode takes it, in the control section: ngspice applies a braced expression in an .option line
+* before the plain ones, which then win.
+.option reltol=1e-3
 
 * VSRC rises from 0 V to VDD in 100 periods in fast mode and 50 in low-power mode. The steeper
 * low-power ramp adds tracking lag, which makes the test harder.
@@ -21,6 +24,9 @@ vsrc VSRC 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 .save v(VSRC) v(INP) v(OUT)
 
 .control
+if modefast > 0.5
+  option trtol=30
+end
 run
 
 * WINDOW 0.1 V TO VDD - 0.1 V

@@ -11,8 +11,8 @@
 * and 2.696, 6.258 and 2.554 us at 1e-3 in scratch runs with ctrl's settling count, with edge_mv
 * 0.46, 0.41 and 0.52 mV against 0.47, 0.46 and 0.51 mV. Fast mode stays at 1e-4, because its
 * edge_mv, a peak of a fraction of a millivolt, read 0.91 and 1.86 mV at tt and ff_hot at 1e-3
-* against 0.47 and 0.58 mV.
-.option reltol={fast > 0.5 ? 1e-4 : 1e-3}
+* against 0.47 and 0.58 mV. The control section sets it: ngspice applies a braced expression in an
+* .option line before the plain ones, which then win.
 .param th={fast > 0.5 ? 3u : 30u}
 .param t0={warm*tclk + th}
 .param lo1=0.1 lo2=0.3 mid1={vdd/2-0.1} mid2={vdd/2+0.1} hi1={vdd-0.3} hi2={vdd-0.1}
@@ -24,6 +24,9 @@ vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1
 .save v(VSRC) v(OUT) v(CLK)
 
 .control
+if modefast < 0.5
+  option reltol=1e-3
+end
 run
 wrdata settle.txt v(VSRC) v(OUT) v(CLK)
 .endc

@@ -5,8 +5,8 @@
 * The figure moves by under 2% of its limit at reltol=1e-3 (see the front end). On the runs of
 * commit a17dbe9, ss_cold in fast mode read 11.907 mV at 1e-4 and 11.911 mV at 1e-3, in 122 s
 * against 77 s. It then stopped as the ramp did with VSRC at 0 V (see there), and trtol=30 passes
-* it, reading 11.911 mV in 110 s.
-.option reltol=1e-3 trtol=30
+* it, reading 11.911 mV in 110 s. As in the ramp deck, only fast mode takes it.
+.option reltol=1e-3
 
 * VSRC at 0 V for the warm-up and twelve periods, then at VDD for twelve; the mean is taken over
 * the last four of each. OUT still creeps toward the rail at the end of each level (about 2 mV a
@@ -18,6 +18,9 @@ vsrc VSRC 0 pwl(0 0 {t1} 0 {t1+10n} {vdd} {t1+th} {vdd})
 .save v(OUT)
 
 .control
+if modefast > 0.5
+  option trtol=30
+end
 run
 let t2 = (warm + 12)*period
 let t1 = t2 - 4*period

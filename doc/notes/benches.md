@@ -249,12 +249,18 @@ commit a17dbe9 at 1e-3 against 1e-4:
 | settle | ss_cold fast, ts_us / edge_mv | 0.873 us / 0.451 mV | 0.869 us / 0.387 mV | 228 / 137 |
 
 Every judged figure moved by under 2% of its limit, so those decks set `.option reltol=1e-3` after
-including the front end. settle does so only in low-power mode (`.option reltol={fast > 0.5 ?
-1e-4 : 1e-3}`): in scratch runs of the whole deck at 1e-3 with the new ctrl, its fast-mode edge_mv, a
-printed peak of a fraction of a millivolt, read 0.91 and 1.86 mV at tt and ff_hot, against 0.47 and
-0.58 mV at 1e-4, while the low-power runs read 0.46, 0.41 and 0.52 mV against 0.47, 0.46 and 0.51 mV
-and their ts_us moved by under 1%. An `.if` around `.option` lines does not work in ngspice (the
-last option wins whatever the condition), but a braced expression as the option's value does.
+including the front end. settle does so only in low-power mode: in scratch runs of the whole deck
+at 1e-3 with the new ctrl, its fast-mode edge_mv, a printed peak of a fraction of a millivolt, read
+0.91 and 1.86 mV at tt and ff_hot, against 0.47 and 0.58 mV at 1e-4, while the low-power runs read
+0.46, 0.41 and 0.52 mV against 0.47, 0.46 and 0.51 mV and their ts_us moved by under 1%.
+
+**Options by mode (failure).** The first try set settle's tolerance with `.option reltol={fast >
+0.5 ? 1e-4 : 1e-3}`. A deck with that line alone runs at 1e-3 in low-power mode, but ngspice
+applies a braced option before the plain `.option` lines of the header and the front end, which
+then win: the clean-clone run of commit 521bc1b ran every settle run at 1e-4 (300 to 320 s each).
+An `.if` around `.option` lines does not work either. The decks now set such options in their
+control section before `run` (`option reltol=1e-3`), which a scratch deck showed in force after
+the run.
 
 **Stops at 1e-3 (failure).** The clean-clone run of commit 732539d stopped two runs, ramp and swing
 at ss_cold in fast mode, both with VSRC at 0 V and both at 1.12845 us with "timestep too small" on
