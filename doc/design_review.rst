@@ -191,7 +191,10 @@ run at ff_hot, gave these cases.
        flip-flops then raised a whole-buffer run's CPU by 37%, and the segmented clock edges had
        since cured the stops, so the decks whose figure moved by under 2% of its limit in a
        measured pair went to reltol=1e-3 (ripple, offset, follow, ramp, swing, thd, the model
-       bench's steps). CI_SENTENCE
+       bench's steps; settle in low-power mode only). Two runs with VSRC at 0 V still stopped,
+       so ramp and swing add trtol=30 in fast mode. The clean-clone run of commit 99f94d9, with
+       the model bench, the flow, the logic bench and three faults in, took 26 min 3 s with
+       9,540 s of user CPU and 28 s of system CPU.
      - CPU and wall time of ``.ci/run`` in the README and the closing note; the benches note,
        section "Run time".
 

@@ -21,6 +21,10 @@ output levels (LEVEL_LO, LEVEL_HI) and interpolated linearly in v between them. 
 loop through SCBA - in closed form, so the result does not depend on the step for loop time
 constants down to a few nanoseconds. Every parameter has a fast and a low-power value, selected by
 FASTS. A plusarg of the parameter's name sets it at run time, so one build serves every corner.
+The defaults in the source are round values of the right size (GBW 3 MHz fast and 0.8 MHz
+low-power, slew 1.5 and 0.4 V/us). The model bench overrides the fast-mode ones with its fit, and
+the logic bench runs on the defaults, which only need to settle well within READY's count; the
+low-power parameters are not fitted by any bench yet.
 
 ## Fit
 
@@ -53,13 +57,13 @@ three with settle's function. `settle_err_pct` is the worse simulator's error on
 of the pair, which is the later of its two steps, as settle judges it. Each step's time is printed
 beside it.
 
-Scratch runs through `signoff sim` on the working tree before commit (3-bit settling count in ctrl):
+The clean-clone sign-off run of commit 99f94d9 gave:
 
 | corner | transistors, up / down (us) | model, up / down (us) | error | GBW at 0.1 / 0.3 V (MHz) | slew up / down (V/us) |
 |---|---|---|---|---|---|
-| tt | 0.553 / 0.879 | 0.538 / 0.788 | 10.35% | 2.51 / 4.86 | 2.75 / 4.17 |
-| ss_cold | 0.873 / 0.632 | 0.955 / 0.676 | 9.38% | 3.84 / 2.09 | 1.70 / 1.98 |
-| ff_hot | 0.693 / 0.567 | 0.386 / 0.635 | 8.42% | 2.93 / 7.27 | 4.51 / 6.95 |
+| tt | 0.555 / 0.879 | 0.538 / 0.788 | 10.37% | 2.51 / 4.86 | 2.75 / 4.17 |
+| ss_cold | 0.869 / 0.625 | 0.955 / 0.676 | 9.96% | 3.84 / 2.09 | 1.70 / 1.98 |
+| ff_hot | 0.694 / 0.571 | 0.386 / 0.635 | 8.53% | 2.93 / 7.27 | 4.51 / 6.95 |
 
 Verilator and Icarus gave the same times to the printed digit. Note that at ff_hot the model's
 up step settles in 0.386 us against 0.693 us, so the row is met there only because the pair's
@@ -67,17 +71,18 @@ slower step differs between the two. The transistors' up step carries a slow tai
 does not have, most likely the pole-zero doublet that Rc leaves near the crossover. A doublet in
 the model would be the next step.
 
-The bench costs about 145 s of CPU a corner, of which the transistor pair takes 110 s, the block
-runs 18 s and the Verilator build 7 s.
+In that run the bench took about 100 s a corner: the transistor pair at reltol=1e-3, the block runs
+(18 s in a scratch run) and the Verilator build (7 s).
 
 ## Planted circuit fault
 
 `tests/faults/bias_reference_width.patch` draws the bias's VBN reference diode M13 0.5 um wide in
 place of 2 um. Every stage current that the bias mirrors becomes about four times its design value,
-which raises the input pair's gm and the crossover while the output pole stays. The loop bench at tt
-in fast mode read 48.7 deg at VDD - 0.1 V (76.3 deg without the fault), so the fault fails the
-phase_margin row, and the sign-off's fault check reruns that row. The model bench at tt with the
-patch applied fitted:
+which raises the input pair's gm and the crossover while the output pole stays. In the sign-off
+run of commit 99f94d9 the fault check reran the phase_margin row with the patch applied, and the
+loop bench read 48.7, 52.9 and 46.1 deg in fast mode at tt, ss_cold and ff_hot (76.3, 72.2 and 72.4
+deg without it), so the row fails as it must. A scratch model bench run at tt on a patched copy of
+the working tree before commit 732539d fitted:
 
 | parameter | without the fault | with the fault |
 |---|---|---|
@@ -98,9 +103,9 @@ Records too long for the transistors use the model. `make model-thd` fits the mo
 the model bench and runs it on the THD bench's input (20 kHz, 0.9 Vpp about VDD/2, fast mode) for
 20 signal periods, then takes harmonics 2 to 5 over the last 16.
 
-With the parameters fitted at tt in a scratch model bench run on the working tree before commit
-(those of the bench table above), the model read -60.4 dBc, against -51.2 dBc for the transistors'
-57 us THD run at tt (sign-off run of commit ec04b03). Its only nonlinear terms are GAIN and GBW
-varying with the output level, the slew limits and the clamp, so it leaves out whatever makes the
-transistors' distortion, and its figure is not a prediction of the circuit's THD. The run takes about
-10 s of CPU in Verilator.
+With the parameters that the model bench fitted at tt in the sign-off run of commit 99f94d9
+(`model/thd.py` on that run's `parameters.json`), the model read -60.44 dBc, against -51.18 dBc for
+the transistors' 57 us THD run at tt in the same sign-off run. Its only nonlinear terms are GAIN and
+GBW varying with the output level, the slew limits and the clamp, so it leaves out whatever makes
+the transistors' distortion, and its figure is not a prediction of the circuit's THD. The run takes
+about 10 s of CPU in Verilator.
