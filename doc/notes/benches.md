@@ -277,3 +277,12 @@ source choosing between two pulse sources. It stopped with "timestep too small" 
 buffer at the tenth rising edge, as the one-segment edges of the first sign-off run did. The deck
 now builds each clock train from the front end's ten 100 ps segments and breakpoint sources, with
 ngspice's pulse count ending the old train, and its reset and mode edges in ten segments too.
+
+**Control-language traps (failures).** Three slips of the new decks each failed a first run:
+- `model/blocks.sp` wrote one rail level of two: a `let` vector belongs to the plot of the analysis
+  that was current, so after the second `op` the first value was gone. Each level is now written out
+  right after its own `op`.
+- A file name `ac_loop_$index.txt` came out as `ac_loop_`: ngspice read the variable name up to the
+  end of the word. The files now have no suffix after the variable.
+- `round()` is not a function in ngspice's parameter expressions, so `benches/mode_change.sp` stopped
+  with a fatal error; it now uses `floor(x + 0.5)`.

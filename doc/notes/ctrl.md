@@ -54,16 +54,23 @@ RST_N rising after two periods and FAST stepping from 0 to 1 after five. D drive
 inverters and 10 fF, as an estimate of the phase driver. The delay is taken from CLK at the
 subcircuit pin to D, both at half the supply, and is the worse of the rising and falling edge.
 
-| corner | d_delay_ns | fasts_ok |
-|---|---|---|
-| tt | 0.269 | 1 |
-| ss_cold | 0.381 | 1 |
-| ff_hot | 0.202 | 1 |
+The deck carries no corner of its own, so the slow and fast runs are copies with the MOS and
+capacitor corners and the supply and temperature of ss_cold and ff_hot. With the three flip-flops of
+READY's count on CLK (scratch runs on commit 70625d2; the first column is the ctrl of three
+flip-flops before the count):
+
+| corner | d_delay_ns before the count | d_delay_ns | fasts_ok |
+|---|---|---|---|
+| tt | 0.269 | 0.256 | 1 |
+| ss_cold | 0.381 | 0.418 | 1 |
+| ff_hot | 0.202 | 0.196 | 1 |
 
 FASTS stays low through the first rising edge after FAST goes high and is high after the second.
 With the second synchroniser flop fed from FAST directly, the same deck gives fasts_ok = 0, so the
 check does see a synchroniser one stage short. The delayed CLK copy that the phase driver decodes
-must stay longer than the ss_cold figure.
+must stay longer than the ss_cold figure. The phase_timing bench, whose D comes from a kit
+flip-flop of its own, reads a D margin of 2.57 ns at ss_cold and 1.98 ns at ff_hot (sign-off run of
+commit 70625d2), so the 0.04 ns that the count adds at ss_cold leaves it well above its 1 ns row.
 
 ## Logic bench
 

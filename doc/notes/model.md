@@ -51,7 +51,7 @@ bench does not show. Closed, they read 0.3199 and 0.3204.
 `model/bench.py` is the command bench `model`. At its corner it runs `model/blocks.sp`, fits, and
 runs `model/steps.sp`: the 0.1 V to 0.3 V pair of the settle bench on the whole buffer in fast mode,
 after the 14-period warm-up of the ripple deck. That pair was the slowest of settle's three at every
-corner in the sign-off run of commit ec04b03. The model then runs in both simulators on the
+corner in the sign-off run of commit ec04b03, and again in that of commit 70625d2. The model then runs in both simulators on the
 transistor run's own VSRC, with the clock on the same phase, and `benches/waveform.py` measures all
 three with settle's function. `settle_err_pct` is the worse simulator's error on the settling time
 of the pair, which is the later of its two steps, as settle judges it. Each step's time is printed
