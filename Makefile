@@ -23,12 +23,28 @@ build/xschem/%.spice: xschem/%.sch
 	@! grep -qi 'error\|not found' $@ || { echo "xschem left errors in $@"; rm -f $@; exit 1; }
 
 # LOGIC
-ctrl: build/ctrl/ormvel_ctrl.spice
+# Two views of the same netlist: the kit cells' transistors, and the cells' Verilog in Icarus behind
+# bridges and kit buffers (d_cosim), which the long benches run (benches note).
+CELL_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
 
-build/ctrl/ormvel_ctrl.spice: rtl/ormvel_ctrl.sv rtl/ormvel_ctrl.tcl rtl/spice_netlist.py
+ctrl: build/ctrl/ormvel_ctrl.spice build/ctrl/ormvel_ctrl_cosim.spice build/ctrl/ormvel_ctrl.vvp
+
+build/ctrl/ormvel_ctrl.json build/ctrl/ormvel_ctrl.v &: rtl/ormvel_ctrl.sv rtl/ormvel_ctrl.tcl
 	@mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c rtl/ormvel_ctrl.tcl
-	$(PYTHON) rtl/spice_netlist.py build/ctrl/ormvel_ctrl.json -o $@
+
+build/ctrl/ormvel_ctrl.spice: build/ctrl/ormvel_ctrl.json rtl/spice_netlist.py
+	$(PYTHON) rtl/spice_netlist.py $< -o $@
+
+build/ctrl/ormvel_ctrl_cosim.spice: build/ctrl/ormvel_ctrl.json rtl/spice_netlist.py
+	$(PYTHON) rtl/spice_netlist.py $< -o $@ --cosim '$$ROOT/build/ctrl/ormvel_ctrl.vvp'
+
+# The netlist has no timescale of its own; d_cosim needs one.
+build/ctrl/ormvel_ctrl.vvp: build/ctrl/ormvel_ctrl.v
+	printf '`timescale 1ns/1ps\n' > build/ctrl/timescale.v
+	iverilog -g2012 -s ormvel_ctrl -o $@ build/ctrl/timescale.v $< \
+		$(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v > build/ctrl/icarus.log 2>&1 \
+		|| { cat build/ctrl/icarus.log; exit 1; }
 
 # LAYOUT
 # The core's LVS schematic is the hand-written level with its four leaves appended.

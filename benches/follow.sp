@@ -1,9 +1,9 @@
 * Ormvel DC follower error
 .include $ROOT/benches/frontend.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
-* RELTOL
-* The figure moves by under 2% of its limit at reltol=1e-3 (see the front end). On the runs of
-* commit a17dbe9, ff_hot in fast mode read 2.124 mV at 1e-4 and 2.152 mV at 1e-3, in 143 s against 85 s.
+* reltol=1e-3 moves the figure by under 2% of its limit (benches note).
 .option reltol=1e-3
 
 * Five levels, six periods each after the warm-up; the mean is taken over the last four.

@@ -1,13 +1,11 @@
 * POWER-UP, CLOCK, MODE AND RESET
-* The supplies rise from 0 V in 200 ns, so the first solution is the trivial one. Solving the first
-* point at full supply failed at random in gmin and source stepping, because the attenuators'
-* X nodes have no DC path. The ramps are cut into 10 ns segments for the same reason as the clock
-* edges below. With one segment, one run in 60 stopped near 60 ns as the flip-flops resolved.
-* The clock buffer has its own supply so that supply.idd_ua counts the buffer's input load only.
+* The supplies rise from 0 V in 200 ns, so the first solution is the trivial one: at full supply it
+* failed at random, because the attenuators' X nodes have no DC path. The ramps are cut into 10 ns
+* segments for the same reason as the clock edges below. The clock buffer has its own supply so that
+* supply.idd_ua counts the buffer's input load only.
 .param tclk={fast > 0.5 ? 500n : 5u}
-* tmax is 10 ns in fast mode: at trtol=70 ripple sample 1 took 71.5 s at 5 ns, 65.6 s at 10 ns and
-* 67.2 s at 20 ns, with pp_mv 0.3848, 0.3819 and 0.3824 mV; in low-power mode 50, 100 and 200 ns
-* cost the same (offset sample 2: 24.6, 24.9 and 23.4 s, vos_mv within 0.0005 mV).
+* A step limit of a fiftieth of a fast period and a hundredth of a low-power one; finer costs more
+* and coarser saves nothing (benches note).
 .param tmax={fast > 0.5 ? 10n : 50n}
 .csparam period={tclk}
 .csparam modefast={fast}
@@ -15,11 +13,8 @@
 
 * WARM-UP
 * OUT sits at the upper rail after power-up until the bias has started, FASTS has risen and the first
-* stage has slewed Cc. In scratch runs of the offset deck on the extracted core (VSRC at VDD/2, no
-* mismatch, trtol 7, Rc 37 kohm) the period means of OUT - VSRC were steady within 0.15 mV from period 9 at tt, period 12
-* at ss_cold and period 7 at ff_hot in fast mode, and from period 4 at every corner in low-power
-* mode. Measures start after warm periods; warm_tt serves the decks that run at tt alone (offset
-* and supply). With VSRC at 0.1 V OUT settles later, so the ripple deck waits longer (see there).
+* stage has slewed Cc, so measures start after warm periods (benches note, warm-up). warm_tt serves
+* the decks judged at tt alone; the ripple deck waits longer, since OUT settles later at 0.1 V.
 .param warm={fast > 0.5 ? 12 : 4}
 .param warm_tt={fast > 0.5 ? 10 : 4}
 .csparam warm={warm}
@@ -72,7 +67,6 @@ cpin INP 0 {csource}
 * BUFFER
 .include $ROOT/spice/ormvel.spice
 .include $ROOT/spice/ormvel_core.spice
-.include $ROOT/build/ctrl/ormvel_ctrl.spice
 xdut INP OUT CLK FAST RST_N READY VDD VSS ormvel
 
 * LOAD
@@ -80,20 +74,15 @@ rload OUT MID 10k
 vmid MID 0 {vdd/2}
 cload OUT 0 10p
 
-* reltol=1e-4 and the 1 Tohm node shunt stay from the search for the "timestep too small" stops.
-* Alone they still stopped 3 of 129 runs; the segmented clock edges and ramps above are the cure.
-* The shunt is 1 pA at 1 V, which droops a held 1.5 pF node by about 3 uV in a low-power period.
-* reltol is 1e-4 here. At 1e-3 a whole sign-off run with the extracted core once stopped 4 of 123
-* runs with "timestep too small" on INP at a clock edge, before the clock edges were cut into
-* segments. The decks whose figure a measured pair shows moved by under 2% of its limit at 1e-3
-* (ripple, offset, follow, ramp, swing, thd, settle in low-power mode and the model bench's step
-* pair) set it themselves. That pays for the settling count of ctrl, whose flip-flops cost as much CPU as analog
-* devices. Two runs with VSRC at 0 V still stopped at 1e-3, so ramp and swing add trtol=30 in fast
-* mode.
-* The time step is set by trtol=50 (the kit's default is 7), which keeps Newton's tolerance and lets
-* the truncation error grow between edges. At 70 a crossing run of swing stopped with "timestep
-* too small" (ss, 70 C, 1.08 V, low-power mode, on INP 3.5 ns after a rising edge); at 50 the same
-* run went through. KLU solves the matrix (ngspice's noise analysis has no KLU, so only these decks
-* use it): ripple sample 1 took 81.0 s against 85.8 s with the same figures to four digits. The
-* benches note has the pairs.
+* OPTIONS
+* reltol is 1e-4 unless a deck's pair shows its figure unmoved at 1e-3. The 1 Tohm node shunt droops
+* a held 1.5 pF node by about 3 uV in a low-power period. trtol=50 lets the step grow between edges
+* with Newton's tolerance kept; 70 stopped a crossing run. KLU is faster here and has no noise
+* analysis, so it is set in the decks and not in the configuration (benches note).
 .option method=gear reltol=1e-4 rshunt=1e12 trtol=50 klu
+
+* ngspice drops trtol to 1 once any XSPICE device is in the circuit, as the bridges of ctrl's
+* d_cosim view are. xtrtol keeps it at the option's value; a deck that changes trtol sets both.
+.control
+set xtrtol=50
+.endc

@@ -1,10 +1,9 @@
 * Ormvel input offset
 .include $ROOT/benches/frontend.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
-* RELTOL
-* The figure moves by under 2% of its limit at reltol=1e-3 (see the front end). On the runs of
-* commit a17dbe9, fast-mode samples 1 and 2 read 4.333 and -2.577 mV at 1e-4 and 4.264 and -2.686 mV at
-* 1e-3 (39 s against 25 s); low-power sample 1 read 4.080 and 4.082 mV (24 s against 15 s).
+* reltol=1e-3 moves the figure by under 2% of its limit (benches note).
 .option reltol=1e-3
 
 * OUT repeats every P/Q pair of periods once settled, so the mean over one pair is the mean over

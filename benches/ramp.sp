@@ -1,15 +1,12 @@
 * Ormvel ramp tracking
 .include $ROOT/benches/frontend.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
-* RELTOL
-* The figure moves by under 2% of its limit at reltol=1e-3 (see the front end). On the runs of
-* commit a17dbe9, ss_cold in fast mode read 9.001 mV at 1e-4 and 8.977 mV at 1e-3 (357 s against
-* 214 s), tt in low-power mode 4.226 and 4.114 mV (185 s against 119 s). With VSRC at 0 V, ss_cold
-* in fast mode then stopped with "timestep too small" on INP 3.5 ns after the first rising edge
-* after reset (sign-off run of commit 732539d). trtol=30 passes it, in 317 s, and reads 8.975 mV.
-* It costs 10% in fast mode and 14% in low-power mode (sign-off run of commit 521bc1b), so only fast
-* mode takes it, in the control section: ngspice applies a braced expression in an .option line
-* before the plain ones, which then win.
+* reltol=1e-3 moves the figure by under 2% of its limit. With VSRC at 0 V it stopped a fast-mode
+* run at ss_cold with "timestep too small" just after the first clock edge after reset, so fast mode
+* runs at trtol=30, set in the control section because a braced .option loses to the plain ones
+* (benches note).
 .option reltol=1e-3
 
 * VSRC rises from 0 V to VDD in 100 periods in fast mode and 50 in low-power mode. The steeper
@@ -26,6 +23,7 @@ vsrc VSRC 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 .control
 if modefast > 0.5
   option trtol=30
+  set xtrtol=30
 end
 run
 

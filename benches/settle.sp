@@ -1,18 +1,15 @@
 * Ormvel step settling
 .include $ROOT/benches/frontend.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * 0.2 V steps up and down near each rail and about mid-supply; the moves between groups are not
 * judged. Each level is held for the row's limit and the two periods of the final value, 3 us in
 * fast mode and 30 us in low-power mode, so a level that never settles reads at least the limit.
 
-* RELTOL
-* In low-power mode the figures move by under 1% at reltol=1e-3 (see the front end): ts_us read
-* 2.675, 6.258 and 2.558 us at tt, ss_cold and ff_hot in the sign-off run of commit a17dbe9 at 1e-4,
-* and 2.696, 6.258 and 2.554 us at 1e-3 in scratch runs with ctrl's settling count, with edge_mv
-* 0.46, 0.41 and 0.52 mV against 0.47, 0.46 and 0.51 mV. Fast mode stays at 1e-4, because its
-* edge_mv, a peak of a fraction of a millivolt, read 0.91 and 1.86 mV at tt and ff_hot at 1e-3
-* against 0.47 and 0.58 mV. The control section sets it: ngspice applies a braced expression in an
-* .option line before the plain ones, which then win.
+* Low-power mode runs at reltol=1e-3, which moves its figures by under 1%. Fast mode stays at 1e-4,
+* since its edge_mv, a sub-millivolt peak, doubles at 1e-3. The control section sets it, because a
+* braced .option loses to the plain ones (benches note).
 .param th={fast > 0.5 ? 3u : 30u}
 .param t0={warm*tclk + th}
 .param lo1=0.1 lo2=0.3 mid1={vdd/2-0.1} mid2={vdd/2+0.1} hi1={vdd-0.3} hi2={vdd-0.1}

@@ -1,11 +1,10 @@
 * Ormvel output swing with the input overdriven
 .include $ROOT/benches/frontend.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
-* RELTOL
-* The figure moves by under 2% of its limit at reltol=1e-3 (see the front end). On the runs of
-* commit a17dbe9, ss_cold in fast mode read 11.907 mV at 1e-4 and 11.911 mV at 1e-3, in 122 s
-* against 77 s. It then stopped as the ramp did with VSRC at 0 V (see there), and trtol=30 passes
-* it, reading 11.911 mV in 110 s. As in the ramp deck, only fast mode takes it.
+* reltol=1e-3 moves the figure by under 2% of its limit. Fast mode runs at trtol=30, as the ramp
+* deck does, since VSRC at 0 V stopped it in the same place (benches note).
 .option reltol=1e-3
 
 * VSRC at 0 V for the warm-up and twelve periods, then at VDD for twelve; the mean is taken over
@@ -20,6 +19,7 @@ vsrc VSRC 0 pwl(0 0 {t1} 0 {t1+10n} {vdd} {t1+th} {vdd})
 .control
 if modefast > 0.5
   option trtol=30
+  set xtrtol=30
 end
 run
 let t2 = (warm + 12)*period

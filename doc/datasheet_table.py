@@ -50,6 +50,8 @@ def electrical(spec, configurations, run):
     found = values(os.path.join(spec, "values.csv"))
     for name, row in rows(configurations).items():
         bench = row["figure"].split(".")[0]
+        if not any(found.get((name, mode)) for mode in ("1", "0", "")):
+            raise TableError(f"row {name} has no values in {spec}")
         for mode in ("1", "0", ""):
             corners = found.get((name, mode))
             if not corners:

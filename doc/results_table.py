@@ -76,7 +76,7 @@ def main(spec_folder, *configurations):
     for name, row in rows.items():
         cells = [cell(figures.get((name, corner, fast), [])) for corner in CORNERS for fast, _ in MODES]
         if not any(cells):
-            continue
+            sys.exit(f"{os.path.basename(sys.argv[0])}: row {name} has no values in {spec_folder}")
         stretch = " (stretch)" if row.get("stretch") else ""
         figure = f"{worst[name]:.4g}" if name in worst else "no value"
         room = margin(row, worst[name]) if name in worst else ""

@@ -62,3 +62,33 @@ def test_unbound_input_pin_fails(tmp_path):
     result, _ = run("small.json", tmp_path, cells)
     assert result.returncode != 0
     assert "pin C of sg13g2_nand2_1 is not connected" in result.stderr
+
+
+def run_cosim(netlist, tmp_path):
+    output = tmp_path / "cosim.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / netlist), "-o", str(output), "--cells", str(CELLS),
+         "--cosim", "$ROOT/logic.vvp"],
+        capture_output=True, text=True)
+    return result, output
+
+
+def test_cosim_view(tmp_path):
+    result, output = run_cosim("small.json", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert lines[1] == ".subckt small IN_A IN_B CLK RST_N Q VDD VSS"
+    # inputs and outputs keep the module's port order, which d_cosim maps by position
+    assert "ainputs [IN_A IN_B CLK RST_N] [in_a_bit in_b_bit clk_bit rst_n_bit] small_in" in lines
+    assert "alogic [in_a_bit in_b_bit clk_bit rst_n_bit] [q_bit] small_logic" in lines
+    assert "aoutputs [q_bit] [q_drive] small_out" in lines
+    assert "XQ_buffer Q q_drive VDD VSS sg13g2_buf_1" in lines
+    assert '.model small_logic d_cosim simulation="ivlng" sim_args=["$ROOT/logic.vvp"]' in lines
+    assert lines[-1] == ".ends small"
+
+
+def test_cosim_view_of_garbled_netlist_fails(tmp_path):
+    result, output = run_cosim("garbled.json", tmp_path)
+    assert result.returncode != 0
+    assert "is not a JSON netlist" in result.stderr
+    assert not output.exists()

@@ -1,8 +1,16 @@
 # benches
 
-The transient benches run the whole buffer with ctrl as kit standard cells, the real bias and both
-attenuators. They share `benches/frontend.inc` for the supplies, clock, reset, source and load.
-The `.ac` and `.noise` benches share `benches/held.inc`, which holds the phases in one state.
+The transient benches run the whole buffer with the real bias, the phase driver and both
+attenuators. They share `benches/frontend.inc` for the supplies, clock, reset, source and load, and
+each deck includes one of two views of ctrl after it:
+
+| view | file | decks |
+|---|---|---|
+| the Yosys netlist's kit cells in Icarus, through ngspice's d_cosim, behind `adc_bridge` inputs and `dac_bridge` outputs into `sg13g2_buf_1` | `build/ctrl/ormvel_ctrl_cosim.spice` | ramp, follow, swing, offset, ripple, settle, thd, the model bench's steps |
+| the kit cells' transistors | `build/ctrl/ormvel_ctrl.spice` | supply, since its row counts ctrl's current; `ctrl_check.sp` |
+
+The `.ac` and `.noise` benches share `benches/held.inc`, which holds the phases in one state and
+leaves ctrl out.
 
 ## Failures met
 
@@ -286,3 +294,68 @@ ngspice's pulse count ending the old train, and its reset and mode edges in ten 
   end of the word. The files now have no suffix after the variable.
 - `round()` is not a function in ngspice's parameter expressions, so `benches/mode_change.sp` stopped
   with a fatal error; it now uses `floor(x + 0.5)`.
+
+## ctrl in Icarus
+
+ctrl's six flip-flops and ten gates are about 250 of the 510 MOS devices of a whole-buffer run, and
+PSP evaluations set the cost whether a device switches or not. With ctrl replaced by sources (a
+pulse on D through a kit buffer, FASTS held), the supply deck at tt in fast mode took 26.3 s against
+47.6 s, so ctrl costs about half of every run.
+
+A first d_cosim view of the RTL cost more, not less: 74.0 s and 13,277 accepted time points against
+4,807. Its log said why: "Reducing trtol to 1 for xspice 'A' devices". ngspice sets trtol to 1 for
+the whole circuit once any XSPICE device is present, which a plain XSPICE ctrl (the earlier pair
+that measured 240 to 258 s on `follow`) met as well. The control-language variable `xtrtol`
+overrides it, and with `set xtrtol=50` the same deck took 25.5 s and 4,837 time points. Slower
+bridge edges (1 ns) or no output buffers changed nothing while trtol was 1 (70.3 and 65.5 s).
+The front end now sets `xtrtol` in a control section of its own, which ngspice runs before the
+deck's, and a deck that changes trtol sets `xtrtol` with it (ramp and swing in fast mode).
+
+The view runs the synthesised netlist, not the RTL, on the kit's Verilog cell models, compiled by
+`make ctrl` with a timescale of its own. Its outputs leave through `dac_bridge` edges of 0.1 ns
+into kit buffers, so D reaches the phase driver some tenths of a nanosecond earlier than from the
+transistor flip-flop; `phase_d_margin` is measured on its own divider and does not see this.
+
+Pairs on the working tree of 26 December 2026 (extracted core, one thread each, this machine,
+whose CPU reference run takes 12.5 s):
+
+| run | transistors | Icarus | figure, transistors | figure, Icarus |
+|---|---|---|---|---|
+| supply, tt, fast, idd_ua | 47.6 s | 25.5 s | 74.34 uA | 74.11 uA |
+| follow, tt, fast, err_mv | 108 s | 59 s | 1.3669 mV | 1.3669 mV |
+| ramp, ss_cold, fast, err_mv | 317 s (sign-off run of commit 732539d) | 167 s | 8.975 mV (sign-off run of commit 99f94d9) | 8.977 mV |
+| settle, ff_hot, fast, ts_us / edge_mv | | 165 s | 0.6934 us / 0.58 mV (sign-off run of commit 99f94d9) | 0.6881 us / 0.58 mV |
+
+The supply current falls by 0.23 uA without ctrl's transistors, which is why the supply deck keeps
+them. The mismatch samples of offset and ripple draw differently once ctrl's devices leave the
+netlist, so their samples are compared as sets in the sign-off run, not one by one.
+
+## Warm-up at today's settings
+
+Period means of OUT - VSRC after power-up, from a scratch deck with VSRC held (ctrl in Icarus,
+reltol=1e-3, extracted core, no mismatch, working tree of 26 December 2026), in mV:
+
+| corner, mode, VSRC | periods 8 to 14 (fast) or 3 to 6 (low-power) | last period |
+|---|---|---|
+| tt, fast, 0.6 V | 239, -22.6, -1.49, -1.18, -1.18, -1.18, -1.18 | -1.17 |
+| tt, fast, 0.1 V | 379, -12.5, -3.86, -1.26, -0.85, -0.79, -0.79 | -0.84 |
+| ss_cold, fast, 0.6 V | 467, 439, 75.6, -11.6, -1.17, -1.21, -1.19 | -1.19 |
+| ss_cold, fast, 0.1 V | 964, 782, 276, 16.1, -0.16, -0.85, -0.82 | -0.79 |
+| ff_hot, fast, 0.6 V | -3.42, -1.44, -1.39, -1.42, -1.39, -1.42, -1.39 | -1.39 |
+| ff_hot, fast, 0.1 V | -13.4, -2.92, -1.12, -0.96, -0.97, -0.95, -0.97 | -0.97 |
+| tt, low-power, 0.6 V | -19.4, -1.00, -1.07, -1.07 | -1.07 |
+| tt, low-power, 0.1 V | 78.6, -0.55, -0.66, -0.66 | -0.66 |
+| ss_cold, low-power, 0.6 V | 73.6, -3.54, -1.16, -1.16 | -1.16 |
+| ss_cold, low-power, 0.1 V | 360, -7.20, -0.83, -0.80 | -0.80 |
+| ff_hot, low-power, 0.6 V | -19.9, -1.18, -1.21, -1.20 | -1.20 |
+| ff_hot, low-power, 0.1 V | 46.7, -0.59, -0.67, -0.67 | -0.67 |
+
+The runs were 22 fast or 10 low-power periods long.
+
+OUT leaves the upper rail once the bias has started, which takes a time and not a number of
+periods: about 3.5 us at tt and 5 us at ss_cold, so most of the fast-mode warm-up is waiting. The
+measures start after `warm` periods (12 fast, 4 low-power), where ss_cold is steady at VDD/2. At
+0.1 V ss_cold needs two fast periods more, which the decks that judge 0.1 V first allow for
+(follow averages periods 15 to 18, ripple starts at 14.25). The decks judged at tt alone start after
+`warm_tt` (10 fast), where tt is steady at VDD/2. A shorter warm-up would need one per corner.
+

@@ -76,9 +76,17 @@ side facing the input pair, away from the phase spines.
   (A) is an island cut out of that plate with a tab into the gap beside C1, and the joined top plates
   of a row (X) drop to a small Metal5 island in the same gap (left of C1 for P, right of it for Q). A dummy's top plate is tied to the VDD plate on its outer side, so LVS
   drops it as a shorted device.
-- The input pair is split into two units each and drawn as dummy, M1, M2, M2, M1, dummy in the NMOS
-  row. The NMOS mirror (M7, M8) and the PMOS fold sources (M3, M4) are interdigitated as
-  A B A B between dummies. Every dummy has drain, gate and source on the row's supply.
+- The input pair, the NMOS mirror (M7, M8) and the PMOS fold sources (M3, M4) are each split into
+  two units per device and drawn A A B B between two dummies, with both units of a device side by
+  side. That is not common-centroid. The GDS of `make layout` places the centres of M1's and M2's
+  units 19.36 um apart, those of M7 and M8 15.36 um apart and those of M3 and M4 12.60 um apart
+  (instance origins read from `build/gds/ormvel_core.gds` with KLayout, 26 December 2026), so a
+  linear gradient along the row enters each pair's offset in full. Every dummy has drain, gate and
+  source on the row's supply.
+- G+ and G- are equally long only up to the input leaf. Inside it they differ: the review of the
+  built design measured 47.5 um of Metal3 on G+ against 87.2 um on G-; we have not measured them
+  again. The kit's mismatch models draw each device at random and know no gradient, so no run
+  shows what the A A B B placement costs; the core is to be redrawn common-centroid.
 - The output transistors keep their fingers. The floating-bias resistors (R1 to R4 and R5 to R8) sit
   in one row beside the replica devices. Each resistor is an even number of straight rppd segments of
   at most 25 um (`b = 0`), joined by Metal1, so both its ends reach the tracks below. LVS merges
