@@ -12,10 +12,16 @@
 vsrc VSRC 0 pwl(0 0.1 {t0+th} 0.1 {t0+th+10n} 0.3 {t0+2*th} 0.3 {t0+2*th+10n} {vdd/2}
 + {t0+3*th} {vdd/2} {t0+3*th+10n} {vdd-0.3} {t0+4*th} {vdd-0.3} {t0+4*th+10n} {vdd-0.1} {t0+5*th} {vdd-0.1})
 .tran {tmax} {t0+5*th} 0 {tmax}
-.save v(VSRC) v(OUT) v(INP)
+.save v(VSRC) v(OUT) v(INP) v(xdut.D)
 
 .control
 run
+* A deck whose ctrl never ran (D stuck) fails rather than measure a buffer with its phases frozen.
+meas tran d_span pp v(xdut.D) from=$&after_reset
+if d_span < supply/2
+  echo "error: D never toggled after reset, so ctrl did not run"
+  quit 1
+end
 let error = v(OUT) - v(VSRC)
 * The 1 kohm of rsrc in the front end carries the pin's current.
 let pin_current = (v(VSRC) - v(INP)) / 1e3

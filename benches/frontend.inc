@@ -18,6 +18,7 @@
 .param warm={fast > 0.5 ? 12 : 4}
 .param warm_tt={fast > 0.5 ? 10 : 4}
 .csparam warm={warm}
+.csparam after_reset={3*tclk}
 .csparam warm_tt={warm_tt}
 vdd VDD 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
 vss VSS 0 0

@@ -18,7 +18,7 @@
 vsrc VSRC 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 * The run stops one period after VSRC passes VDD - 0.1 V, where the window closes.
 .tran {tmax} {tstart+tramp*(1-0.1/vdd)+tclk} 0 {tmax}
-.save v(VSRC) v(INP) v(OUT)
+.save v(VSRC) v(INP) v(OUT) v(xdut.D)
 
 .control
 if modefast > 0.5
@@ -26,6 +26,12 @@ if modefast > 0.5
   set xtrtol=30
 end
 run
+* A deck whose ctrl never ran (D stuck) fails rather than measure a buffer with its phases frozen.
+meas tran d_span pp v(xdut.D) from=$&after_reset
+if d_span < supply/2
+  echo "error: D never toggled after reset, so ctrl did not run"
+  quit 1
+end
 
 * WINDOW 0.1 V TO VDD - 0.1 V
 let inside = (v(VSRC) ge 0.1) * (v(VSRC) le supply - 0.1)

@@ -11,10 +11,16 @@
 * (benches note, ripple read start-up).
 vsrc VSRC 0 0.1
 .tran {tmax} {(warm+12)*tclk} 0 {tmax}
-.save v(OUT) v(CLK) v(xdut.GP) v(INP)
+.save v(OUT) v(CLK) v(xdut.GP) v(INP) v(xdut.D)
 
 .control
 run
+* A deck whose ctrl never ran (D stuck) fails rather than measure a buffer with its phases frozen.
+meas tran d_span pp v(xdut.D) from=$&after_reset
+if d_span < supply/2
+  echo "error: D never toggled after reset, so ctrl did not run"
+  quit 1
+end
 wrdata ripple.txt v(OUT) v(CLK) v(xdut.GP) v(INP)
 .endc
 .end

@@ -18,13 +18,19 @@ vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1
 + {t0+4*th} {mid2} {t0+4*th+10n} {mid1} {t0+5*th} {mid1} {t0+5*th+10n} {hi1}
 + {t0+6*th} {hi1} {t0+6*th+10n} {hi2} {t0+7*th} {hi2} {t0+7*th+10n} {hi1} {t0+8*th} {hi1})
 .tran {tmax} {t0+8*th} 0 {tmax}
-.save v(VSRC) v(OUT) v(CLK)
+.save v(VSRC) v(OUT) v(CLK) v(xdut.D)
 
 .control
 if modefast < 0.5
   option reltol=1e-3
 end
 run
+* A deck whose ctrl never ran (D stuck) fails rather than measure a buffer with its phases frozen.
+meas tran d_span pp v(xdut.D) from=$&after_reset
+if d_span < supply/2
+  echo "error: D never toggled after reset, so ctrl did not run"
+  quit 1
+end
 wrdata settle.txt v(VSRC) v(OUT) v(CLK)
 .endc
 .end

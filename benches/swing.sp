@@ -14,7 +14,7 @@
 .param t1={warm*tclk + th}
 vsrc VSRC 0 pwl(0 0 {t1} 0 {t1+10n} {vdd} {t1+th} {vdd})
 .tran {tmax} {t1+th} 0 {tmax}
-.save v(OUT)
+.save v(OUT) v(xdut.D)
 
 .control
 if modefast > 0.5
@@ -22,6 +22,12 @@ if modefast > 0.5
   set xtrtol=30
 end
 run
+* A deck whose ctrl never ran (D stuck) fails rather than measure a buffer with its phases frozen.
+meas tran d_span pp v(xdut.D) from=$&after_reset
+if d_span < supply/2
+  echo "error: D never toggled after reset, so ctrl did not run"
+  quit 1
+end
 let t2 = (warm + 12)*period
 let t1 = t2 - 4*period
 meas tran out_low avg v(OUT) from=$&t1 to=$&t2

@@ -10,10 +10,16 @@
 * analysed periods, and later starts, agree within 0.02 dB (benches note).
 vsrc VSRC 0 sin({vdd/2} 0.45 20k 0 0 0)
 .tran {tmax} 57u 0 {tmax}
-.save v(OUT)
+.save v(OUT) v(xdut.D)
 
 .control
 run
+* A deck whose ctrl never ran (D stuck) fails rather than measure a buffer with its phases frozen.
+meas tran d_span pp v(xdut.D) from=$&after_reset
+if d_span < supply/2
+  echo "error: D never toggled after reset, so ctrl did not run"
+  quit 1
+end
 wrdata thd.txt v(OUT)
 .endc
 .end
