@@ -316,6 +316,15 @@ The view runs the synthesised netlist, not the RTL, on the kit's Verilog cell mo
 into kit buffers, so D reaches the phase driver some tenths of a nanosecond earlier than from the
 transistor flip-flop; `phase_d_margin` is measured on its own divider and does not see this.
 
+**Frozen divider (failure).** The first d_cosim view gave its input bridges an unknown band of
+20 mV about VDD/2. Offset sample 3 at tt in fast mode then read -61.8 mV: D stayed low for the
+whole run while FASTS rose, so the phases never changed. An analog time point had fallen inside the
+band on RST_N's 1 ns edge, the bridge passed an unknown to the flip-flops' reset, and the divider,
+whose input is its own inverted output, kept the unknown for good. The bridges now switch at VDD/2
+with no band, and the same sample read -5.21 mV. Each whole-buffer deck now fails when D has not
+toggled after reset, so a frozen ctrl can no longer pass for a figure. The bridges' 0.3 ns delay
+stands for the flip-flops' clock-to-output time (0.24 ns at tt on transistors).
+
 Pairs on the working tree of 26 December 2026 (extracted core, one thread each, this machine,
 whose CPU reference run takes 12.5 s):
 
