@@ -3,11 +3,11 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := ormvel_scba ormvel_phase ormvel_input ormvel_gain ormvel_output ormvel_bias
+CELLS := ormvel_scba ormvel_phase ormvel_input ormvel_gain ormvel_output ormvel_bias ormvel_bias_good
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all deps netlists ctrl layout layout-plot rules test signoff crossings source-sweep mode-change model-thd ramp-plot doc-plot doc-plots clean
+.PHONY: all deps netlists ctrl layout layout-plot rules test signoff crossings source-sweep mode-change oppoint model-thd ramp-plot doc-plot doc-plots clean
 
 all: netlists ctrl layout
 
@@ -104,6 +104,13 @@ source-sweep: deps all
 # corners of the sign-off, outside CI; the figures chose ctrl's settling count (doc/notes/ctrl.md).
 mode-change: deps all
 	signoff sim benches/mode_change.toml mode_change --at start=0,1 --out build/signoff/mode_change
+
+# OPERATING POINT
+# Saturation margins of every amplifier device and the bias outputs at the loop bench's three levels,
+# at the three corners of the sign-off in both modes, on the schematic core and outside CI. The
+# table is in doc/notes/amplifier.md.
+oppoint: netlists build/lvs/ormvel_core.spice
+	signoff sim benches/oppoint.toml oppoint --at fast=0,1 --out build/signoff/oppoint
 
 # MODEL THD
 # The model, fitted at tt by its bench, on the THD input for 20 signal periods, outside CI.

@@ -16,14 +16,17 @@ VDD vdd 0 {vdd}
 VCLK clk_src 0 PULSE(0 {vdd} 250n 1n 1n 249n 500n)
 XCLKBUF clk clk_src vdd 0 sg13g2_buf_1
 
-* RESET AND MODE
-* RST_N rises between the second and third rising edges, FAST between the fifth and sixth
+* RESET, MODE AND BIAS
+* RST_N rises between the second and third rising edges, FAST between the fifth and sixth.
+* BIAS_GOOD is high throughout.
 VRST rst_src 0 PWL(0 0 1000n 0 1001n {vdd})
 RRST rst_src rst_n 1k
 VFAST fast_src 0 PWL(0 0 2100n 0 2101n {vdd})
 RFAST fast_src fast 1k
+VGOOD good_src 0 {vdd}
+RGOOD good_src bias_good 1k
 
-XCTRL clk rst_n fast d fasts ready vdd 0 ormvel_ctrl
+XCTRL clk rst_n fast bias_good d fasts ready vdd 0 ormvel_ctrl
 
 * LOADS
 * the phase driver and bias inputs are estimated as kit inverters and 10 fF of wire

@@ -90,7 +90,7 @@ cpin INP 0 2p
 * BUFFER
 .include $ROOT/spice/ormvel.spice
 .include $ROOT/spice/ormvel_core.spice
-.include $ROOT/build/ctrl/ormvel_ctrl.spice
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 xdut INP OUT CLK FAST RST_N READY VDD VSS ormvel
 
 * LOAD
@@ -103,6 +103,8 @@ cload OUT 0 10p
 .save v(VSRC) v(OUT) v(CLK) v(xdut.FASTS) v(READY) v(RST_N)
 
 .control
+* xtrtol as in the front end, since the bridges of ctrl's d_cosim view would drop trtol to 1
+set xtrtol=50
 run
 wrdata mode_change.txt v(VSRC) v(OUT) v(CLK) v(xdut.FASTS) v(READY) v(RST_N)
 .endc

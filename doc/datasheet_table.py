@@ -15,7 +15,12 @@ SOURCES = {
     "offset": "extracted core", "ripple": "extracted core", "loop": "extracted core",
     "settle": "extracted core", "supply": "extracted core", "thd": "extracted core",
     "noise": "extracted core", "startup": "schematic (bias)", "phase_timing": "schematic (phase driver)",
-    "model": "model against extracted core", "logic": "RTL and netlist", "flow": "ctrl through the flow",
+    "model": "model against extracted core", "flow": "ctrl through the flow", "ready": "extracted core",
+}
+# Rows whose bench runs more than one thing
+ROW_SOURCES = {
+    "logic_bench": "RTL in Icarus and Verilator, netlist in Icarus",
+    "logic_reset": "RTL and netlist in Icarus",
 }
 LEVELS = ("0.1 V", "0.3 V", "VDD/2", "VDD - 0.3 V", "VDD - 0.1 V")
 
@@ -61,7 +66,7 @@ def electrical(spec, configurations, run):
             typ = number(typical[0]) if len(typical) == 1 else ""
             about = row.get("about", "").replace("|", "/")
             print(f"| {name} | {about} | {MODES[mode]} | {number(min(every))} | {typ} | {number(max(every))} | "
-                  f"{limit(row)} | {row['unit']} | {SOURCES.get(bench, '')} | {run} |")
+                  f"{limit(row)} | {row['unit']} | {ROW_SOURCES.get(name, SOURCES.get(bench, ''))} | {run} |")
 
 
 def input_current(spec, run):

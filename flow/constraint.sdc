@@ -6,9 +6,9 @@ set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 
 # INPUTS
-# FAST is asynchronous to CLK and enters the two-stage synchroniser, so its path into the first
-# stage is not timed.
-set_false_path -from [get_ports FAST]
+# FAST and BIAS_GOOD are asynchronous to CLK and each enters a two-stage synchroniser, so their
+# paths into the first stages are not timed.
+set_false_path -from [get_ports {FAST BIAS_GOOD}]
 
 # RST_N may be asserted at any time, but ctrl has no reset synchroniser, so the system must release
 # it from a flip-flop on CLK.

@@ -47,13 +47,11 @@ logs="$work/logs/ihp-sg13g2/ormvel_ctrl/base"
 # ROUTE VIOLATIONS
 # The detailed router prints its count after every pass, and the last one is final.
 route_log="$logs/5_2_route.log"
-[ -f "$route_log" ] || fail "missing $route_log"
-violations="$(sed -n 's/.*Number of violations = \([0-9][0-9]*\)\.$/\1/p' "$route_log" | tail -n 1)"
-[ -n "$violations" ] || fail "no violation count in $route_log"
+violations="$(python3 "$root/flow/log_figure.py" --last --integer "$route_log" "Number of violations")" \
+    || fail "no violation count read from $route_log"
 echo "route_violations = $violations"
 
 # SLACK
-number='^-?[0-9]+(\.[0-9]+)?$'
 for corner in slow fast; do
     variable="${corner^^}_LIB_FILES"
     liberty="$(orfs "print-$variable" | sed -n "s/^$variable: *//p")"
@@ -65,9 +63,8 @@ for corner in slow fast; do
         tail -n 20 "$log" >&2
         fail "the slack report stopped at the $corner corner, see $log"
     fi
-    setup="$(sed -n 's/^setup_slack_ns = //p' "$log")"
-    hold="$(sed -n 's/^hold_slack_ns = //p' "$log")"
-    [[ "$setup" =~ $number && "$hold" =~ $number ]] || fail "no slack read from $log"
+    setup="$(python3 "$root/flow/log_figure.py" "$log" setup_slack_ns)" || fail "no setup slack read from $log"
+    hold="$(python3 "$root/flow/log_figure.py" "$log" hold_slack_ns)" || fail "no hold slack read from $log"
     awk -v corner="$corner" -v setup="$setup" -v hold="$hold" \
         'BEGIN { printf "slack_%s_ns = %.4f\n", corner, (setup < hold ? setup : hold) }'
 done

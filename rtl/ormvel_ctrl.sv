@@ -1,35 +1,25 @@
-// Clock divider, mode synchroniser and settling count of the Ormvel buffer.
+// Clock divider, synchronisers and settling count of the Ormvel buffer.
 module ormvel_ctrl (
     input  logic CLK,
     input  logic RST_N,
     input  logic FAST,
+    input  logic BIAS_GOOD,
     output logic D,
     output logic FASTS,
     output logic READY
 );
 
-    // READY rises SETTLE_PERIODS rising CLK edges after RST_N is released or after FASTS changes.
-    // Each flip-flop is 32 transistors in every whole-buffer simulation, so the count has as few
-    // bits as its length allows (see the ctrl note).
-    localparam int unsigned COUNT_BITS = 3;
-    localparam int unsigned SETTLE_PERIODS = 2 ** COUNT_BITS - 1;
-
-    function automatic logic [COUNT_BITS-1:0] to_gray(input logic [COUNT_BITS-1:0] value);
-        return value ^ (value >> 1);
-    endfunction
-
-    function automatic logic [COUNT_BITS-1:0] from_gray(input logic [COUNT_BITS-1:0] value);
-        logic [COUNT_BITS-1:0] binary;
-        binary[COUNT_BITS-1] = value[COUNT_BITS-1];
-        for (int bit_index = COUNT_BITS - 2; bit_index >= 0; bit_index--)
-            binary[bit_index] = binary[bit_index+1] ^ value[bit_index];
-        return binary;
-    endfunction
-
-    localparam logic [COUNT_BITS-1:0] LAST = to_gray(COUNT_BITS'(SETTLE_PERIODS));
+    // READY rises SETTLE_PERIODS rising CLK edges after the last of: RST_N released, FASTS changed,
+    // BIAS_GOOD seen high through its synchroniser (the ctrl note has the measured lengths).
+    localparam int unsigned SETTLE_PERIODS = 6;
+    localparam int unsigned COUNT_BITS = $clog2(SETTLE_PERIODS + 1);
+    localparam logic [COUNT_BITS-1:0] LAST = COUNT_BITS'(SETTLE_PERIODS);
 
     logic fast_sampled;
+    logic bias_sampled;
+    logic bias_settled;
     logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] count_next;
 
     // DIVIDER
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -39,30 +29,43 @@ module ormvel_ctrl (
             D <= ~D;
     end
 
-    // MODE SYNCHRONISER
+    // SYNCHRONISERS
+    // FAST and BIAS_GOOD are asynchronous to CLK. Only the second stage of each is used.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             fast_sampled <= 1'b0;
             FASTS        <= 1'b0;
+            bias_sampled <= 1'b0;
+            bias_settled <= 1'b0;
         end else begin
             fast_sampled <= FAST;
             FASTS        <= fast_sampled;
+            bias_sampled <= BIAS_GOOD;
+            bias_settled <= bias_sampled;
         end
     end
 
     // SETTLING COUNT
-    // The two synchroniser stages differ exactly when FASTS changes at the next edge, so no flip-flop
-    // of its own is needed to see the change. The count is Gray-coded: one bit changes at each edge,
-    // so READY, decoded from the count, cannot glitch on the way.
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N)
-            count <= '0;
-        else if (fast_sampled != FASTS)
-            count <= '0;
+    // The two mode stages differ exactly when FASTS changes at the next edge, so the count restarts
+    // at that edge without a flip-flop of its own. READY is a flip-flop rather than a decode of the
+    // count, because a decode can pulse while the count bits clear at different times.
+    always_comb begin
+        if (fast_sampled != FASTS || !bias_settled)
+            count_next = '0;
         else if (count != LAST)
-            count <= to_gray(from_gray(count) + 1'b1);
+            count_next = count + 1'b1;
+        else
+            count_next = count;
     end
 
-    assign READY = (count == LAST);
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            count <= '0;
+            READY <= 1'b0;
+        end else begin
+            count <= count_next;
+            READY <= count_next == LAST;
+        end
+    end
 
 endmodule

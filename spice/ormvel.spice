@@ -1,10 +1,11 @@
 .subckt ormvel INP OUT CLK FAST RST_N READY VDD VSS
 
 * LOGIC
-xctrl CLK RST_N FAST D FASTS READY VDD VSS ormvel_ctrl
+xctrl CLK RST_N FAST BIAS_GOOD D FASTS READY VDD VSS ormvel_ctrl
 
 * BIAS AND PHASES
 xbias VDD VSS FASTS VBN VBP VCP ormvel_bias
+xgood VDD VSS VBN VBP BIAS_GOOD ormvel_bias_good
 xphase VDD VSS CLK D VBN RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB ormvel_phase
 
 * CORE

@@ -1,109 +1,168 @@
 # ctrl
 
-The control logic is six flip-flops with an asynchronous, active-low reset. One divides CLK by two
-to give D, two in series bring FAST into the clock domain as FASTS, and three hold a Gray-coded
-count of clock periods for READY. Yosys maps the logic to six `sg13g2_dfrbpq_1` and ten gates, and
-`rtl/spice_netlist.py` writes the result as a subcircuit of the kit's cell netlists.
+The control logic is nine flip-flops with an asynchronous, active-low reset. One divides CLK by two
+to give D, two bring FAST into the clock domain as FASTS, two bring BIAS_GOOD in from the
+bias-good detector, three count clock periods and one holds READY. Yosys maps the logic to nine
+`sg13g2_dfrbpq_1` and twelve gates, and `rtl/spice_netlist.py` writes the result both as a
+subcircuit of the kit's cell netlists and as the cells' Verilog in Icarus behind bridges (d_cosim).
 
-| output | behaviour |
-|---|---|
-| D | toggles at every rising CLK edge, low in reset |
-| FASTS | FAST after two rising edges, low in reset |
-| READY | low in reset and from each change of FASTS; high from the seventh rising edge after RST_N rises or FASTS changes |
+| port | direction | function |
+|---|---|---|
+| CLK | in | system clock |
+| RST_N | in | asynchronous reset, low active |
+| FAST | in | mode, asynchronous to CLK |
+| BIAS_GOOD | in | high once the bias lines have settled (`ormvel_bias_good`), asynchronous to CLK |
+| D | out | toggles at every rising CLK edge, low in reset |
+| FASTS | out | FAST after two rising edges, low in reset |
+| READY | out | low in reset; high from the sixth rising edge after the later of FASTS changing and BIAS_GOOD reaching the second synchroniser stage |
 
 ## READY
 
-The count restarts whenever the two synchroniser stages differ, which is exactly the period before
-FASTS changes, so the change needs no flip-flop of its own. The count is Gray-coded, so one bit
-changes at each edge and READY, decoded from it, cannot glitch. Note that reset also clears FASTS,
-so a reset pulse in fast mode is a change to low-power mode and back, and READY then rises seven
-periods after FASTS returns.
+READY tells the converter that OUT is within 2 mV of its settled value. A count from the reset
+release alone is not enough, because the bias lines settle slowly after power-up. VBN, VBP and VCP
+each carry a 1 pF bypass, and the bias current IU charges them. At ss_cold in fast mode, with RST_N
+released as the supply reached full value, VBP reached its final value about 3.5 us after the
+supply and OUT only left the upper rail then. The old count of seven periods from the FASTS edge
+ended at 4.6 us and OUT settled at 5.1 us (scratch run with the old ctrl in its d_cosim view,
+working tree of commit 9b2fb1c, 26 December 2026). So ctrl now also waits for BIAS_GOOD.
 
-The length comes from `benches/mode_change.sp` (`make mode-change`), which runs the whole buffer
-with VSRC at VDD/2 and changes FAST and the clock together, as the system does, then pulses RST_N
-for two periods. The times are from the edge at which FASTS changes to the point after which OUT
-stays within 2 mV of its new level, in periods of the new clock (working tree before commit, the
-core extracted):
+The count restarts whenever the two mode stages differ, which is exactly the period before FASTS
+changes, and whenever the second bias stage is low. Only the second stage of each synchroniser
+reaches the count. READY is a flip-flop of its own rather than a decode of the count, since a
+decode can pulse while the count bits clear at slightly different times. Reset clears both
+synchronisers, so BIAS_GOOD reaches the count two edges after the release even when the bias
+never stopped, and a reset pulse in fast mode passes through low-power mode. READY then returns six
+periods after FASTS does.
 
-| corner | low-power to fast | fast to low-power | reset pulse in fast mode, from RST_N | power-up in fast mode, RST_N at 1 us |
-|---|---|---|---|---|
-| tt | 2.63 | 0.60 | 3.88 | 6.82 |
-| ss_cold | 3.49 | 0.91 | 4.69 | 8.94 |
-| ff_hot | 2.33 | 0.46 | 3.58 | 5.37 |
+### Bias-good detector
 
-Seven periods cover the mode changes twice over at every corner, with three flip-flops. A fourth
-bit would double the wait and cost 32 more transistors in every whole-buffer simulation, where the
-three added flip-flops already raise the CPU time of a run by 37% (ripple sample 1, 78.7 s against
-107.9 s). Power-up with RST_N released 1 us after VDD is not covered at ss_cold, where the bias
-starts late, so RST_N must be held low until the bias has started. With RST_N released 12 us after
-VDD at ss_cold, OUT was within 2 mV 4.75 periods later, and READY rose after nine (two for FASTS,
-then seven).
+`ormvel_bias_good` compares a copy of the VBP diode's current with a smaller copy of the VBN
+diode's current. M1 (PMOS 1u/2u) copies VBP at about IU/4 into the node sense, and a stack of four
+NMOS of 1u/2u on VBN (M2A to M2D) sinks about IU/9. Both copies scale with the mode, so the decision
+does not depend on it, and both use the 2 um length of the reference diodes. A single long NMOS did
+not hold the ratio (see failures below). VBP settles after VBN, so while VBP lags the sink wins and
+sense stays low. Sense rises through two inverters to GOOD once VBP has nearly caught up. The first
+inverter is long (0.15u/1u) to limit its shoot-through while sense moves slowly, and a 37 fF
+cap_cmim (5 um square) on sense holds it low through the supply ramp.
 
-OUT moves far during a mode change: up to 275 mV (ff_hot) when going to fast mode and 112 mV
-when going to low-power mode, and 257 mV after a reset pulse in fast mode. The output stage's bias
-resistors and its replica switch at once with FASTS, and while the floating biases settle to the new
-current the output devices' currents do not balance, so K and OUT move until the loop, at the new
-mode's speed, brings them back. This is how the stage works, not a wiring slip, and we have not
-changed it. A converter must not sample while READY is low, and a reference buffered by Ormvel is
-disturbed for those periods.
+The copies were measured with their drains at VDD/2 on the bias schematic (scratch runs on the
+working tree of commit 9b2fb1c, 26 December 2026):
+
+| corner | M1 fast (nA) | M2 stack fast (nA) | ratio fast | M1 low-power (nA) | M2 stack low-power (nA) | ratio low-power |
+|---|---|---|---|---|---|---|
+| tt | 287 | 113 | 2.54 | 79 | 30 | 2.66 |
+| ss_cold | 204 | 71 | 2.86 | 52 | 18 | 2.86 |
+| ff_hot | 415 | 178 | 2.34 | 117 | 49 | 2.39 |
+
+Once GOOD is high the block draws the sink's current: 119 nA in fast mode and 31 nA in low-power
+mode at tt, 188 nA and 53 nA at ff_hot. On the bias schematic alone, powering up in low-power mode,
+GOOD rose at 2.76 us, 4.63 us and 1.54 us at tt, ss_cold and ff_hot, while VBP was within 2 mV of
+its final value from 2.78 us, 4.60 us and 1.61 us. GOOD stayed high through every mode change of
+that run. With the bias held in its zero-current state by an .ic at ss_cold, both copies carry
+leakage in the same ratio and sense settled at 0.43 V, under the inverter's threshold, with GOOD
+at 0 V.
+
+### Length of the count
+
+`benches/ready.sp` powers the whole buffer up in fast mode with RST_N released at 200 ns, as the
+supply reaches full value, changes to low-power mode for four periods and back to fast mode, FAST
+and the clock switching together. It prints the time after which OUT stays within 2 mV of its
+settled value and the time at which READY rises. The first runs used a count of 15, and
+the settling times from the count's restart were then at most 2.94 periods after power-up and 3.48
+periods after the change to fast mode, both at ss_cold. Six periods therefore leave 2.5 periods to
+spare at the slowest corner with three count bits. The figures with six periods (scratch runs of
+`ready` on the working tree of commit 9b2fb1c, 26 December 2026, core extracted, VSRC at VDD/2):
+
+| corner | power-up: OUT settled, READY (us after RST_N) | margin (periods) | to fast: OUT settled, READY (us after FASTS) | margin (periods) | err_mv |
+|---|---|---|---|---|---|
+| tt | 3.68, 5.94 | 4.52 | 1.30, 3.00 | 3.40 | 0.333 |
+| ss_cold | 4.90, 6.44 | 3.08 | 1.72, 3.00 | 2.56 | 0.250 |
+| ff_hot | 3.12, 4.94 | 3.64 | 1.14, 3.00 | 3.72 | 0.462 |
+
+err_mv is the largest distance of OUT from its settled value while READY is high. It is the
+ripple of the settled buffer, well under the 2 mV row.
+
+OUT moves far during a mode change: 133 mV to 275 mV when going to fast mode and 84 mV to 110 mV
+when going to low-power mode (same runs). The output stage's bias resistors and its replica switch
+at once with FASTS, and while the floating biases settle to the new current the output devices'
+currents do not balance, so K and OUT move until the loop brings them back. This is how the stage
+works, and READY covers it. A converter must not sample while READY is low.
+
+`benches/mode_change.sp` (`make mode-change`) times the same changes and a reset pulse in fast
+mode, outside CI. Before the bias-good detector, with the transistor view of ctrl, it gave 2.63,
+3.49 and 2.33 periods for the change to fast mode and 3.88, 4.69 and 3.58 periods for the reset
+pulse from RST_N at tt, ss_cold and ff_hot. With the d_cosim view and the detector, a scratch run at
+tt gave 2.64 and 3.90 periods.
 
 ## Check on transistors
 
 We run `benches/ctrl_check.sp` on the generated subcircuit with CLK at 2 MHz through a kit buffer,
-RST_N rising after two periods and FAST stepping from 0 to 1 after five. D drives two kit
-inverters and 10 fF, as an estimate of the phase driver. The delay is taken from CLK at the
+RST_N rising after two periods, BIAS_GOOD high and FAST stepping from 0 to 1 after five. D drives
+two kit inverters and 10 fF, as an estimate of the phase driver. The delay is taken from CLK at the
 subcircuit pin to D, both at half the supply, and is the worse of the rising and falling edge.
 
 The deck carries no corner of its own, so the slow and fast runs are copies with the MOS and
-capacitor corners and the supply and temperature of ss_cold and ff_hot. With the three flip-flops of
-READY's count on CLK (scratch runs on commit 70625d2; the first column is the ctrl of three
-flip-flops before the count):
+capacitor corners and the supply and temperature of ss_cold and ff_hot. The first column is the
+ctrl of six flip-flops (scratch runs on commit 70625d2), the second the ctrl of nine (plain ngspice
+runs on the working tree of commit 9b2fb1c, 26 December 2026, 83 s to 92 s of CPU each):
 
-| corner | d_delay_ns before the count | d_delay_ns | fasts_ok |
+| corner | d_delay_ns, six flip-flops | d_delay_ns, nine flip-flops | fasts_ok |
 |---|---|---|---|
-| tt | 0.269 | 0.256 | 1 |
-| ss_cold | 0.381 | 0.418 | 1 |
-| ff_hot | 0.202 | 0.196 | 1 |
+| tt | 0.256 | 0.282 | 1 |
+| ss_cold | 0.418 | 0.465 | 1 |
+| ff_hot | 0.196 | 0.179 | 1 |
 
-FASTS stays low through the first rising edge after FAST goes high and is high after the second.
-With the second synchroniser flop fed from FAST directly, the same deck gives fasts_ok = 0, so the
-check does see a synchroniser one stage short. The delayed CLK copy that the phase driver decodes
-must stay longer than the ss_cold figure. The phase_timing bench, whose D comes from a kit
-flip-flop of its own, reads a D margin of 2.57 ns at ss_cold and 1.98 ns at ff_hot (sign-off run of
-commit 70625d2), so the 0.04 ns that the count adds at ss_cold leaves it well above its 1 ns row.
+The three added flip-flops load CLK, which slows the clock pin's edge at ss_cold. FASTS stays low
+through the first rising edge after FAST goes high and is high after the second. The delayed CLK
+copy that the phase driver decodes must stay longer than the ss_cold figure. The phase_timing
+bench, whose D comes from a kit flip-flop of its own, reads a D margin of 2.57 ns at ss_cold (sign-off
+run of commit 70625d2), so the 0.05 ns added here leaves it well above its 1 ns row.
 
 ## Logic bench
 
-`benches/logic_tb.sv` runs ctrl's RTL with the model in Icarus and in Verilator (`benches/logic.sh`,
-bench `logic`). A reference written in the bench checks D, FASTS and READY once a period, and during
-clock stops, through a power-up reset, mode changes in both directions with the clock rate switching
-along, FAST pulses shorter than a period (between edges and across one), a reset in the middle of a
-count, the clock held low and held high, and a second reset. While READY is high the model's OUT
-must be within 2 mV of INP. `failures` is the sum over both simulators. The same bench with
-`+define+NETLIST` runs Yosys's netlist on the kit's Verilog cells in Icarus and counts the samples
-with an unknown output from the first edge after reset (`unknown_outputs`).
+`benches/logic_tb.sv` runs ctrl with the model three times (`benches/logic.sh`, bench `logic`): the
+RTL in Icarus and in Verilator, and Yosys's netlist on the kit's Verilog cells in Icarus. A
+reference in the bench, with its own count of six periods, checks D, FASTS and READY once a
+period and during clock stops. The sequence covers a reset release before BIAS_GOOD, mode changes
+in both directions with the clock rate switching along, BIAS_GOOD lost while READY is high and
+during a count, FAST and BIAS_GOOD pulses shorter than a period (between edges and across one), a
+mode change while BIAS_GOOD is low, a reset in the middle of a count, the clock held low and held
+high, and a second reset. While READY is high the model's OUT must be within 2 mV of INP.
 
-| change to a copy of the RTL | failures |
-|---|---|
-| none | 0 |
-| second synchroniser stage fed from FAST (the planted fault) | 74 |
-| READY one period early | 14 |
-| D left out of reset | 163 |
-| count not restarted when FASTS changes | 58 |
+`failures` is the sum over the three runs. `unknown_outputs` counts the samples with an unknown
+output in the two Icarus runs from the first rising edge, which comes while RST_N is still low
+(Verilator has two states). The bench also prints each run's own counts.
 
-A netlist flip-flop with its reset tied off gave 147 unknown outputs. Icarus 13 reads
-`$isunknown` of a concatenation as true inside an `if`, so the bench tests the reduction XOR of the
-outputs against x instead.
+| change to a copy of the design | failures | unknown_outputs |
+|---|---|---|
+| none | 0 | 0 |
+| count one period short (planted fault `ctrl_short_count`) | 33 | 0 |
+| second FAST stage fed from FAST (planted fault `ctrl_single_stage_sync`) | 123 | 0 |
+| second BIAS_GOOD stage fed from BIAS_GOOD | 21 | 0 |
+| count not restarted while BIAS_GOOD is low | 99 | 0 |
+| netlist only: D's flip-flop with RESET_B tied high | 196 | 185 |
+
+These are scratch runs of `bash benches/logic.sh` on the working tree of commit 9b2fb1c
+(26 December 2026). Icarus 13 reads `$isunknown` of a concatenation as true inside an `if`, so the
+bench tests the reduction XOR of the outputs against x instead.
 
 ## Flow
 
 `flow/run.sh` takes the RTL through the stock OpenROAD flow of the kit (bench `flow`) with the
 settings for two corners, and then reads setup and hold slack with one corner's Liberty loaded at a
-time, the SDC's 5% derate applied. The SDC times CLK at 2 MHz and makes only FAST's path into the
-first synchroniser stage false. ctrl has no reset synchroniser, so the system must release RST_N
-from a flip-flop on CLK, and the SDC gives it 100 ns of that period. The power grid's TopMetal1
-straps need a core about 54 um wide, so the die is fixed at 95 um square. Fill cells go in after
-detailed routing in this version of the flow, and no DRC deck runs on the result.
+time, the SDC's 5% derate applied. The SDC times CLK at 2 MHz and makes only the paths from FAST
+and BIAS_GOOD into the first synchroniser stages false. ctrl has no reset synchroniser, so the
+system must release RST_N from a flip-flop on CLK, and the SDC gives it 100 ns of that period. The
+power grid's TopMetal1 straps need a core about 54 um wide, so the die is fixed at 95 um square.
+Fill cells go in after detailed routing in this version of the flow, and no DRC deck runs on the
+result.
+
+`flow/log_figure.py` reads the figures from the tools' logs for both the flow and the logic bench,
+and fails on a missing log, a missing line, a repeated line or a value that is not a number.
+
+With nine flip-flops (`signoff sim signoff/ormvel.toml flow`, working tree of commit 9b2fb1c,
+26 December 2026, 37 s of CPU) the router left 0 violations, and the worst slack was 0.2943 ns at
+the slow corner and 0.1243 ns at the fast corner, both hold.
 
 ## Failures met
 
@@ -114,3 +173,17 @@ and come first. Every instance by position (the SPICE subcircuit, a testbench) w
 crossed RST_N and D. We fixed it in the synthesis script, which writes the design as RTLIL right
 after reading it, renumbers the ports in the order the wires are declared and reads it back. The
 check deck instantiates the subcircuit by position, so a relapse would show there.
+
+**READY before OUT had settled.** With RST_N released 1 us after VDD at ss_cold, OUT needed 8.94
+periods after FASTS rose and READY rose after 7. The cause is the slow bias lines described under
+READY, which a count from the release cannot see. BIAS_GOOD now holds the count.
+
+**Detector high before the bias started.** The first detector had no capacitor on sense. During
+the supply ramp sense was coupled up to about half the supply and GOOD was high until VBN came up,
+for 1 us at ss_cold. The 37 fF capacitor to VSS keeps sense under 75 mV through the ramp at every
+corner.
+
+**Copy ratio lost with a long sink.** A single NMOS of 1u/8u on VBN carried IU/4.7 rather than
+IU/8, and its current fell only 3.0 times from fast to low-power mode against 3.6 to 4.3 times for
+the PMOS copy. The ratio of the copies then read 1.10 at tt in low-power mode. A stack of four
+devices of the reference diode's length scales with IU as the diode does.
