@@ -1,4 +1,4 @@
-* ormvel_phase timing with its divider and two attenuators as load
+* ormvel_phase timing with its divider, two attenuators and the input stage as load
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -6,6 +6,7 @@
 .include build/xschem/ormvel_phase.spice
 .include build/xschem/ormvel_scba.spice
 .include build/xschem/ormvel_bias.spice
+.include build/xschem/ormvel_input.spice
 
 .param vdd=1.2 fast=1
 .param period={fast > 0.5 ? 500n : 5u}
@@ -32,15 +33,21 @@ xbias vdd 0 fasts vbn vbp vcp ormvel_bias
 vdriver vdd_driver 0 {vdd}
 xphase vdd_driver 0 clk d vbn rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_phase
 
-* LOAD, BOTH ATTENUATORS OF THE BUFFER
+* LOAD, BOTH ATTENUATORS OF THE BUFFER AND THE INPUT STAGE ON THEIR G
+* IN of the minus attenuator gets a source like the pin's in place of OUT.
 vsource source 0 {vdd/2}
 rsource source pin 1k
 cpin pin 0 2p
-vout out 0 {vdd/2}
+vfeedback feedback_source 0 {vdd/2}
+rfeedback feedback_source feedback 1k
+cfeedback feedback 0 2p
 xplus vdd 0 pin pin g_plus rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
-xminus vdd 0 out pin g_minus rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
-cplus g_plus 0 20f
-cminus g_minus 0 20f
+xminus vdd 0 feedback pin g_minus rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
+xinput vdd 0 g_plus g_minus z1 vbn vbp vcp ormvel_input
+
+* Z1 sits on a diode of the gain device's size, near where the loop holds it. Left open, it made the
+* operating point take about 70,000 iterations, 60 s of CPU at tt.
+xz1 z1 z1 0 0 sg13_lv_nmos w=5u l=1u
 
 .control
 set num_threads=1

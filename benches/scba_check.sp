@@ -1,15 +1,19 @@
-* ormvel_scba attenuation at three input levels, phases from ormvel_phase
+* ormvel_scba attenuation at three input levels, phases from ormvel_phase, input stages as load
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include build/xschem/ormvel_phase.spice
 .include build/xschem/ormvel_scba.spice
+.include build/xschem/ormvel_bias.spice
+.include build/xschem/ormvel_input.spice
 
 .param vdd=1.2 fast=1
 .param period={fast > 0.5 ? 500n : 5u}
-.param iu={fast > 0.5 ? 1u : 0.25u}
 .csparam period={period}
+* The input stages settle about 3.5 us after the bias starts at ss_cold, so fast mode waits ten periods.
+.param first_edge={fast > 0.5 ? 10 : 6}
+.csparam first_edge={first_edge}
 
 .option method=gear reltol=1e-4
 
@@ -20,33 +24,41 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 xbuffer clk clk_source vdd 0 sg13g2_buf_4
 vreset reset_b 0 pwl(0 0 150n 0 151n {vdd})
 xdivider d d_b clk d_b reset_b vdd 0 sg13g2_dfrbp_1
-ibias vdd vbn {iu}
-xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=2u
+vfasts fasts 0 pwl(0 0 50n {fast*vdd})
+xbias vdd 0 fasts vbn vbp vcp ormvel_bias
 xphase vdd 0 clk d vbn rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_phase
 
-* ONE ATTENUATOR A LEVEL, EACH FROM ITS OWN SOURCE
+* ONE ATTENUATOR A LEVEL, EACH FROM ITS OWN SOURCE AND INTO ITS OWN INPUT STAGE
+* The other gate of each pair sits at the ideal G, so the pair's tail splits as in the loop. Z1 sits
+* on a diode of the gain device's size.
 vlow source_low 0 pwl(0 0 50n 0.1)
 rlow source_low pin_low 1k
 clow pin_low 0 2p
 xlow vdd 0 pin_low pin_low g_low rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
-cgate_low g_low 0 20f
+eother_low other_low 0 vol='v(source_low)/3 + 2*v(vdd)/3'
+xinput_low vdd 0 g_low other_low z1_low vbn vbp vcp ormvel_input
+xz1_low z1_low z1_low 0 0 sg13_lv_nmos w=5u l=1u
 
 vmid source_mid 0 pwl(0 0 50n {vdd/2})
 rmid source_mid pin_mid 1k
 cmid pin_mid 0 2p
 xmid vdd 0 pin_mid pin_mid g_mid rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
-cgate_mid g_mid 0 20f
+eother_mid other_mid 0 vol='v(source_mid)/3 + 2*v(vdd)/3'
+xinput_mid vdd 0 g_mid other_mid z1_mid vbn vbp vcp ormvel_input
+xz1_mid z1_mid z1_mid 0 0 sg13_lv_nmos w=5u l=1u
 
 vhigh source_high 0 pwl(0 0 50n {vdd-0.1})
 rhigh source_high pin_high 1k
 chigh pin_high 0 2p
 xhigh vdd 0 pin_high pin_high g_high rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
-cgate_high g_high 0 20f
+eother_high other_high 0 vol='v(source_high)/3 + 2*v(vdd)/3'
+xinput_high vdd 0 g_high other_high z1_high vbn vbp vcp ormvel_input
+xz1_high z1_high z1_high 0 0 sg13_lv_nmos w=5u l=1u
 
 .control
 set num_threads=1
 define latest(a, b) ((a) + (b) + abs((a) - (b))) / 2
-let stop = 8 * period
+let stop = (first_edge + 2) * period
 let step_max = period / 1000
 save v(clk) v(d) v(vdd) v(g_low) v(g_mid) v(g_high) v(xlow.a_p) v(xlow.x_p) v(xlow.a_q) v(xlow.x_q)
 tran 10p $&stop 0 $&step_max uic
@@ -66,7 +78,7 @@ let droop = vector(2) * 0 + 10
 let ripple = vector(2) * 0 + 10
 foreach k 0 1
   unlet t_edge d_now g0 g1 g2 e0 e1 e2 s0 s1 s2 pp0 pp1 pp2
-  let edge = $k + 6
+  let edge = $k + first_edge
   meas tran t_edge when v(clk)=$&th rise=$&edge
   let t_start = t_edge + 20n
   let t_stop = t_edge + period - 2n
@@ -108,7 +120,7 @@ end
 let reset_left = vector(2) * 0 + 10
 foreach k 0 1
   unlet t_edge d_now a_left x_left
-  let edge = $k + 6
+  let edge = $k + first_edge
   meas tran t_edge when v(clk)=$&th fall=$&edge
   meas tran d_now find v(d) at=$&t_edge
   if d_now > th

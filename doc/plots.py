@@ -80,7 +80,7 @@ def loop_gain(spec, output, title):
     figure, axes = plt.subplots(2, 2, figsize=(9, 4.6), sharex=True)
     for column, (fast, label) in enumerate(MODES):
         folder = run_folder(spec, "loop", "tt", fast)
-        for level, name in (("0.1", "OUT = 0.1 V"), ("0.5", "OUT = VDD/2"), ("0.9", "OUT = VDD - 0.1 V")):
+        for level, name in (("bottom", "OUT = 0.1 V"), ("mid", "OUT = VDD/2"), ("top", "OUT = VDD - 0.1 V")):
             frequency, (gain, phase) = pairs(os.path.join(folder, f"loop_gain_{level}"), 2)
             axes[0][column].semilogx(frequency, gain, linewidth=0.7, label=name)
             axes[1][column].semilogx(frequency, phase, linewidth=0.7)

@@ -8,7 +8,7 @@ gates between 2VDD/3 + 33 mV and VDD - 33 mV, so a plain NMOS pair serves the wh
 | block | device | size | reason |
 |---|---|---|---|
 | input | tail | 2u/2u, one bias unit | 1 uA fast, 0.25 uA low-power |
-| input | pair | 8u/8u | weak inversion; W/L of 1 gives the drains headroom with G near VDD; 64 um2 for matching |
+| input | pair | 8u/8u | weak inversion; W/L of 1 gives the drains headroom with G near VDD, except at ff_hot (Operating point); 64 um2 for matching |
 | input | fold sources | 8u/4u, one unit each | half for the pair, half for the fold; 32 um2 for matching |
 | input | cascodes | 4u/0.5u | fold pole far above the crossover |
 | input | NMOS mirror | 1.5u/6u | the gain device's current density, so Z1 rests where the mirror's diode does |
@@ -27,19 +27,173 @@ about four times and the output devices idle near 10 uA.
 
 ## Loop
 
-`signoff sim signoff/ormvel.toml loop` (schematic, attenuators held with P driving) gave:
+The loop bench breaks the loop at IN of the minus attenuator with both attenuators held, and it
+checks OUT at 0.1 V, VDD/2 and VDD - 0.1 V, as the architecture asks, and at 0.2 V from each rail
+(below). Its figures carry the level in their names (`margin_top_deg`, `dc_gain_bottom_db` and so
+on). `signoff sim signoff/ormvel.toml loop`
+and `signoff sim signoff/core.toml loop` on the working tree of commit 06763da (extracted core,
+schematic bias and phase driver in both) gave the same figures:
 
-| corner | mode | worst margin (deg) | crossover (MHz) | loop gain at 10 Hz (dB) |
+| corner | mode | margin (deg) | crossover (MHz) | loop gain at 10 Hz (dB) | OUT - VSRC (mV) |
+|---|---|---|---|---|---|
+| tt | fast | 101.6 / 79.7 / 97.6 | 0.80 / 2.36 / 1.68 | 60.2 / 70.0 / 66.5 | -0.81 / -1.16 / -1.36 |
+| tt | low-power | 90.9 / 80.5 / 80.2 | 0.23 / 0.35 / 0.39 | 59.8 / 65.4 / 67.4 | -0.66 / -1.08 / -1.25 |
+| ss_cold | fast | 90.1 / 79.2 / 88.0 | 1.23 / 1.19 / 1.62 | 66.7 / 70.4 / 71.5 | -0.86 / -1.16 / -1.28 |
+| ss_cold | low-power | 89.2 / 84.1 / 80.4 | 0.22 / 0.18 / 0.31 | 63.4 / 62.7 / 68.6 | -0.82 / -1.12 / -1.27 |
+| ff_hot | fast | 100.7 / 73.0 / 98.0 | 0.94 / 3.24 / 1.09 | 57.6 / 69.0 / 59.9 | -0.85 / -1.30 / -2.14 |
+| ff_hot | low-power | 91.3 / 75.8 / 81.2 | 0.22 / 0.56 / 0.39 | 55.0 / 66.3 / 63.7 | -0.65 / -1.25 / -1.74 |
+
+Each cell gives OUT at 0.1 V, VDD/2 and VDD - 0.1 V in that order. The worst margin is 73.0 degrees
+(ff_hot, fast mode, VDD/2).
+
+The bench used to check OUT at 0.1 V plus 0.1, 0.5 and 0.9 of VDD - 0.2 V (0.2, 0.6 and 1.0 V at
+tt). At those levels the same tree read 68.7 degrees worst (ff_hot, low-power mode, OUT at
+VDD - 0.21 V), and `benches/crossings.toml` read 58.0 degrees at ss, 0 C, 1.08 V with the passives at
+bcs in fast mode, against 64.9 at the new levels. At VDD - 0.1 V the output PMOS has left
+saturation (at ff_hot the pair too, see Operating point) and the crossover is lower than about 0.1 V
+further down (1.68 against 2.74 MHz at tt in fast mode), so the margin is higher. The worst
+margin over the input range therefore lies between VDD/2 and VDD - 0.1 V, and none of the three
+levels reaches it.
+
+The bench therefore checks five levels: 0.1 V, 0.2 V, VDD/2, VDD - 0.2 V and VDD - 0.1 V (figures
+named `bottom`, `low`, `mid`, `high` and `top`), the architecture's three and the inner two that the
+row judged before. At ff_hot (`signoff sim signoff/ormvel.toml loop`, working tree of 26 December
+2026 after commit d3a33f7, extracted core) the margins read 100.7, 92.2, 73.0, 73.6 and 98.0 degrees
+in fast mode and 91.3, 89.2, 75.8, 69.1 and 81.2 degrees in low-power mode, so the row's worst,
+69.1 degrees, again comes from VDD - 0.2 V. The table above holds the three levels of the
+architecture only.
+
+## Operating point
+
+`make oppoint` runs `benches/oppoint.sp` at the loop bench's operating point and its three levels
+(OUT at 0.1 V, VDD/2 and VDD - 0.1 V) on the schematic core, at the three corners of the sign-off in
+both modes. The margin of a device is |vds| minus the saturation voltage vdss of its PSP instance.
+The switches of the output stage and the bias are left out. The table below is from `make oppoint`
+on the working tree of commit 06763da, in mV, with each amplifier cell at OUT = 0.1 V, VDD/2 and
+VDD - 0.1 V. The bias does not see OUT, so its rows hold one figure.
+
+| block | device | role | tt fast | tt low-power | ss_cold fast | ss_cold low-power | ff_hot fast | ff_hot low-power |
+|---|---|---|---|---|---|---|---|---|
+| input | M0 | tail | 440 / 586 / 733 | 500 / 646 / 792 | 353 / 481 / 610 | 403 / 531 / 660 | 523 / 687 / 843 | 598 / 762 / 922 |
+| input | M1, M2 | pair | 310 / 159 / 7 | 325 / 174 / 22 | 337 / 205 / 73 | 346 / 214 / 81 | 263 / 93 / -72 | 286 / 115 / -53 |
+| input | M3, M4 | fold sources | 57 / 60 / 62 | 33 / 37 / 41 | 43 / 46 / 48 | 24 / 27 / 30 | 68 / 71 / 74 | 40 / 44 / 49 |
+| input | M5, M6 | cascodes | 572 / 563 / 556 | 705 / 691 / 681 | 453 / 445 / 440 | 563 / 552 / 543 | 676 / 666 / 658 | 841 / 823 / 812 |
+| input | M8 | mirror output | 177 / 186 / 192 | 123 / 135 / 142 | 234 / 243 / 247 | 188 / 197 / 203 | 111 / 122 / 130 | 47 / 62 / 70 |
+| input | M7 | mirror diode | 148 / 145 / 142 | 99 / 94 / 89 | 202 / 199 / 196 | 159 / 155 / 151 | 84 / 81 / 78 | 25 / 19 / 13 |
+| gain | M1 | common source | 515 / 432 / 381 | 605 / 457 / 371 | 495 / 385 / 344 | 547 / 415 / 323 | 541 / 460 / 405 | 658 / 494 / 407 |
+| gain | M2 to M11 | load | 402 / 482 / 532 | 363 / 508 / 593 | 339 / 445 / 486 | 325 / 456 / 546 | 441 / 518 / 571 | 391 / 552 / 637 |
+| output | M15 | PMOS output | 986 / 479 / -32 | 988 / 485 / -27 | 881 / 437 / -15 | 881 / 439 / -13 | 1085 / 515 / -55 | 1090 / 525 / -46 |
+| output | M16 | NMOS output | -31 / 478 / 980 | -30 / 481 / 982 | -15 / 435 / 876 | -15 / 436 / 877 | -51 / 518 / 1081 | -47 / 524 / 1084 |
+| output | M13 | PMOS floating-bias source | 189 / 264 / 312 | 95 / 224 / 300 | 235 / 317 / 381 | 169 / 290 / 375 | 117 / 184 / 231 | 5 / 135 / 208 |
+| output | M14 | NMOS floating-bias sink | 270 / 216 / 182 | 267 / 173 / 118 | 350 / 277 / 253 | 350 / 250 / 181 | 183 / 135 / 101 | 172 / 83 / 37 |
+| output | M3, M4 | replica diodes | 214 / 214 / 214 | 172 / 172 / 172 | 275 / 275 / 275 | 246 / 246 / 246 | 136 / 136 / 136 | 86 / 86 / 86 |
+| bias | M12A to M12D | IU sources | 466 | 581 | 258 | 358 | 672 | 810 |
+| bias | M14 | VBP mirror | 160 | 122 | 207 | 174 | 102 | 57 |
+| bias | M19 | VBP mirror cascode | 359 | 488 | 179 | 289 | 542 | 699 |
+| bias | M17 | VCP sink | 495 | 620 | 370 | 472 | 617 | 773 |
+| bias | M13, M15, M16, M18 | diodes | 153 | 109 | 211 | 171 | 84 | 33 |
+| input | | G under VDD | 367 / 200 / 34 | 367 / 200 / 34 | 327 / 181 / 34 | 327 / 180 / 34 | 406 / 220 / 34 | 406 / 220 / 34 |
+| input | | fold node under VDD | 200 / 202 / 205 | 149 / 153 / 157 | 168 / 171 / 173 | 127 / 130 / 134 | 237 / 240 / 242 | 175 / 179 / 184 |
+| bias | | VCP under VDD | 575 | 465 | 596 | 505 | 548 | 414 |
+
+In low-power mode M12B to M12D carry no current and only M12A is listed. Every device that is not
+a switch or a diode keeps 50 mV at every corner, level and mode, except these:
+
+- the pair at VDD - 0.1 V, at tt (7 and 22 mV in fast and low-power mode) and at ff_hot (-72 and
+  -53 mV, so in triode)
+- the fold sources at every level in low-power mode (24 to 49 mV) and at ss_cold in fast mode (43 to
+  48 mV)
+- the output device that carries the load at 0.1 V from its rail (M16 at 0.1 V and M15 at
+  VDD - 0.1 V), -13 to -55 mV at every corner
+- at ff_hot in low-power mode, the floating bias of the idle output device (M13 with 5 mV at 0.1 V,
+  M14 with 37 mV at VDD - 0.1 V) and the mirror output M8 (47 mV at 0.1 V)
+
+### Headroom at the top of the input range
+
+In weak inversion PSP's vdss does not fall below about 4.5 kT/q, 116 mV at 27 C and about 130 mV at
+70 C, whatever the width (a scratch run of single NMOS devices at 27 C, and the weak-inversion
+devices of the ff_hot operating points). At the top of the range G sits 33 mV under VDD, the pair's
+sources sit Vgs1 under G and its drains Vsd3 under VDD. The pair's and the fold sources' margins
+therefore add up to 33 mV + Vgs1 - vdss1 - vdss3 there, and VCP only moves the split between them.
+Both reach 50 mV only if Vgs1 is at least vdss1 + vdss3 + 67 mV. From the same operating points at
+VDD - 0.1 V:
+
+| corner | mode | Vgs1 (mV) | vdss1 + vdss3 + 67 mV | short by (mV) |
 |---|---|---|---|---|
-| tt | fast | 71.2 | 1.35 to 2.41 | 63 to 71 |
-| tt | low-power | 70.4 | 0.37 to 0.65 | 62 to 71 |
-| ss_cold | fast | 71.4 | 1.23 to 1.91 | 67 to 74 |
-| ss_cold | low-power | 72.8 | 0.22 to 0.46 | 62 to 71 |
-| ff_hot | fast | 77.9 | 2.04 to 2.98 | 63 to 68 |
-| ff_hot | low-power | 68.3 | 0.43 to 0.85 | 59 to 70 |
+| tt | fast | 304 | 334 | 30 |
+| tt | low-power | 260 | 296 | 36 |
+| ss_cold | fast | 323 | 302 | none |
+| ss_cold | low-power | 284 | 272 | none |
+| ff_hot | fast | 289 | 386 | 97 |
+| ff_hot | low-power | 232 | 334 | 102 |
 
-The tt fast-mode row was run before the bypass capacitors grew to 1 pF. Each range covers OUT at
-0.1 V, VDD/2 and VDD - 0.1 V.
+VCP is one voltage for all three levels, and the fold sources' margin is lowest at 0.1 V, so their
+shortfall in low-power mode belongs to the same sum. Raising Vgs1 by 100 mV in weak inversion asks
+for a pair with about a fifteenth of its W/L, and the fold sources' vdss cannot fall, since they sit
+at the floor in low-power mode. We made three attempts, each in a scratch copy of the schematic core
+on the working tree of commit 06763da (scratch runs, 26 December 2026), with the oppoint and loop
+benches at every corner in both modes. A DC source in series with the input stage's VCP pin stood
+for a new size of M16 or R2.
+
+| design | tt fast | tt low-power | ss_cold fast | ss_cold low-power | ff_hot fast | ff_hot low-power |
+|---|---|---|---|---|---|---|
+| as drawn | 7 / 57 | 22 / 33 | 73 / 44 | 81 / 24 | -72 / 68 | -53 / 40 |
+| 1a, VCP 30 mV nearer VDD | 32 / 32 | 46 / 8 | 97 / 19 | 105 / -1 | -50 / 43 | -30 / 15 |
+| 1b, VCP 60 mV nearer VDD | 56 / 7 | 70 / -15 | 122 / -6 | 128 / -24 | -27 / 18 | -8 / -8 |
+| 1c, VCP 30 mV further from VDD | -17 / 83 | -2 / 58 | 48 / 69 | 57 / 49 | -92 / 94 | -74 / 65 |
+| 2, pair 4u/16u | 53 / 56 | 67 / 32 | 112 / 43 | 120 / 23 | -23 / 67 | -2 / 38 |
+| 3, pair 2u/32u | 96 / 54 | 109 / 30 | 148 / 41 | 156 / 21 | 29 / 64 | 47 / 35 |
+
+Each cell gives the pair's margin at VDD - 0.1 V and the fold sources' at 0.1 V, in mV. Both pairs
+keep the gate area of 64 um2, so their Vth mismatch stays as it is. What the attempts did
+to the loop (loop bench, schematic core, fast mode unless named):
+
+| design | crossover at VDD/2, tt / ss_cold / ff_hot (MHz) | loop gain at ff_hot, 0.1 V / VDD/2 / VDD - 0.1 V (dB) | OUT - VSRC at VDD - 0.1 V, ff_hot fast / low-power (mV) |
+|---|---|---|---|
+| as drawn | 2.57 / 1.27 / 3.57 | 57.7 / 69.2 / 58.5 | -2.81 / -2.13 |
+| 1a | 2.55 / 1.25 / 3.55 | 57.8 / 69.2 / 60.3 | -2.29 / -1.80 |
+| 1b | 2.50 / 1.22 / 3.50 | 57.7 / 69.2 / 61.5 | -2.03 / -1.69 |
+| 1c | 2.58 / 1.27 / 3.58 | 57.7 / 69.2 / 56.1 | -3.73 / -2.82 |
+| 2 | 1.48 / 0.81 / 2.01 | 53.3 / 64.9 / 57.4 | -2.98 / -2.18 |
+| 3 | 0.77 / 0.46 / 1.03 | 47.6 / 59.2 / 52.8 | -4.60 / -3.37 |
+
+- Attempt 1 moves the shortfall from one device to the other and leaves the sum where it was. No VCP
+  gives both devices 50 mV at tt or ff_hot, and the VCP that does at ss_cold (15 to 30 mV further
+  from VDD) costs the pair at the other two corners.
+- Attempt 2 gives the pair about 50 mV more margin and leaves ff_hot 56 and 64 mV short of the sum.
+  It costs about 4 dB of loop gain and 40% of the crossover at every corner, and the error at
+  VDD - 0.1 V grows.
+- Attempt 3 gives the pair about 100 mV more margin, but its gm1 falls to about a third. The sum at
+  ff_hot is still 7 and 18 mV short, the crossover falls to 0.46 MHz at ss_cold (under the
+  architecture's 0.7 MHz), about 10 dB of loop gain are lost, and the error at VDD - 0.1 V grows to
+  4.6 mV.
+
+None of them was kept. What the lost headroom costs was measured directly in a fourth scratch copy,
+with a -100 mV source in series with each pair gate, which gives the pair 87 to 91 mV more margin at
+the same currents. At tt and ss_cold the pair is saturated as drawn, and the shift moved the loop
+gain at VDD - 0.1 V by 1 dB or less. At ff_hot:
+
+| mode | loop gain at VDD - 0.1 V, as drawn / shifted (dB) | follower error at VDD - 0.1 V, as drawn / shifted (mV) |
+|---|---|---|
+| fast | 58.5 / 62.1 | -2.80 / -1.74 |
+| low-power | 62.8 / 64.9 | -2.12 / -1.51 |
+
+The follower errors are the follow bench's level at VDD - 0.1 V on the schematic core (`signoff sim`
+with the scratch configuration, ff_hot). The pair in triode therefore costs 1.1 mV of follower error
+in fast mode and 0.6 mV in low-power mode at the top of the range, against the 20 mV row. The fold
+sources short of 50 mV cost nothing that the loop bench shows. In attempt 1b, with them at -24 mV at
+ss_cold in low-power mode, the loop gain moved by 0.3 dB or less and the error by under 0.25 mV at
+every level.
+
+### Near the rails
+
+At 0.1 V from a rail the output device that carries the load has vds = 0.1 V, under the vdss
+floor, so no size or bias gives it a positive margin. Its cost shows in the loop gain at those
+levels (Loop above). At the same levels the other output device is being turned off, and its
+floating bias is pushed toward the rail with its gate. At ff_hot in low-power mode this leaves M13
+with 5 mV and M14 with 37 mV. The drain of M8 is Z1, one gain-device Vgs above VSS, and its margin
+is lowest at ff_hot in low-power mode with OUT at 0.1 V, where K, the gain device's drain, sits
+highest. These three are not tied to the input's headroom, and no change was tried for them.
 
 ## Failures met
 
@@ -60,6 +214,13 @@ lost 6 mV at ff_hot in low-power mode with the best VCP. We moved the pair to 4u
 about 80 mV more Vgs, so its sources sit lower, and made VCP follow the mode (bias note). The error
 at both ends of the range is now 2.4 mV or less at every corner in both modes (scratch sweep with an
 ideal attenuator and the real bias).
+
+**Pair and fold sources short of margin at the top of the range.** The bias note's margins had been
+taken before VCP moved, with one fold source and its cascode as load. `make oppoint` then put the
+pair at -72 mV (fast) and -53 mV (low-power) with OUT at VDD - 0.1 V at ff_hot, and the fold sources
+at 24 mV in low-power mode at ss_cold. The cause is the headroom at the top of the input range. In
+three attempts no change kept both devices at 50 mV at every corner, and the longer pairs that came
+nearest cost loop gain, crossover and follower error (Operating point). The design is unchanged.
 
 **Low-power margin lost at the floating biases.** The first bypass capacitors were 150 fF. In
 low-power mode each floating resistor is about 200 kohm, and with the output PMOS gate's load this
@@ -178,7 +339,8 @@ rppd length on the same deck:
 | 63 kohm (120 um) | 59.9 | 70.8 | 69.1 |
 
 Rc is 100 um, four 25 um segments in the layout as before. The loop row on the drawn core
-(`signoff/core.toml`) reads 68.7 degrees worst, and `make crossings` gives the rest.
+(`signoff/core.toml`) read 68.7 degrees worst at the bench's former levels and reads 73.0 at the
+architecture's (Loop above), and `make crossings` gives the rest.
 
 ## Results and open points
 
@@ -200,4 +362,12 @@ In the clean-clone sign-off run of commit ec04b03 (core extracted):
   Z1 and K were not saved in that run. A clamp on the inner nodes' excursion at the rail would
   shorten this recovery; it was not tried.
 
-The loop table above was taken on the first schematic and is kept for the history of the margin.
+Open from the operating point (`make oppoint` on the working tree of commit 06763da):
+
+- The pair leaves saturation with OUT at VDD - 0.1 V at ff_hot, which costs 1.1 mV of follower error
+  in fast mode and 0.6 mV in low-power mode there. The pair at tt and the fold sources in low-power
+  mode keep less than 50 mV. The headroom at the top of the range sets this (Operating point).
+- M13 and M14 of the output stage at ff_hot in low-power mode (5 and 37 mV) and M8 (47 mV) keep less
+  than 50 mV at 0.1 V from a rail, and no change has been tried for them.
+- The loop bench's three levels do not include the worst margin over the range, which lies about
+  0.1 V under the top level (Loop).

@@ -15,8 +15,9 @@ M15 (4u/2u), and M18 and M19 hold M14's drain at VBN (see the failures below).
 VCP comes from the narrow diode M16 (0.3u/0.5u) in series with R2 (rppd, 0.5u by 20u, about
 10 kohm), fed by M17, which copies IU from VBN. VCP therefore follows the cascodes' own Vsg when the
 mode changes. It sits 0.575 V under VDD in fast mode and 0.465 V in low-power mode at tt, which puts
-the input stage's fold nodes about 0.15 V under VDD. That is high enough for the NMOS pair to stay
-saturated with its gates 33 mV under VDD, and still leaves the source devices in saturation.
+the input stage's fold nodes 0.20 V and 0.15 V under VDD. VCP thereby splits the headroom at the top
+of the input range between the pair and the fold sources. Neither keeps 50 mV at every corner, and at
+ff_hot the pair leaves saturation with its gates 33 mV under VDD (amplifier note, Operating point).
 
 The start-up device is M8, which pulls pgate down while the node kick is high. Two long PMOS diodes
 (M5, M6, 0.15u/20u) pull kick up and M7, driven from ngate, holds it low once the core runs. M8
@@ -33,16 +34,23 @@ then carries under 0.5 nA. The pull-up draws 4 nA at ss_cold, 20 nA at tt and 48
 
 ## Operating point
 
-The operating point was taken on the netlisted schematic, with one VBP source device and its
-cascode as load, the cascode drain at 0.55 V. The margins are Vsd minus the model's saturation
-voltage (vdss). The table was taken before the VCP change described under failures, so its two
-margin columns belong to the old VCP branch and its supply figures to the old 1 uA VCP current.
+The currents below come from a scratch operating point of the block alone, with nothing on its
+outputs, on the netlisted schematic (working tree of commit 06763da, 26 December 2026). The supply
+column is the block's whole current, and the startup bench's `i_core_ua` reads the same.
 
-| corner | core (uA) | IU fast (uA) | IU low-power (uA) | supply fast (uA) | supply low-power (uA) | source margin fast / low-power (mV) | cascode margin fast / low-power (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.06 | 1.00 | 0.269 | 5.42 | 3.95 | 170 / 241 | 219 / 184 |
-| ss_cold | 0.79 | 0.74 | 0.199 | 3.93 | 2.85 | 126 / 186 | 174 / 143 |
-| ff_hot | 1.46 | 1.39 | 0.375 | 7.63 | 5.60 | 222 / 308 | 241 / 201 |
+| corner | core (uA) | IU fast / low-power (uA) | VCP branch fast / low-power (uA) | supply fast / low-power (uA) |
+|---|---|---|---|---|
+| tt | 1.08 | 1.00 / 0.269 | 1.19 / 0.374 | 5.36 / 3.08 |
+| ss_cold | 0.81 | 0.740 / 0.198 | 0.815 / 0.249 | 3.90 / 2.25 |
+| ff_hot | 1.50 | 1.39 / 0.375 | 1.72 / 0.558 | 7.53 / 4.33 |
+
+M17 carries more than IU because its drain, VCP, sits far above VBN (see the VBP failure below).
+The saturation margins are measured with the real loads, in the buffer's operating point, by
+`make oppoint`, and the amplifier note keeps the table. There the block's own output devices (M12A
+to M12D, M14, M17, M19) keep 57 mV or more at every corner in both modes, the least being M14 at
+ff_hot in low-power mode. The fold sources, which copy VBP, keep 24 to 74 mV and the cascodes on VCP
+440 mV or more. The margins that this section gave before were taken on the first VCP branch, with
+one fold source and its cascode as load and the cascode's drain at 0.55 V, and no longer hold.
 
 IU runs from -26% to +39% of its typical value. This is the usual spread of a constant-gm bias,
 PTAT over R, with the rppd corner on top. The current into VBP matches IU within 2% at every corner.
@@ -55,18 +63,19 @@ M12B to M12D. It is back within 2% after 70 ns, and IU settles within 90 ns.
 `benches/startup.sp` holds two copies. Copy 1 is on a 10 us supply ramp and copy 2 is at full
 supply, released at t = 0 from the zero-current state. The core current is read as each copy's
 supply current, and the reference is copy 1's mean over 35 us to 40 us. The deck stops with an
-error if that is under half the typical value (5.4 uA fast, 3.9 uA low-power) or if copy 2 did not
-begin near zero current. The times are from the start of the run, so copy 1's includes the ramp.
-The figures below come from `signoff sim` on the schematic.
+error if that is under half the design value it holds (5.4 uA fast, 3.9 uA low-power, the latter
+still from the first VCP branch) or if copy 2 did not begin near zero current. The times are from
+the start of the run, so copy 1's includes the ramp. The figures below come from
+`signoff sim signoff/ormvel.toml startup` on the schematic, on the working tree of commit 06763da.
 
 | corner | fast | t_bias_us | i_core_ua | iu_na | t_ramp_us | t_zero_us |
 |---|---|---|---|---|---|---|
-| tt | 1 | 8.31 | 5.42 | 1002 | 8.31 | 0.005 |
-| tt | 0 | 8.33 | 3.95 | 269 | 8.33 | 0 |
-| ss_cold | 1 | 8.55 | 3.93 | 740 | 8.55 | 0.645 |
-| ss_cold | 0 | 8.53 | 2.85 | 198 | 8.53 | 0.645 |
-| ff_hot | 1 | 8.03 | 7.63 | 1390 | 8.03 | 0 |
-| ff_hot | 0 | 8.08 | 5.60 | 375 | 8.08 | 0 |
+| tt | 1 | 8.32 | 5.36 | 1002 | 8.32 | 0.33 |
+| tt | 0 | 8.10 | 3.08 | 269 | 8.10 | 0.88 |
+| ss_cold | 1 | 8.59 | 3.90 | 740 | 8.59 | 1.33 |
+| ss_cold | 0 | 8.26 | 2.25 | 198 | 8.26 | 2.37 |
+| ff_hot | 1 | 8.01 | 7.53 | 1390 | 8.01 | 0.16 |
+| ff_hot | 0 | 7.80 | 4.33 | 375 | 7.80 | 0.39 |
 
 Copy 1 reaches 90% before its ramp ends, at a supply of about 1 V. Copy 2 is within 5 us at every
 corner. The bench was also run at two crossings, ff at 70 C with 1.08 V and ss at 0 C with 1.32 V.
@@ -127,8 +136,8 @@ over the 30 samples at tt.
 
 ## Open items
 
-- The cascode margins of the table were not measured again with the new VCP. In the input stage the
-  cascodes' drains sit near 0.2 V (the NMOS mirror), far below the 0.55 V of the table, so they have
-  ample margin there. The source devices are covered by the amplifier's sweep.
+- VCP splits the headroom at the top of the input range between the pair and the fold sources, and
+  neither keeps 50 mV at every corner. The amplifier note gives the margins, three attempts to widen
+  them and what the shortfall costs.
 - M16 is small (0.3u/0.5u), so its mismatch moves VCP by several millivolts. No mismatch run has
   been made on the block.
