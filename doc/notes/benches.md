@@ -326,14 +326,20 @@ toggled after reset, so a frozen ctrl can no longer pass for a figure. The bridg
 stands for the flip-flops' clock-to-output time (0.24 ns at tt on transistors).
 
 Pairs on the working tree of 26 December 2026 (extracted core, one thread each, this machine,
-whose CPU reference run takes 12.5 s):
+whose CPU reference run takes 12.5 s). The figures of the Icarus column come from the final view
+(commit d3a33f7); its CPU seconds from runs of the first view, taken while the machine was quiet,
+since the later runs shared it with other simulations and their times are not comparable.
 
 | run | transistors | Icarus | figure, transistors | figure, Icarus |
 |---|---|---|---|---|
 | supply, tt, fast, idd_ua | 47.6 s | 25.5 s | 74.34 uA | 74.11 uA |
-| follow, tt, fast, err_mv | 108 s | 59 s | 1.3669 mV | 1.3669 mV |
-| ramp, ss_cold, fast, err_mv | 317 s (sign-off run of commit 732539d) | 167 s | 8.975 mV (sign-off run of commit 99f94d9) | 8.977 mV |
-| settle, ff_hot, fast, ts_us / edge_mv | | 165 s | 0.6934 us / 0.58 mV (sign-off run of commit 99f94d9) | 0.6881 us / 0.58 mV |
+| follow, tt, fast, err_mv | 108 s | 59 s | 1.3669 mV | 1.3667 mV |
+| ramp, ss_cold, fast, err_mv | 317 s (sign-off run of commit 732539d) | 167 s | 8.975 mV (sign-off run of commit 99f94d9) | 8.990 mV |
+| settle, ff_hot, fast, ts_us / edge_mv | | 165 s | 0.6934 us / 0.58 mV (sign-off run of commit 99f94d9) | 0.6837 us / 0.58 mV |
+
+Settle's fast mode stays at reltol=1e-4 in this view too: at 1e-3 its edge_mv read 1.85 mV at ff_hot
+and 0.72 mV at tt, against 0.58 and 0.47 mV at 1e-4, so the flip-flops were not the source of that
+noise.
 
 The supply current falls by 0.23 uA without ctrl's transistors, which is why the supply deck keeps
 them. The mismatch samples of offset and ripple draw differently once ctrl's devices leave the
