@@ -98,20 +98,23 @@ def step_levels(time, source, output, clock):
 
 
 def settling_times(time, source, output, clock, band=2e-3):
-    """Time from each 0.2 V source edge after which the output stays within band of its final value."""
+    """Time from each 0.2 V source edge after which the output stays within band of its final value.
+
+    A level whose output still leaves the band within its last two periods, the window of its final
+    value, never settled, and MeasureError is raised: its final value is then no reference.
+    """
     results = []
-    for edge, size, stop, final, _ in step_levels(time, source, output, clock):
+    for edge, size, stop, final, period in step_levels(time, source, output, clock):
         window = (time >= edge) & (time <= stop)
         outside = np.nonzero(np.abs(output[window] - final) > band)[0]
         if len(outside) == 0:
-            settled = 0.0
-        else:
-            last = np.nonzero(window)[0][outside[-1]]
-            if last + 1 >= len(time) or time[last + 1] > stop:
-                settled = stop - edge
-            else:
-                settled = time[last + 1] - edge
-        results.append((edge, size, settled))
+            results.append((edge, size, 0.0))
+            continue
+        last = np.nonzero(window)[0][outside[-1]]
+        if last + 1 >= len(time) or time[last + 1] > stop - 2 * period:
+            raise MeasureError(f"the output does not settle within {band * 1e3:g} mV after the step at "
+                               f"{edge:.4g} s before the last two periods of its level")
+        results.append((edge, size, time[last + 1] - edge))
     return results
 
 

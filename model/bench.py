@@ -1,4 +1,4 @@
-"""Model bench: fit the real-number model at one corner and compare its fast-mode settling."""
+"""Model bench: fit the real-number model at one corner and compare its settling in both modes."""
 
 import json
 import os
@@ -17,12 +17,15 @@ import run  # noqa: E402
 import waveform  # noqa: E402
 
 SIMULATORS = ("verilator", "icarus")
+# fast-mode files stay at the top of the run folder, where the datasheet's plot script reads them
+MODES = (("FAST", 1, "", ""), ("LOW_POWER", 0, "low_power", "_lp"))
 KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # The drawn core comes from the configuration's netlist, so the hand-written level is dropped.
 DROPPED = ("spice/ormvel_core.spice",)
-# The configuration lists only the core; the bias and the phase driver stay schematic.
-EXTRA = ("build/xschem/ormvel_bias.spice", "build/xschem/ormvel_phase.spice")
+# The configuration lists only the core; the bias, its start-up detector and the phase driver stay
+# schematic.
+EXTRA = ("build/xschem/ormvel_bias.spice", "build/xschem/ormvel_bias_good.spice", "build/xschem/ormvel_phase.spice")
 
 
 class BenchError(Exception):
@@ -57,19 +60,20 @@ def expand(path, included, flat):
         if flat:
             # the extracted core is flat: xcore.xatp.a_p is xcore.xatp_a_p there
             line = re.sub(r"\bxcore\.(\w+)\.(\w+)", r"xcore.\1_\2", line)
-        lines.append(line)
+        # d_cosim names its program by $ROOT
+        lines.append(line.replace("$ROOT", ROOT))
     return lines
 
 
-def assemble(deck, folder, header, netlist, flat):
-    """A runnable copy of `deck` in `folder` with the corner's header and cells."""
+def assemble(deck, folder, header, netlist, flat, fast=1):
+    """A runnable copy of `deck` in `folder` with the corner's header and cells, in one mode."""
     included = set()
     body = expand(os.path.join(ROOT, deck), included, flat)
     title, rest = body[0], body[1:]
     with open(header, encoding="utf-8") as file:
         head = file.read().splitlines()
     extra = [f".include {os.path.join(ROOT, name)}" for name in EXTRA if name not in included]
-    text = [title] + head + [".param fast=1", f".include {netlist}"] + extra + \
+    text = [title] + head + [f".param fast={fast}", f".include {netlist}"] + extra + \
         [".include sg13g2_stdcell.spice"] + rest
     path = os.path.join(folder, os.path.basename(deck))
     with open(path, "w", encoding="utf-8") as file:
@@ -95,10 +99,62 @@ def settling(time, source, output, clock):
     return [settled for _, _, settled in waveform.settling_times(time, source, output, clock)]
 
 
+def measure(path):
+    """Settling time of each step in a file of VSRC, OUT and CLK pairs, in file order."""
+    time, vectors = waveform.load(path, ["VSRC", "OUT", "CLK"])
+    return settling(time, vectors["VSRC"], vectors["OUT"], vectors["CLK"])
+
+
+def step_errors(transistors, model):
+    """Error of each model step against the same transistor step, in percent."""
+    if len(model) != len(transistors) or not transistors:
+        raise BenchError(f"{len(model)} model steps against {len(transistors)} transistor steps")
+    if min(transistors) <= 0:
+        raise BenchError("a transistor step settles at once, so no error can be taken against it")
+    return [100 * abs(ours - theirs) / theirs for ours, theirs in zip(model, transistors)]
+
+
 def source_pwl(time, source):
     """The transistor run's VSRC as (time, value) corners, for the model's own source."""
     keep = np.concatenate(([True], np.abs(np.diff(source, 2)) > 1e-9, [True]))
     return [(float(t), float(v)) for t, v in zip(time[keep], source[keep])]
+
+
+def spice_init(folder, kit):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as file:
+        file.write(f"setcs sourcepath = ( $sourcepath {kit}/libs.tech/ngspice/models "
+                   f"{kit}/libs.ref/sg13g2_stdcell/spice )\n")
+        for library in OSDI:
+            file.write(f"osdi '{kit}/libs.tech/ngspice/osdi/{library}'\n")
+        file.write("set num_threads=1\n")
+
+
+def compare(folder, parameters, fast, supply, tag):
+    """Worst step error of the model in both simulators against the transistor steps in folder."""
+    time, vectors = waveform.load(os.path.join(folder, "steps"), ["VSRC", "OUT", "CLK"])
+    transistors = settling(time, vectors["VSRC"], vectors["OUT"], vectors["CLK"])
+    period = waveform.clock_period(waveform.rising_edges(time, vectors["CLK"], supply / 2))
+    pwl = source_pwl(time, vectors["VSRC"])
+    for index, value in enumerate(transistors, 1):
+        print(f"step{index}{tag}_transistors_us = {value * 1e6:.4f}")
+    worst = []
+    for simulator in SIMULATORS:
+        model_time, source, output, clock = run.run_model(
+            simulator, parameters, pwl, period, fast, supply, float(time[-1]), os.path.join(folder, simulator))
+        steps = settling(model_time, source, output, clock)
+        errors = step_errors(transistors, steps)
+        for index, (value, error) in enumerate(zip(steps, errors), 1):
+            print(f"step{index}{tag}_{simulator}_us = {value * 1e6:.4f}")
+            print(f"step{index}{tag}_{simulator}_err_pct = {error:.2f}")
+        worst.append(max(errors))
+    return max(worst)
+
+
+def unsettled(error):
+    """The row's figure when a transistor step never settles: no model can be said to match it."""
+    print(f"model bench: the transistors did not settle ({error}), so the error is set to 100%")
+    print("settle_err_pct = 100.00")
 
 
 def main():
@@ -109,51 +165,45 @@ def main():
     with open(netlist, encoding="utf-8") as file:
         flat = "xatp_a_p" in file.read().lower()
     kit = os.path.join(environment("PDK_ROOT"), KIT)
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as file:
-        file.write(f"setcs sourcepath = ( $sourcepath {kit}/libs.tech/ngspice/models "
-                   f"{kit}/libs.ref/sg13g2_stdcell/spice )\n")
-        for library in OSDI:
-            file.write(f"osdi '{kit}/libs.tech/ngspice/osdi/{library}'\n")
-        file.write("set num_threads=1\n")
+
+    # TRANSISTOR STEPS
+    # The fast-mode pair comes first: a circuit whose steps never settle fails the row here, without
+    # the fits that only a settling circuit needs.
+    for _, fast, name, _ in MODES:
+        work = os.path.join(folder, name)
+        spice_init(work, kit)
+        simulate(assemble("model/steps.sp", work, header, netlist, flat, fast), work)
+        try:
+            measure(os.path.join(work, "steps"))
+        except waveform.MeasureError as error:
+            if "does not settle" not in str(error):
+                raise
+            unsettled(error)
+            return
 
     # BLOCK RUNS AND FIT
-    simulate(assemble("model/blocks.sp", folder, header, netlist, flat), folder)
-    parameters = fit.fit(folder, supply)
+    parameters = {}
+    for suffix, fast, name, _ in MODES:
+        work = os.path.join(folder, name)
+        for deck in ("model/blocks.sp", "model/handover.sp"):
+            simulate(assemble(deck, work, header, netlist, flat, fast), work)
+        parameters.update(fit.fit(work, supply, suffix))
     with open(os.path.join(folder, "parameters.json"), "w", encoding="utf-8") as file:
         json.dump(parameters, file, indent=1)
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.6g}")
 
-    # TRANSISTOR STEPS
-    simulate(assemble("model/steps.sp", folder, header, netlist, flat), folder)
-    time, vectors = waveform.load(os.path.join(folder, "steps"), ["VSRC", "OUT", "CLK"])
-    transistors = settling(time, vectors["VSRC"], vectors["OUT"], vectors["CLK"])
-    period = waveform.clock_period(waveform.rising_edges(time, vectors["CLK"], supply / 2))
-    pwl = source_pwl(time, vectors["VSRC"])
-    worst = max(transistors)
-    print(f"ts_transistors_us = {worst * 1e6:.4f}")
-    for index, value in enumerate(transistors, 1):
-        print(f"step{index}_transistors_us = {value * 1e6:.4f}")
-
     # MODEL IN BOTH SIMULATORS
-    errors = []
-    for simulator in SIMULATORS:
-        model_time, source, output, clock = run.run_model(
-            simulator, parameters, pwl, period, 1, supply, float(time[-1]), os.path.join(folder, simulator))
-        steps = settling(model_time, source, output, clock)
-        if len(steps) != len(transistors):
-            raise BenchError(f"{simulator}: {len(steps)} steps against {len(transistors)} in the transistor run")
-        error = 100 * abs(max(steps) - worst) / worst
-        errors.append(error)
-        print(f"ts_{simulator}_us = {max(steps) * 1e6:.4f}")
-        for index, value in enumerate(steps, 1):
-            print(f"step{index}_{simulator}_us = {value * 1e6:.4f}")
-        print(f"err_{simulator}_pct = {error:.2f}")
-    print(f"settle_err_pct = {max(errors):.2f}")
+    # The model runs on each mode's transistor VSRC and is measured step by step against it.
+    results = {}
+    for _, fast, name, tag in MODES:
+        results[tag] = compare(os.path.join(folder, name), parameters, fast, supply, tag)
+    print(f"settle_err_lp_pct = {results['_lp']:.2f}")
+    print(f"settle_err_pct = {results['']:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, fit.FitError, waveform.MeasureError, run.ModelError, OSError) as error:
+    except (BenchError, fit.FitError, waveform.MeasureError, run.ModelError, OSError, ValueError) as error:
         sys.exit(f"model bench: {error}")

@@ -7,9 +7,17 @@ import os
 import sys
 
 import numpy as np
+from scipy.optimize import least_squares
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import waveform  # noqa: E402
+
+
+FIT_LIMIT = 5e6       # Hz, above it the loop gain carries the feed-through of the ac run
+FIT_SPAN = 4          # times the crossover
+# An overdamped pair beyond 2 splits into a pole far below the crossover, which with a zero beside
+# it fits a bend in the low-power loop gain at ss_cold but settles far too slowly.
+DAMPING_LIMIT = 2.0
 
 
 class FitError(Exception):
@@ -72,17 +80,60 @@ def crossover(frequency, loop):
     return math.exp(math.log(frequency[index]) + fraction * math.log(frequency[index + 1] / frequency[index]))
 
 
-def gain_and_gbw(frequency, loop, feedback):
-    """Open-loop DC gain and gain-bandwidth of the amplifier behind an attenuator of `feedback`.
+def loop_shape(frequency, loop):
+    """Least-squares fit of the loop gain up to a few times its crossover.
 
-    The loop gain is the attenuator times the amplifier, so the amplifier's DC gain is the loop's
-    low-frequency gain over the attenuation. One dominant pole puts the loop's unity crossing at
-    feedback times GBW, which is where the settling of the closed loop is set.
+    The form is L0 (1 + s/zero) / ((1 + s/pole) (1 + 2 damping s/natural + (s/natural)^2)): the
+    dominant pole, the zero of Rc and Cc, and the pair of poles above the crossover. The fit is made
+    on the logarithm, so magnitude and phase weigh alike. Returns L0 and the four frequencies in Hz
+    with the damping.
     """
     low = abs(loop[0])
     if low < 10:
         raise FitError(f"the loop gain at {frequency[0]:g} Hz is only {low:.3g}")
-    return low / feedback, crossover(frequency, loop) / feedback
+    limit = min(FIT_LIMIT, FIT_SPAN * crossover(frequency, loop))
+    inside = frequency <= limit
+    if np.count_nonzero(inside) < 20:
+        raise FitError(f"only {np.count_nonzero(inside)} ac points below {limit:.3g} Hz")
+    s = 2j * np.pi * frequency[inside]
+
+    def shape(values):
+        gain, pole, zero, natural = np.exp(values[:4])
+        damping = values[4]
+        return gain * (1 + s / (2 * np.pi * zero)) / ((1 + s / (2 * np.pi * pole))
+                                                      * (1 + 2 * damping * s / (2 * np.pi * natural)
+                                                         + (s / (2 * np.pi * natural)) ** 2))
+
+    def residual(values):
+        error = np.log(shape(values) / loop[inside])
+        return np.concatenate((error.real, error.imag))
+
+    best = None
+    for zero in (0.25, 0.5, 1.0):
+        for natural in (1.0, 2.5, 5.0):
+            for damping in (0.5, 1.0):
+                start = [math.log(low), math.log(frequency[0]), math.log(zero * limit),
+                         math.log(natural * limit), damping]
+                result = least_squares(residual, start, bounds=([-np.inf] * 4 + [0.05], [np.inf] * 4 + [DAMPING_LIMIT]))
+                if best is None or result.cost < best.cost:
+                    best = result
+    spread = math.sqrt(2 * best.cost / (2 * np.count_nonzero(inside)))
+    if spread > 0.05:
+        raise FitError(f"the loop gain departs from its fit by {spread:.3f} (log) on average")
+    gain, pole, zero, natural = np.exp(best.x[:4])
+    return float(gain), float(pole), float(zero), float(natural), float(best.x[4])
+
+
+def share_of_output(frequency, loop):
+    """Share of A - OUT that OUT takes when an attenuator path connects to it.
+
+    At the top of the ac run the loop gain is the capacitive divider of the minus attenuator's input
+    against OUT's load, C_A / C_OUT, with no amplifier left in it.
+    """
+    top = loop[-1]
+    if frequency[-1] < 50e6 or abs(top.imag) > 0.2 * abs(top.real) or not 0 < abs(top) < 1:
+        raise FitError(f"the loop gain at {frequency[-1]:g} Hz, {top:.3g}, is not a capacitive divider's")
+    return float(abs(top) / (1 + abs(top)))
 
 
 # SLEW
@@ -110,20 +161,82 @@ def input_offset(source, output, supply, gain, att_pos, att_neg):
     return output / gain - att_pos * (source - supply) + att_neg * (output - supply)
 
 
+# PATH CHANGE
+
+def handover(folder, supply):
+    """CARRY and HOLD from the handover run (see model/handover.sp).
+
+    CARRY follows from the difference at the gates late in three periods: the last one before FB
+    steps, with the old difference vh, the first after it (d1) and the next (d2). Each path takes
+    over 1 - CARRY of its own X and CARRY of the gates, so d1 = (1 - c) d + c vh and d2 = (1 - c) d
+    + c d1, which give c = (d1 - d2) / (vh - d1). HOLD is the time for which the driving path's a
+    is open after a falling CLK edge, on every edge from the period before the step on.
+    """
+    names = ["CLK", "D", "AP", "APB", "AQ", "AQB", "GPOS", "GNEG", "FB"]
+    time, vectors = read_table(os.path.join(folder, "handover"), len(names))
+    wave = dict(zip(names, vectors))
+    half = 0.5 * supply
+    try:
+        edges = waveform.rising_edges(time, wave["CLK"], half)
+        period = waveform.clock_period(edges)
+    except waveform.MeasureError as error:
+        raise FitError(f"handover run: {error}") from error
+    rise = wave["FB"][-1] - wave["FB"][0]
+    moved = np.nonzero(wave["FB"] > wave["FB"][0] + 0.5 * rise)[0]
+    if rise < 0.01 or len(moved) == 0:
+        raise FitError("handover run: FB does not step")
+    before = edges[edges < time[moved[0]]]
+    if len(before) < 3 or before[-1] + 1.99 * period > time[-1]:
+        raise FitError("handover run: FB steps too early or too late for three whole periods")
+    edge = before[-1]
+    difference = wave["GPOS"] - wave["GNEG"]
+
+    def late(start):
+        inside = (time > start + 0.65 * period) & (time < start + 0.99 * period)
+        return float(np.mean(difference[inside]))
+
+    old, first, second = late(edge - period), late(edge), late(edge + period)
+    if abs(old - first) < 5e-3:
+        raise FitError(f"handover run: the gates' difference only moved from {old * 1e3:.2f} to "
+                       f"{first * 1e3:.2f} mV")
+    carry = (first - second) / (old - first)
+    if not 0 <= carry < 0.5:
+        raise FitError(f"handover run: CARRY {carry:.4f} lies outside [0, 0.5)")
+
+    holds = []
+    falls = waveform.falling_edges(time, wave["CLK"], half)
+    for fall in falls[(falls > edge - period) & (falls < time[-1] - 0.5 * period)]:
+        inside = (time >= fall) & (time <= fall + 0.5 * period)
+        driving = "P" if np.interp(fall, time, wave["D"]) > half else "Q"
+        line, inverse = wave["A" + driving][inside], wave[f"A{driving}B"][inside]
+        stamps = time[inside]
+        opened = [waveform.falling_edges(stamps, line, half), waveform.rising_edges(stamps, inverse, half)]
+        closed = [waveform.rising_edges(stamps, line, half), waveform.falling_edges(stamps, inverse, half)]
+        if not all(len(crossings) for crossings in opened + closed):
+            raise FitError(f"handover run: a of path {driving} does not open and close after {fall:.4g} s")
+        holds.append(min(closed[0][0], closed[1][0]) - max(opened[0][0], opened[1][0]))
+    if len(holds) < 2 or max(holds) > 1.2 * min(holds) or min(holds) <= 0:
+        raise FitError(f"handover run: hold times {holds} are too few or disagree")
+    return float(carry), float(np.mean(holds))
+
+
 # WHOLE FIT
 
 def fit(folder, supply, suffix="FAST"):
-    """Model parameters of one mode from the block runs in `folder` (see model/blocks.sp)."""
+    """Model parameters of one mode from the block runs in `folder` (model/blocks.sp, model/handover.sp)."""
     levels = read_numbers(os.path.join(folder, "levels.txt"), 2)
     if len(levels) != 2:
         raise FitError(f"{len(levels)} operating points in levels.txt, expected 2")
-    gains, bandwidths, positives, negatives, offsets = [], [], [], [], []
+    carry, hold = handover(folder, supply)
+    shapes, shares, positives, negatives, offsets = [], [], [], [], []
     for index, (source, output) in enumerate(levels):
         frequency, loop, positive, negative = read_ac(folder, index)
         att_pos, att_neg = attenuation(frequency, positive), attenuation(frequency, negative)
-        gain, gbw = gain_and_gbw(frequency, loop, att_neg)
-        gains.append(gain)
-        bandwidths.append(gbw)
+        # The gates follow 1 - CARRY of X in the model, so the amplifier is the loop over that.
+        low, pole, zero, natural, damping = loop_shape(frequency, loop)
+        gain = low / ((1 - carry) * att_neg)
+        shapes.append((gain, gain * pole, zero, natural, damping))
+        shares.append(share_of_output(frequency, loop))
         positives.append(att_pos)
         negatives.append(att_neg)
         offsets.append(input_offset(source, output, supply, gain, att_pos, att_neg))
@@ -136,29 +249,35 @@ def fit(folder, supply, suffix="FAST"):
     gap = max(out_low, supply - out_high)
     if not 0 < gap < 0.2 * supply:
         raise FitError(f"rail gap {gap:.4g} V is not a rail-to-rail output's")
-    return {
+    parameters = {
         f"ATT_POS_{suffix}": float(np.mean(positives)),
         f"ATT_NEG_{suffix}": float(np.mean(negatives)),
-        f"GAIN_LO_{suffix}": gains[0],
-        f"GAIN_HI_{suffix}": gains[1],
-        f"GBW_LO_{suffix}": bandwidths[0],
-        f"GBW_HI_{suffix}": bandwidths[1],
+        f"HOLD_{suffix}": hold,
+        f"CARRY_{suffix}": carry,
+        f"SHARE_{suffix}": float(np.mean(shares)),
+    }
+    for name, column in (("GAIN", 0), ("GBW", 1), ("ZERO", 2), ("NATURAL", 3), ("DAMPING", 4)):
+        parameters[f"{name}_LO_{suffix}"] = shapes[0][column]
+        parameters[f"{name}_HI_{suffix}"] = shapes[1][column]
+    parameters.update({
         f"LEVEL_LO_{suffix}": levels[0][0],
         f"LEVEL_HI_{suffix}": levels[1][0],
         f"SLEW_UP_{suffix}": up,
         f"SLEW_DOWN_{suffix}": down,
         f"OFFSET_{suffix}": float(np.mean(offsets)),
         f"GAP_{suffix}": float(gap),
-    }
+    })
+    return parameters
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder")
     parser.add_argument("--supply", type=float, required=True)
+    parser.add_argument("--mode", choices=["FAST", "LOW_POWER"], default="FAST")
     arguments = parser.parse_args()
     try:
-        parameters = fit(arguments.folder, arguments.supply)
+        parameters = fit(arguments.folder, arguments.supply, arguments.mode)
     except FitError as error:
         sys.exit(f"fit.py: {error}")
     print(json.dumps(parameters, indent=1))

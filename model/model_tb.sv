@@ -26,7 +26,7 @@ module model_tb;
     real INP = 0.0;
     real OUT;
 
-    ormvel_ctrl ctrl (.CLK, .RST_N, .FAST, .D, .FASTS, .READY);
+    ormvel_ctrl ctrl (.CLK, .RST_N, .FAST, .BIAS_GOOD(1'b1), .D, .FASTS, .READY);  // the model has no bias start-up
 
     ormvel_model model (.CLK, .D, .FASTS, .VDD(supply), .INP, .OUT);
 

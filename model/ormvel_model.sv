@@ -8,17 +8,33 @@ module ormvel_model #(
     parameter real ATT_NEG_FAST = 1.0 / 3.0,
     parameter real ATT_NEG_LOW_POWER = 1.0 / 3.0,
     parameter real HOLD_FAST = 40.0e-9,           // s
-    parameter real HOLD_LOW_POWER = 40.0e-9,
+    parameter real HOLD_LOW_POWER = 140.0e-9,
+    parameter real CARRY_FAST = 0.06,             // share of the gate voltage a path takes over
+    parameter real CARRY_LOW_POWER = 0.06,
+    parameter real SHARE_FAST = 0.1,              // share of A - OUT that OUT takes at a path change
+    parameter real SHARE_LOW_POWER = 0.1,
 
     // AMPLIFIER
     parameter real GAIN_LO_FAST = 3000.0,         // open-loop DC gain at LEVEL_LO
     parameter real GAIN_HI_FAST = 3000.0,         // and at LEVEL_HI
     parameter real GAIN_LO_LOW_POWER = 3000.0,
     parameter real GAIN_HI_LOW_POWER = 3000.0,
-    parameter real GBW_LO_FAST = 3.0e6,           // Hz
+    parameter real GBW_LO_FAST = 3.0e6,           // Hz, gain times the dominant pole
     parameter real GBW_HI_FAST = 3.0e6,
     parameter real GBW_LO_LOW_POWER = 0.8e6,
     parameter real GBW_HI_LOW_POWER = 0.8e6,
+    parameter real ZERO_LO_FAST = 2.0e6,          // Hz
+    parameter real ZERO_HI_FAST = 2.0e6,
+    parameter real ZERO_LO_LOW_POWER = 0.5e6,
+    parameter real ZERO_HI_LOW_POWER = 0.5e6,
+    parameter real NATURAL_LO_FAST = 5.0e6,       // Hz, the pole pair above the crossover
+    parameter real NATURAL_HI_FAST = 5.0e6,
+    parameter real NATURAL_LO_LOW_POWER = 1.5e6,
+    parameter real NATURAL_HI_LOW_POWER = 1.5e6,
+    parameter real DAMPING_LO_FAST = 1.0,
+    parameter real DAMPING_HI_FAST = 1.0,
+    parameter real DAMPING_LO_LOW_POWER = 1.0,
+    parameter real DAMPING_HI_LOW_POWER = 1.0,
     parameter real LEVEL_LO_FAST = 0.1,           // V at OUT
     parameter real LEVEL_HI_FAST = 0.3,
     parameter real LEVEL_LO_LOW_POWER = 0.1,
@@ -48,16 +64,23 @@ module ormvel_model #(
     localparam bit PATH_Q = 1'b0;
     localparam bit PATH_P = 1'b1;
     localparam real TWO_PI = 6.283185307179586;
+    localparam int SUBSTEPS = 8;                  // integration steps in each TIME_STEP
 
-    real att_pos[2], att_neg[2], hold[2];
-    real gain_lo[2], gain_hi[2], gbw_lo[2], gbw_hi[2], level_lo[2], level_hi[2];
+    real att_pos[2], att_neg[2], hold[2], carry[2], share[2];
+    real gain_lo[2], gain_hi[2], gbw_lo[2], gbw_hi[2], zero_lo[2], zero_hi[2];
+    real natural_lo[2], natural_hi[2], damping_lo[2], damping_hi[2], level_lo[2], level_hi[2];
     real slew_up[2], slew_down[2], offset[2], gap[2];
     real time_step;
 
-    real level;                                   // amplifier output, which is OUT
+    real first;                                   // V, first stage, scaled to OUT
+    real level;                                   // V, OUT
+    real speed;                                   // V/s, dOUT/dt
     bit powered = 1'b0;
+    bit path_now;
     real hold_until[2];                           // s, per path
     real held_inp[2], held_out[2];
+    real carried_pos[2], carried_neg[2];          // V, gates at the path's last connection
+    real gate_pos, gate_neg;
 
     // RUN-TIME SETTINGS
     // A plusarg of the parameter's own name (+GBW_LO_FAST=2.5e6) overrides it, so one build serves
@@ -78,6 +101,10 @@ module ormvel_model #(
         att_neg[LOW_POWER] = setting("ATT_NEG_LOW_POWER", ATT_NEG_LOW_POWER);
         hold[FAST] = setting("HOLD_FAST", HOLD_FAST);
         hold[LOW_POWER] = setting("HOLD_LOW_POWER", HOLD_LOW_POWER);
+        carry[FAST] = setting("CARRY_FAST", CARRY_FAST);
+        carry[LOW_POWER] = setting("CARRY_LOW_POWER", CARRY_LOW_POWER);
+        share[FAST] = setting("SHARE_FAST", SHARE_FAST);
+        share[LOW_POWER] = setting("SHARE_LOW_POWER", SHARE_LOW_POWER);
         gain_lo[FAST] = setting("GAIN_LO_FAST", GAIN_LO_FAST);
         gain_hi[FAST] = setting("GAIN_HI_FAST", GAIN_HI_FAST);
         gain_lo[LOW_POWER] = setting("GAIN_LO_LOW_POWER", GAIN_LO_LOW_POWER);
@@ -86,6 +113,18 @@ module ormvel_model #(
         gbw_hi[FAST] = setting("GBW_HI_FAST", GBW_HI_FAST);
         gbw_lo[LOW_POWER] = setting("GBW_LO_LOW_POWER", GBW_LO_LOW_POWER);
         gbw_hi[LOW_POWER] = setting("GBW_HI_LOW_POWER", GBW_HI_LOW_POWER);
+        zero_lo[FAST] = setting("ZERO_LO_FAST", ZERO_LO_FAST);
+        zero_hi[FAST] = setting("ZERO_HI_FAST", ZERO_HI_FAST);
+        zero_lo[LOW_POWER] = setting("ZERO_LO_LOW_POWER", ZERO_LO_LOW_POWER);
+        zero_hi[LOW_POWER] = setting("ZERO_HI_LOW_POWER", ZERO_HI_LOW_POWER);
+        natural_lo[FAST] = setting("NATURAL_LO_FAST", NATURAL_LO_FAST);
+        natural_hi[FAST] = setting("NATURAL_HI_FAST", NATURAL_HI_FAST);
+        natural_lo[LOW_POWER] = setting("NATURAL_LO_LOW_POWER", NATURAL_LO_LOW_POWER);
+        natural_hi[LOW_POWER] = setting("NATURAL_HI_LOW_POWER", NATURAL_HI_LOW_POWER);
+        damping_lo[FAST] = setting("DAMPING_LO_FAST", DAMPING_LO_FAST);
+        damping_hi[FAST] = setting("DAMPING_HI_FAST", DAMPING_HI_FAST);
+        damping_lo[LOW_POWER] = setting("DAMPING_LO_LOW_POWER", DAMPING_LO_LOW_POWER);
+        damping_hi[LOW_POWER] = setting("DAMPING_HI_LOW_POWER", DAMPING_HI_LOW_POWER);
         level_lo[FAST] = setting("LEVEL_LO_FAST", LEVEL_LO_FAST);
         level_hi[FAST] = setting("LEVEL_HI_FAST", LEVEL_HI_FAST);
         level_lo[LOW_POWER] = setting("LEVEL_LO_LOW_POWER", LEVEL_LO_LOW_POWER);
@@ -105,8 +144,13 @@ module ormvel_model #(
         foreach (att_pos[mode]) begin
             if (!(att_pos[mode] > 0.0 && att_pos[mode] <= 1.0 && att_neg[mode] > 0.0 && att_neg[mode] <= 1.0))
                 $fatal(1, "ormvel_model: ATT must lie in (0, 1]");
+            if (!(carry[mode] >= 0.0 && carry[mode] < 1.0 && share[mode] >= 0.0 && share[mode] < 1.0))
+                $fatal(1, "ormvel_model: CARRY and SHARE must lie in [0, 1)");
             if (!(gain_lo[mode] > 0.0 && gain_hi[mode] > 0.0 && gbw_lo[mode] > 0.0 && gbw_hi[mode] > 0.0))
                 $fatal(1, "ormvel_model: GAIN and GBW must be positive");
+            if (!(zero_lo[mode] > 0.0 && zero_hi[mode] > 0.0 && natural_lo[mode] > 0.0 && natural_hi[mode] > 0.0
+                  && damping_lo[mode] > 0.0 && damping_hi[mode] > 0.0))
+                $fatal(1, "ormvel_model: ZERO, NATURAL and DAMPING must be positive");
             if (!(slew_up[mode] > 0.0 && slew_down[mode] > 0.0))
                 $fatal(1, "ormvel_model: SLEW must be positive");
             if (!(level_hi[mode] > level_lo[mode]))
@@ -144,69 +188,74 @@ module ormvel_model #(
         return low + fraction * (high - low);
     endfunction
 
-    // (1 - exp(-x)) / x, with its series where the closed form cancels
-    function automatic real relaxed(real x);
-        if (x < 1.0e-6)
-            return 1.0 - 0.5 * x;
-        return (1.0 - $exp(-x)) / x;
+    function automatic real limited(real value, real low, real high);
+        if (value < low)
+            return low;
+        if (value > high)
+            return high;
+        return value;
+    endfunction
+
+    // PATH CHANGE
+    // The incoming path's X shares charge with the pair's gates, which keep CARRY of the voltage
+    // they had. Its A, pre-charged from the pin, shares charge with OUT.
+    function automatic void change_path(bit mode, bit path);
+        real moved = share[mode] * (INP - level);
+        carried_pos[path] = gate_pos;
+        carried_neg[path] = gate_neg;
+        level += moved;
+        first += moved;
     endfunction
 
     // TIME STEP
-    // Inputs are taken at the start of the step. The loop through SCBA - is solved in closed form
-    // over the step, so the result stays exact for any loop time constant.
+    // Inputs are taken at the start of the step. The gates follow 1 - CARRY of their X,
+    // X = VDD + ATT (A - VDD), where A is held for HOLD after each falling CLK edge. The amplifier is
+    // the fitted loop gain over ATT_NEG: a first stage of GAIN and GBW, slewing at SLEW_UP and
+    // SLEW_DOWN, then the zero over the pole pair. Both are integrated in SUBSTEPS implicit steps.
     function automatic void advance();
         bit mode = active_mode();
         bit path = driving_path();
-        bit holding = seconds() < hold_until[path];
-        real gain = between_levels(mode, gain_lo[mode], gain_hi[mode]);
-        real rate_per_volt = TWO_PI * between_levels(mode, gbw_lo[mode], gbw_hi[mode]);
-        real g_pos, g_neg, drive, loss, rate, knee, reach;
-        real remaining = time_step;
+        bit holding;
+        real step = time_step / SUBSTEPS;
+        real gain, pole, zero, natural, damping, pull, target, kept;
 
-        g_pos = VDD + att_pos[mode] * ((holding ? held_inp[path] : INP) - VDD);
-        if (holding) begin
-            g_neg = VDD + att_neg[mode] * (held_out[path] - VDD);
-            drive = g_pos - g_neg + offset[mode];
-            loss = 1.0 / gain;
-        end else begin
-            drive = g_pos - (1.0 - att_neg[mode]) * VDD + offset[mode];
-            loss = att_neg[mode] + 1.0 / gain;
+        if (path != path_now) begin
+            change_path(mode, path);
+            path_now = path;
         end
+        holding = seconds() < hold_until[path];
+        kept = 1.0 - carry[mode];
 
-        // slewing part of the step
-        rate = rate_per_volt * (drive - loss * level);
-        if (rate > slew_up[mode]) begin
-            knee = (drive - slew_up[mode] / rate_per_volt) / loss;
-            reach = (knee - level) / slew_up[mode];
-            if (reach >= remaining) begin
-                level += slew_up[mode] * remaining;
-                remaining = 0.0;
-            end else begin
-                level = knee;
-                remaining -= reach;
-            end
-        end else if (rate < -slew_down[mode]) begin
-            knee = (drive + slew_down[mode] / rate_per_volt) / loss;
-            reach = (level - knee) / slew_down[mode];
-            if (reach >= remaining) begin
-                level -= slew_down[mode] * remaining;
-                remaining = 0.0;
-            end else begin
-                level = knee;
-                remaining -= reach;
+        repeat (SUBSTEPS) begin
+            gain = between_levels(mode, gain_lo[mode], gain_hi[mode]);
+            pole = TWO_PI * between_levels(mode, gbw_lo[mode], gbw_hi[mode]) / gain;
+            zero = TWO_PI * between_levels(mode, zero_lo[mode], zero_hi[mode]);
+            natural = TWO_PI * between_levels(mode, natural_lo[mode], natural_hi[mode]);
+            damping = between_levels(mode, damping_lo[mode], damping_hi[mode]);
+
+            gate_pos = kept * (VDD + att_pos[mode] * ((holding ? held_inp[path] : INP) - VDD))
+                       + carry[mode] * carried_pos[path];
+            gate_neg = kept * (VDD + att_neg[mode] * ((holding ? held_out[path] : level) - VDD))
+                       + carry[mode] * carried_neg[path];
+
+            // first stage
+            pull = limited(pole * (gain * (gate_pos - gate_neg + offset[mode]) - first),
+                           -slew_down[mode], slew_up[mode]);
+            first += pull * step;
+
+            // zero and pole pair: OUT'' + 2 damping natural OUT' + natural^2 OUT = natural^2 target
+            target = first + pull / zero;
+            speed = (speed + step * natural * natural * (target - level))
+                    / (1.0 + 2.0 * damping * natural * step + natural * natural * step * step);
+            level += speed * step;
+
+            // rail gap
+            if (level < gap[mode] || level > VDD - gap[mode]) begin
+                level = limited(level, gap[mode], VDD - gap[mode]);
+                first = level;
+                speed = 0.0;
             end
         end
-
-        // linear part
-        if (remaining > 0.0)
-            level += rate_per_volt * (drive - loss * level) * remaining
-                     * relaxed(rate_per_volt * loss * remaining);
-
-        // rail gap
-        if (level < gap[mode])
-            level = gap[mode];
-        if (level > VDD - gap[mode])
-            level = VDD - gap[mode];
         OUT = level;
     endfunction
 
@@ -222,7 +271,7 @@ module ormvel_model #(
     end
 
     // STEPPING
-    // OUT starts at mid-supply on the first step, once VDD is driven.
+    // OUT starts at mid-supply on the first step, once VDD is driven, with the gates at rest.
     initial begin
         read_settings();
         check_settings();
@@ -234,6 +283,13 @@ module ormvel_model #(
             // verilator lint_on ZERODLY
             if (!powered) begin
                 level = 0.5 * VDD;
+                first = level;
+                speed = 0.0;
+                path_now = driving_path();
+                gate_pos = VDD + att_pos[active_mode()] * (INP - VDD);
+                gate_neg = VDD + att_neg[active_mode()] * (level - VDD);
+                carried_pos = '{gate_pos, gate_pos};
+                carried_neg = '{gate_neg, gate_neg};
                 powered = 1'b1;
             end
             advance();

@@ -1,15 +1,15 @@
 * Ormvel step pair for the model bench
 .include $ROOT/benches/frontend.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
-* The 0.2 V pair of the settle bench at 0.1 V and 0.3 V, its slowest pair at every corner in the
-* sign-off run of commit ec04b03. The first step comes after the ripple deck's warm-up, which is
-* measured with VSRC at 0.1 V.
-* reltol=1e-3 moves these settling times by under 1%: settle at tt and at ss_cold in fast mode read
-* 0.555 and 0.879 us, and 0.873 and 0.631 us, for this pair at 1e-4, and 0.560 and 0.879 us, and
-* 0.869 and 0.625 us at 1e-3 (runs of commit a17dbe9, 220 s against 137 s), and settle runs at 1e-3
-* too.
+* The 0.2 V pair of the settle bench at 0.1 V and 0.3 V, the figure's slowest pair in fast mode.
+* The first step comes after the ripple deck's warm-up, which is measured with VSRC at 0.1 V. Each
+* level lasts 3 us in fast mode, as in settle, and four periods in low-power mode: a step must settle
+* before the last two periods of its level, which give its final value.
+* reltol=1e-3 moved this pair's settling times by under 1% in fast mode (model note).
 .option reltol=1e-3
-.param th=3u
+.param th={fast > 0.5 ? 3u : 20u}
 .param t0={(warm+2)*tclk}
 .param lo1=0.1 lo2=0.3
 vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1} {t0+2*th} {lo1})

@@ -9,8 +9,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import fit  # noqa: E402
 
 SUPPLY = 1.2
-KNOWN = {"gain": (2000.0, 5000.0), "gbw": (2.0e6, 4.0e6), "att_pos": 0.321, "att_neg": 0.319,
-         "slew_up": 2.5e6, "slew_down": 4.0e6, "offset": -1.5e-3, "gap": 0.004}
+KNOWN = {"gain": (2000.0, 5000.0), "gbw": (2.0e6, 4.0e6), "zero": (1.5e6, 2.5e6), "natural": (5e6, 7e6),
+         "damping": (0.9, 1.2), "att_pos": 0.321, "att_neg": 0.319, "carry": 0.06, "hold": 40e-9,
+         "feedthrough": 0.12, "slew_up": 2.5e6, "slew_down": 4.0e6, "offset": -1.5e-3, "gap": 0.004}
+PERIOD = 500e-9
 
 
 def write_pairs(path, x, *columns):
@@ -24,12 +26,38 @@ def model_output(source, gain, offset):
     return gain * (att_pos * (source - SUPPLY) + att_neg * SUPPLY + offset) / (1 + gain * att_neg)
 
 
+def handover_run(folder, known=KNOWN):
+    """The handover deck's file: the gates' difference falls from 25 mV at the ninth rising edge."""
+    time = np.arange(1e-9, 10.5 * PERIOD, 0.5e-9)
+    edges = PERIOD / 4 + PERIOD * np.arange(11)
+    clock = np.where(((time - PERIOD / 4) % PERIOD) < PERIOD / 2, SUPPLY, 0.0) * (time >= PERIOD / 4)
+    count = np.searchsorted(edges, time)
+    driving = count % 2 == 1
+    after_fall = (time - PERIOD / 4) % PERIOD - PERIOD / 2
+    closed = ~((after_fall > 3e-9) & (after_fall < 3e-9 + known["hold"]))
+    a_p = np.where(driving & closed, SUPPLY, 0.0)
+    a_q = np.where(~driving & closed, SUPPLY, 0.0)
+    step = edges[8]
+    difference = np.select([time < step, time < step + PERIOD],
+                           [0.025, known["carry"] * 0.025], known["carry"] ** 2 * 0.025)
+    feedback = np.where(time < step + 35e-9, 0.22, 0.3)
+    write_pairs(folder / "handover", time, clock, np.where(driving, SUPPLY, 0.0), a_p, SUPPLY - a_p, a_q,
+                SUPPLY - a_q, 0.9 + difference / 2, 0.9 - difference / 2, feedback)
+
+
 def block_runs(folder, known=KNOWN):
     frequency = np.logspace(1, 8, 141)
+    s = 2j * np.pi * frequency
     lines = []
-    for index, (gain, gbw, level) in enumerate(zip(known["gain"], known["gbw"], (0.1, 0.3))):
-        amplifier = gain / (1 + 1j * frequency * gain / gbw) / (1 + 1j * frequency / (100 * gbw))
-        loop = known["att_neg"] * amplifier
+    for index, level in enumerate((0.1, 0.3)):
+        gain, gbw = known["gain"][index], known["gbw"][index]
+        zero, natural, damping = (2 * np.pi * known[name][index] for name in ("zero", "natural", "damping"))
+        damping /= 2 * np.pi
+        amplifier = gain * (1 + s / zero) / ((1 + s * gain / (2 * np.pi * gbw))
+                                             * (1 + 2 * damping * s / natural + (s / natural) ** 2))
+        # the ac run's capacitive feed-through, which only shows far above the crossover
+        corner = (s / (2 * np.pi * 30e6)) ** 2
+        loop = (1 - known["carry"]) * known["att_neg"] * amplifier + known["feedthrough"] * corner / (1 + corner)
         write_pairs(folder / f"loop_{index}", frequency, loop.real, loop.imag)
         positive = np.full_like(frequency, known["att_pos"])
         negative = np.full_like(frequency, known["att_neg"])
@@ -42,6 +70,7 @@ def block_runs(folder, known=KNOWN):
     output = np.interp(time, [0, 1e-7, 1e-7 + rise, 3e-6, 3e-6 + fall, 6e-6], [0.1, 0.1, 1.1, 1.1, 0.1, 0.1])
     write_pairs(folder / "slew", time, np.where((time > 1e-7) & (time < 3e-6), 1.1, 0.1), output)
     (folder / "rails.txt").write_text(f"{known['gap']}\n{SUPPLY - known['gap'] / 2}\n")
+    handover_run(folder, known)
 
 
 def test_recovers_known_parameters(tmp_path):
@@ -51,6 +80,14 @@ def test_recovers_known_parameters(tmp_path):
     assert result["GAIN_HI_FAST"] == pytest.approx(KNOWN["gain"][1], rel=0.01)
     assert result["GBW_LO_FAST"] == pytest.approx(KNOWN["gbw"][0], rel=0.02)
     assert result["GBW_HI_FAST"] == pytest.approx(KNOWN["gbw"][1], rel=0.02)
+    for name in ("zero", "natural", "damping"):
+        assert result[f"{name.upper()}_LO_FAST"] == pytest.approx(KNOWN[name][0], rel=0.02)
+        assert result[f"{name.upper()}_HI_FAST"] == pytest.approx(KNOWN[name][1], rel=0.02)
+    assert result["CARRY_FAST"] == pytest.approx(KNOWN["carry"], rel=1e-3)
+    assert result["HOLD_FAST"] == pytest.approx(KNOWN["hold"], abs=1e-9)
+    top = np.loadtxt(tmp_path / "loop_1")[-1]
+    divider = abs(top[1] + 1j * top[3])
+    assert result["SHARE_FAST"] == pytest.approx(divider / (1 + divider), rel=0.01)
     assert result["ATT_POS_FAST"] == pytest.approx(KNOWN["att_pos"], rel=1e-6)
     assert result["ATT_NEG_FAST"] == pytest.approx(KNOWN["att_neg"], rel=1e-6)
     assert result["SLEW_UP_FAST"] == pytest.approx(KNOWN["slew_up"], rel=0.03)
@@ -58,6 +95,13 @@ def test_recovers_known_parameters(tmp_path):
     assert result["OFFSET_FAST"] == pytest.approx(KNOWN["offset"], abs=1e-5)
     assert result["GAP_FAST"] == pytest.approx(KNOWN["gap"], rel=1e-6)
     assert (result["LEVEL_LO_FAST"], result["LEVEL_HI_FAST"]) == (0.1, 0.3)
+
+
+@pytest.mark.parametrize("low, high", [(0.004, 0.002), (0.002, 0.004)])
+def test_gap_is_the_larger_side(tmp_path, low, high):
+    block_runs(tmp_path)
+    (tmp_path / "rails.txt").write_text(f"{low}\n{SUPPLY - high}\n")
+    assert fit.fit(str(tmp_path), SUPPLY)["GAP_FAST"] == pytest.approx(0.004, rel=1e-6)
 
 
 def test_offset_sign(tmp_path):
@@ -80,7 +124,7 @@ def test_crossover_interpolates():
     assert fit.crossover(frequency, loop) == pytest.approx(1e6, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["levels.txt", "loop_1", "ratios_0", "slew", "rails.txt"])
+@pytest.mark.parametrize("name", ["levels.txt", "loop_1", "ratios_0", "slew", "rails.txt", "handover"])
 def test_missing_output_fails(tmp_path, name):
     block_runs(tmp_path)
     os.remove(tmp_path / name)

@@ -18,8 +18,15 @@ FAST_PERIOD = 500e-9
 LOW_POWER_PERIOD = 5e-6
 MODES = ("FAST", "LOW_POWER")
 
-# Large gain, no slew limit and no hold, so that one pole is left.
-IDEAL = {}
+# The zero and pole pair far out and nothing carried or shared at a path change: one pole is left.
+ONE_POLE = {}
+for mode in MODES:
+    ONE_POLE.update({f"CARRY_{mode}": 0.0, f"SHARE_{mode}": 0.0})
+    for level in ("LO", "HI"):
+        ONE_POLE.update({f"ZERO_{level}_{mode}": 1e15, f"NATURAL_{level}_{mode}": 1e15})
+
+# Large gain, no slew limit and no hold besides
+IDEAL = dict(ONE_POLE)
 for mode in MODES:
     IDEAL.update({f"GAIN_LO_{mode}": 1e6, f"GAIN_HI_{mode}": 1e6, f"SLEW_UP_{mode}": 1e12,
                   f"SLEW_DOWN_{mode}": 1e12, f"HOLD_{mode}": 0.0})
@@ -119,8 +126,8 @@ def test_gain_and_bandwidth_follow_the_output_level(simulator, folder):
 @pytest.mark.parametrize("simulator", run.SIMULATORS)
 def test_large_step_slews_at_the_limits(simulator, folder):
     # The linear rate stays above both limits over the windows, and the hold is left in.
-    parameters = {"GBW_LO_FAST": 10e6, "GBW_HI_FAST": 10e6, "GAIN_LO_FAST": 1e4, "GAIN_HI_FAST": 1e4,
-                  "SLEW_UP_FAST": 1e6, "SLEW_DOWN_FAST": 2.5e6}
+    parameters = {**ONE_POLE, "GBW_LO_FAST": 10e6, "GBW_HI_FAST": 10e6, "GAIN_LO_FAST": 1e4,
+                  "GAIN_HI_FAST": 1e4, "SLEW_UP_FAST": 1e6, "SLEW_DOWN_FAST": 2.5e6}
     pwl = [(0.0, 0.2)] + step(2.5e-6, 0.2, 1.0) + step(4e-6, 1.0, 0.2)
     time, _, out, _ = simulate(simulator, folder, parameters, pwl, 5e-6)
 
@@ -135,7 +142,7 @@ def test_large_step_slews_at_the_limits(simulator, folder):
 @pytest.mark.parametrize("simulator", run.SIMULATORS)
 @pytest.mark.parametrize("fast", [1, 0])
 def test_offset_shifts_the_output(simulator, folder, fast):
-    parameters = {"OFFSET_FAST": 4e-3, "OFFSET_LOW_POWER": -2e-3, "GAIN_LO_FAST": 500.0,
+    parameters = {**ONE_POLE, "OFFSET_FAST": 4e-3, "OFFSET_LOW_POWER": -2e-3, "GAIN_LO_FAST": 500.0,
                   "GAIN_HI_FAST": 500.0, "GAIN_LO_LOW_POWER": 800.0, "GAIN_HI_LOW_POWER": 800.0}
     offset, gain = (4e-3, 500.0) if fast else (-2e-3, 800.0)
     stop = 4e-6
@@ -150,7 +157,7 @@ def test_offset_shifts_the_output(simulator, folder, fast):
 
 @pytest.mark.parametrize("simulator", run.SIMULATORS)
 def test_output_clamps_at_the_gap(simulator, folder):
-    parameters = {"GAP_FAST": 0.04, "GAP_LOW_POWER": 0.1, "GAIN_LO_FAST": 1e5, "GAIN_HI_FAST": 1e5}
+    parameters = {**ONE_POLE, "GAP_FAST": 0.04, "GAP_LOW_POWER": 0.1, "GAIN_LO_FAST": 1e5, "GAIN_HI_FAST": 1e5}
     pwl = [(0.0, 0.0)] + step(2.5e-6, 0.0, VDD)
     time, _, out, _ = simulate(simulator, folder, parameters, pwl, 4e-6)
 
@@ -189,6 +196,43 @@ def test_step_within_the_hold_waits_for_its_end(simulator, folder):
     assert np.abs(out[held] - 0.4).max() < 0.2e-3
     assert out[(time > released) & (time < released + 20e-9)].max() > 0.45
     assert mean_over(time, out, released + 600e-9, released + 700e-9) == pytest.approx(0.6, abs=0.1e-3)
+
+
+# PATH CHANGE
+
+def rising_edge(index):
+    return FAST_PERIOD / 4 + 0.5e-9 + index * FAST_PERIOD
+
+
+@pytest.mark.parametrize("simulator", run.SIMULATORS)
+def test_path_change_carries_part_of_the_gates(simulator, folder):
+    # A slow loop leaves OUT nearly still, so its rate shows the gates' difference: the path that
+    # drives at the step follows 1 - CARRY of it, the next one 1 - CARRY^2.
+    carry = 0.2
+    parameters = {**IDEAL, "GBW_LO_FAST": 2e3, "GBW_HI_FAST": 2e3, "CARRY_FAST": carry}
+    pwl = [(0.0, 0.6)] + step(rising_edge(6) + 100e-9, 0.6, 0.7)
+    time, _, out, _ = simulate(simulator, folder, parameters, pwl, rising_edge(8))
+
+    def rate(start):
+        inside = (time > start + 150e-9) & (time < start + 450e-9)
+        return np.polyfit(time[inside], out[inside], 1)[0]
+
+    assert rate(rising_edge(6)) / rate(rising_edge(7)) == pytest.approx((1 - carry) / (1 - carry ** 2), rel=5e-3)
+
+
+@pytest.mark.parametrize("simulator", run.SIMULATORS)
+def test_path_change_shares_charge_with_out(simulator, folder):
+    # An offset holds OUT about 30 mV above the pin, so each path change pulls it down by SHARE of
+    # what is left.
+    share = 0.2
+    parameters = {**IDEAL, "GBW_LO_FAST": 1e6, "GBW_HI_FAST": 1e6, "SHARE_FAST": share, "OFFSET_FAST": 0.01}
+    time, vsrc, out, _ = simulate(simulator, folder, parameters, [(0.0, 0.6)], rising_edge(9))
+    for index in (6, 7, 8):
+        before = np.interp(rising_edge(index) - 2e-9, time, out)
+        after = np.interp(rising_edge(index) + 2e-9, time, out)
+        gap = before - 0.6
+        assert 0.02 < gap < 0.03
+        assert after - before == pytest.approx(-share * gap, rel=0.05)
 
 
 # HARNESS

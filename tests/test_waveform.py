@@ -103,11 +103,26 @@ def test_settling_worst_in_both_orders():
         assert worst == pytest.approx(0.2e-6 * np.log(100), rel=0.01)
 
 
-def test_output_that_never_settles_reads_the_whole_hold():
+def test_output_that_never_settles_fails():
     time, source, output = stepped_run(0.2e-6, 0.1e-6)
     output = output + 0.01 * (time > 8e-6) * np.sin(2 * np.pi * time / PERIOD)
+    with pytest.raises(waveform.MeasureError, match="does not settle"):
+        waveform.settling_times(time, source, output, clock(time))
+
+
+def test_output_settling_inside_the_final_window_fails():
+    # Settled 3.2 us into a 4 us level, within the last two periods that give its final value
+    time, source, output = stepped_run(0.2e-6, 0.1e-6)
+    output = output + 0.01 * ((time > 4e-6) & (time < 7.2e-6))
+    with pytest.raises(waveform.MeasureError, match="does not settle"):
+        waveform.settling_times(time, source, output, clock(time))
+
+
+def test_output_settling_just_before_the_final_window_passes():
+    time, source, output = stepped_run(0.2e-6, 0.1e-6)
+    output = output + 0.01 * ((time > 4e-6) & (time < 6.9e-6))
     results = waveform.settling_times(time, source, output, clock(time))
-    assert results[1][2] == pytest.approx(4e-6, rel=0.01)
+    assert results[0][2] == pytest.approx(2.9e-6, abs=2e-9)
 
 
 
