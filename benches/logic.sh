@@ -34,10 +34,14 @@ figure() {
     python3 "$root/flow/log_figure.py" --integer "$log" "$name" || fail "no count of $name from $work/$log"
 }
 
+# The model only has to show OUT settled while READY is high, which a 10 ns step does in a tenth
+# of the time of its 1 ns default; Icarus spends nearly all of this bench's time on the model.
+step=+TIME_STEP=10e-9
+
 # RTL IN ICARUS
 iverilog -g2012 -o rtl.vvp "$bench" "$rtl" "$model" > icarus_rtl_build.log 2>&1 \
     || fail "Icarus did not compile the RTL bench, see $work/icarus_rtl_build.log"
-vvp -n rtl.vvp > icarus_rtl.log 2>&1 || fail "the RTL bench stopped in Icarus, see $work/icarus_rtl.log"
+vvp -n rtl.vvp "$step" > icarus_rtl.log 2>&1 || fail "the RTL bench stopped in Icarus, see $work/icarus_rtl.log"
 rtl_icarus_failures=$(figure failures icarus_rtl.log)
 rtl_icarus_unknown=$(figure unknown_outputs icarus_rtl.log)
 
@@ -48,7 +52,7 @@ rm -rf verilator
 verilator --binary --timing -Wno-ZERODLY --top-module logic_tb --build-jobs 1 \
     -Mdir verilator -o logic_tb "$bench" "$rtl" "$model" > verilator_build.log 2>&1 \
     || fail "Verilator did not compile the RTL bench, see $work/verilator_build.log"
-verilator/logic_tb > verilator.log 2>&1 || fail "the RTL bench stopped in Verilator, see $work/verilator.log"
+verilator/logic_tb "$step" > verilator.log 2>&1 || fail "the RTL bench stopped in Verilator, see $work/verilator.log"
 rtl_verilator_failures=$(figure failures verilator.log)
 
 # NETLIST IN ICARUS
@@ -56,7 +60,7 @@ rtl_verilator_failures=$(figure failures verilator.log)
 # simulate without -gspecify, so those lines are expected in the build log.
 iverilog -g2012 -o netlist.vvp "$bench" "$netlist" "$model" "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" \
     > icarus_netlist_build.log 2>&1 || fail "Icarus did not compile the netlist bench, see $work/icarus_netlist_build.log"
-vvp -n netlist.vvp > icarus_netlist.log 2>&1 \
+vvp -n netlist.vvp "$step" > icarus_netlist.log 2>&1 \
     || fail "the netlist bench stopped in Icarus, see $work/icarus_netlist.log"
 netlist_failures=$(figure failures icarus_netlist.log)
 netlist_unknown=$(figure unknown_outputs icarus_netlist.log)

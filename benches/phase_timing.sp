@@ -54,7 +54,9 @@ set num_threads=1
 define earliest(a, b) ((a) + (b) - abs((a) - (b))) / 2
 define latest(a, b) ((a) + (b) + abs((a) - (b))) / 2
 let stop = 7 * period
-let step_max = period / 2000
+* The step limit only bounds the quiet stretches; truncation error sets the step at the edges, and
+* the gaps read the same at a limit of a two-hundredth of the period as at a two-thousandth.
+let step_max = period / 200
 save v(clk) v(d) v(vdd) v(rp) v(rpb) v(pp) v(ppb) v(ap) v(apb) v(gp) v(gpb) v(rq) v(rqb) v(pq) v(pqb) v(aq) v(aqb) v(gq) v(gqb) i(vdriver)
 tran 10p $&stop 0 $&step_max
 
