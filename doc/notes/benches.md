@@ -374,3 +374,29 @@ measures start after `warm` periods (12 fast, 4 low-power), where ss_cold is ste
 (follow averages periods 15 to 18, ripple starts at 14.25). The decks judged at tt alone start after
 `warm_tt` (10 fast), where tt is steady at VDD/2. A shorter warm-up would need one per corner.
 
+
+## Further cuts for the 450-unit budget
+
+Each cut below was a pair on the same tree (working tree of 26 December 2026, commits 4db3894 to
+f31d244), one thread a run. The machine carried other simulations at the time, so CPU seconds are
+only good to about 20%.
+
+| cut | before | after | figure before | figure after |
+|---|---|---|---|---|
+| phase_timing step limit, a two-thousandth to a two-hundredth of the period, ff_hot fast | 46.5 s | 17 s | gg 4.532, rpa 1.655, d 1.978, th 28.77 ns | 4.534, 1.655, 1.98, 28.754 ns |
+| the same, ff_hot low-power | 46.9 s | 18 s | 4.54, 1.66, 1.98, 89.89 ns | 4.54, 1.66, 1.98, 90.01 ns |
+| the same, ss_cold fast | 43.3 s | 18 s | 6.269, 2.489, 2.574, 56.78 ns | 6.257, 2.488, 2.568, 56.672 ns |
+| the same, ss_cold low-power | 44.5 s | 17 s | 6.26, 2.49, 2.56, 186.88 ns | 6.27, 2.48, 2.58, 186.55 ns |
+| logic bench, the model's step 1 ns to 10 ns in all three builds | about 100 s | 28 s | failures 0, unknown 0 | failures 0, unknown 0 |
+
+With the 10 ns step the planted short count still gave 33 failures and the one-stage synchroniser
+123. The step limit of phase_timing bounds only the quiet stretches between edges, where nothing is
+measured.
+
+Two cuts were tried and dropped:
+- trtol=100 in ripple, samples 1 to 10: CPU fell by about 4% while pp_mv moved by up to 0.14 mV
+  (sample 8, 0.270 against 0.411 mV), 7% of the limit.
+- chgtol=3e-13 (ngspice's default is 1e-14) on the front end: the supply deck at tt took 30% fewer
+  Newton iterations, settle at ff_hot in fast mode read 0.6878 us and 0.588 mV against 0.6881 us and
+  0.585 mV in 15% less time, but ripple samples 1 and 2 moved by 0.04 and 0.06 mV (0.6738 against
+  0.7144 mV, 0.2186 against 0.1611 mV) for about 7% less time.
