@@ -398,5 +398,7 @@ Two cuts were tried and dropped:
   (sample 8, 0.270 against 0.411 mV), 7% of the limit.
 - chgtol=3e-13 (ngspice's default is 1e-14) on the front end: the supply deck at tt took 30% fewer
   Newton iterations, settle at ff_hot in fast mode read 0.6878 us and 0.588 mV against 0.6881 us and
-  0.585 mV in 15% less time, but ripple samples 1 and 2 moved by 0.04 and 0.06 mV (0.6738 against
-  0.7144 mV, 0.2186 against 0.1611 mV) for about 7% less time.
+  0.585 mV in 15% less time. Ripple samples 1 and 2 moved by 0.04 and 0.06 mV (0.6738 against
+  0.7144 mV, 0.2186 against 0.1611 mV) for about 7% less time, but that pair ran on the first
+  d_cosim view, whose bridges could freeze ctrl (above), so it shows little. chgtol was not taken
+  further.
