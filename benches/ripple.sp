@@ -1,9 +1,8 @@
 * Ormvel P/Q ripple at half the clock
 .include $ROOT/benches/frontend.inc
-* LOGIC IN ICARUS
-.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
+.include $ROOT/benches/logic_icarus.inc
 
-* reltol=1e-3 moves the figure by under 2% of its limit (benches note).
+* reltol=1e-3 keeps the figure within 0.08 mV of its value at 1e-4 (benches note).
 .option reltol=1e-3
 
 * The measure averages the last four P/Q pairs. With VSRC at 0.1 V OUT comes down from the upper

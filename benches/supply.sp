@@ -1,8 +1,7 @@
 * Ormvel supply current
 .include $ROOT/benches/frontend.inc
-* LOGIC AS KIT TRANSISTORS
 * The row counts every block's current, ctrl's too, so ctrl runs as its cells' transistors here.
-.include $ROOT/build/ctrl/ormvel_ctrl.spice
+.include $ROOT/benches/logic_transistors.inc
 
 vsrc VSRC 0 {vdd/2}
 * The row is judged at tt alone, so the deck waits warm_tt.

@@ -90,10 +90,13 @@ def input_current(spec, run):
 
 
 def model(spec, run):
-    names = ("gbw_lo_fast", "gbw_hi_fast", "gain_lo_fast", "gain_hi_fast", "slew_up_fast", "slew_down_fast",
-             "att_pos_fast", "att_neg_fast", "offset_fast", "gap_fast", "step1_transistors_us",
-             "step2_transistors_us", "step1_verilator_us", "step2_verilator_us", "step1_icarus_us",
-             "step2_icarus_us", "err_verilator_pct", "err_icarus_pct")
+    names = tuple(f"{figure}_{mode}" for mode in ("fast", "low_power") for figure in (
+        "gbw_lo", "gbw_hi", "gain_lo", "gain_hi", "zero_lo", "zero_hi", "natural_lo", "natural_hi",
+        "damping_lo", "damping_hi", "slew_up", "slew_down", "att_pos", "att_neg", "hold", "carry", "share",
+        "offset", "gap")) + tuple(
+        f"step{step}{tag}_{side}" for tag in ("", "_lp") for step in (1, 2)
+        for side in ("transistors_us", "verilator_us", "icarus_us", "verilator_err_pct", "icarus_err_pct")) + (
+        "settle_err_pct", "settle_err_lp_pct")
     print("| figure | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|---|")
     logs = {}

@@ -402,3 +402,41 @@ Two cuts were tried and dropped:
   0.7144 mV, 0.2186 against 0.1611 mV) for about 7% less time, but that pair ran on the first
   d_cosim view, whose bridges could freeze ctrl (above), so it shows little. chgtol was not taken
   further.
+
+## Clock of one ramp for the Icarus view
+
+The clock source of ten 100 ps segments and ten breakpoint sources cured "timestep too small" stops
+that came from the transistor flip-flops of ctrl toggling inside a clock edge. The decks that run
+ctrl in Icarus have no such flip-flops, so they now take one pulse with 1 ns edges
+(`benches/logic_icarus.inc`), and the segmented source stays with the transistor view
+(`benches/logic_transistors.inc`, the supply deck). Pairs on the tree of commit f31d244 (one thread
+each, the machine carrying up to six runs, so CPU seconds are good to about 20%):
+
+| run | segmented | one ramp | figure, segmented | figure, one ramp |
+|---|---|---|---|---|
+| ripple, samples 1 to 10 at tt | 35 to 41 s | 19 to 23 s | 0.1898 to 0.7461 mV | 0.1873 to 0.7379 mV |
+| ripple, all 30 samples | | | | worst 1.0965 mV (sample 19), none stopped |
+| offset, fast samples 1 to 10 | | | -8.394 to 5.898 mV | -8.413 to 5.867 mV, each within 0.1 mV |
+| offset, all 30 fast samples | | | | sigma 4.263 mV, none stopped |
+| ramp, ss_cold, fast (trtol=30) | 167 s (quiet) | 105 s | 8.990 mV | 9.002 mV |
+| swing, ss_cold, fast / low-power | 60 s / 52 s (tt) | 36 s / 32 s | 11.911 mV | 11.911 mV, 6.441 mV |
+| settle, ff_hot, fast (reltol=1e-4) | 165 s (quiet) | 165 s (loaded) | 0.6837 us / 0.584 mV | 0.6914 us / 0.573 mV |
+
+Single ripple samples moved by up to 0.12 mV between the two clocks, so samples 1 to 6 were run
+again at reltol=1e-4 with both:
+
+| sample | segmented, 1e-3 | one ramp, 1e-3 | segmented, 1e-4 | one ramp, 1e-4 |
+|---|---|---|---|---|
+| 1 | 0.4697 | 0.4595 | 0.4878 | 0.4879 |
+| 2 | 0.3056 | 0.3799 | 0.3126 | 0.3132 |
+| 3 | 0.4894 | 0.4893 | 0.4944 | 0.4933 |
+| 4 | 0.1898 | 0.1873 | 0.1142 | 0.1161 |
+| 5 | 0.4039 | 0.3734 | 0.3804 | 0.3794 |
+| 6 | 0.4587 | 0.3387 | 0.3038 | 0.3040 |
+
+At 1e-4 the two clocks agree within 0.002 mV. At 1e-3 each differs from its 1e-4 value by the
+truncation of the pre-charge and edge events: up to 0.155 mV with the segmented clock and 0.071 mV
+with one ramp. The ripple deck keeps reltol=1e-3, whose error is then under 4% of the 2 mV limit;
+the earlier claim of under 2% came from three samples with the transistor ctrl. A 1e-4 ripple run
+costs about three times as much (58 to 68 s a sample on the loaded machine).
+
