@@ -249,3 +249,114 @@ logs of the CI sign-off run of commit 7939efc, on the schematic.
      - Rising CLK to D, rising CLK to the first phase, and the margin between them
      - 0.24, 2.37, 2.13 ns
      - 0.24, 2.37, 2.13 ns
+
+Review of the built specification
+----------------------------------
+
+The landed design was read again, circuits and benches, layout, and model, logic and sign-off
+set-up, and its sign-off was rerun on a clean clone. Findings 19 to 27 concern the built design;
+28 and 29 concern the plan for micro-power mode. The runs named in the last column are described in
+the notes; the sign-off figures are those of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The model bench compared the model's slower step with the transistors' slower step. At
+       ff_hot the model's up step settled in 0.386 us against the transistors' 0.694 us, and the
+       row read 8.53% because the model's down step met the transistors' up step.
+     - high
+     - Each model step is measured against the same transistor step in Verilator and Icarus, and
+       the worst of these is the figure. Probed waveforms showed the slow tail to be the path
+       change at the rising edge (the incoming X shares charge with the pair's gates, and OUT is
+       kicked by the minus attenuator's pre-charged A), not the hold alone. The model gained that
+       carried charge, the kick, the hold from the phase driver at the corner, and a loop of pole,
+       zero and pole pair fitted by least squares, all from block runs, and fitted low-power
+       parameters (model note).
+     - ``model_settle`` at every corner; ``settle_err_lp_pct`` printed beside it;
+       ``tests/test_model_bench.py``.
+   * - 20
+     - ``waveform.settling_times`` returned the window length for a step that never settled, so a
+       model and a circuit that both failed read 0%.
+     - high
+     - A step that does not settle before the two periods that give its final value raises an
+       error. In the model bench an unsettled transistor step sets the figure to 100%.
+     - ``tests/test_waveform.py``, ``tests/test_model_bench.py``; the ``settle`` post script fails
+       on such a step.
+   * - 21
+     - The logic bench took READY's length from the design, so a shorter count passed; unknowns
+       were counted only after RST_N rose; the netlist build skipped the reference.
+     - high
+     - The bench keeps its own count (the datasheet's six periods), counts unknowns from the first
+       clock edge in reset, and the netlist build runs the model and the same reference as the RTL
+       builds. Figures are read from logs by one tested script.
+     - ``logic_bench``, ``logic_reset``; faults ``ctrl_single_stage_sync`` and
+       ``ctrl_short_count``; ``tests/test_logic_figures.py``, ``tests/test_flow_figures.py``.
+   * - 22
+     - READY could rise before OUT had settled: at ss_cold with RST_N released 1 us after VDD, OUT
+       needed 8.94 periods after FASTS rose and READY rose after 7.
+     - high
+     - A bias-good detector (``ormvel_bias_good``) sets a PMOS copy of the bias current from VBP
+       against a smaller NMOS copy from VBN, so its output rises once VBP has nearly settled. ctrl
+       synchronises it and holds the count at zero until it is high. The count is six periods,
+       2.56 more than OUT needed at ss_cold.
+     - Rows ``ready`` and ``ready_margin`` on ``benches/ready.sp`` at every corner (ctrl note).
+   * - 23
+     - Saturation margins of the input stage were not measured after VCP moved. With OUT at
+       VDD - 0.1 V the pair had -41 mV (ff_hot, fast) and the fold sources 25 to 30 mV at ss_cold in
+       low-power mode.
+     - medium
+     - A table of vds - vdss of every amplifier device at three levels, every corner and both
+       modes. The pair and the fold sources share 33 mV + Vgs1 less two saturation voltages, and
+       PSP's vdss does not fall below about 116 mV, so at the top of the range they cannot both
+       keep 50 mV. Three attempts (VCP moved, pair 4u/16u, pair 2u/32u) are recorded; none was
+       kept. The triode pair costs about 1 mV of follower error at ff_hot.
+     - ``make oppoint``; amplifier note, sections Operating point and Attempts. Left open in the
+       pending list.
+   * - 24
+     - The layout note claimed common-centroid matching and equal G wires that the GDS does not
+       draw; the README named loop levels, fault counts and figures that no run made.
+     - medium
+     - The notes and README say what is drawn and run. The pair, fold sources and mirror are
+       drawn A A B B (centroids 19.36, 12.60 and 15.36 um apart). The table scripts fail on a row
+       without values, and deck comments give the action and reason, with the history in the
+       benches note.
+     - Layout note; README; ``tests/test_doc_tables.py``. The redraw is in the pending list.
+   * - 25
+     - ``phase_timing.sp`` and ``scba_check.sp`` loaded G with 20 fF and drove IN of the minus
+       attenuator from an ideal source.
+     - low
+     - G drives a copy of the input stage biased from the bias block, and IN is driven through
+       1 kohm with 2 pF.
+     - ``phase_gg_gap``, ``phase_rpa_gap``, ``phase_d_margin``, ``phase_hold``; attenuator note.
+   * - 26
+     - The model's circuit fault moved a model figure only in a scratch run.
+     - medium
+     - The bias slip (VBN reference diode 0.5 um wide) is also the ``[[fault]]``
+       ``bias_reference_width_model`` on ``model_settle``: its fast step never settles, and the
+       bench reads 100%.
+     - The faults check of ``signoff/ormvel.toml``.
+   * - 27
+     - The core's floorplan is one row, 995 um by 189 um, with devices filling about a quarter of
+       it, and INP, FB and the phase lines run its whole length.
+     - medium
+     - Not done here: the core is redrawn after micro-power mode.
+     - Pending list.
+   * - 28
+     - The sign-off budget for a third mode did not close at 10,000 CPU seconds.
+     - high
+     - The budget is counted in units of the CPU reference run, 450 before the third mode. ctrl
+       runs in Icarus in the long benches, where ngspice's trtol had to be kept with ``xtrtol``,
+       with a clock of one ramp (benches note).
+     - CPU of ``.ci/run`` in units in the README and each closing note.
+   * - 29
+     - A SLOW pin that switched the bias itself would alter fast mode.
+     - high
+     - Planned: ctrl decodes MICRO once; not built yet.
+     - Pending list (micro-power mode).
