@@ -41,42 +41,50 @@ open. The delay scales with 1/IU and is about 3.5 times longer in low-power mode
 ## Results
 
 `benches/phase_timing.sp` drives both attenuators of the buffer from the driver, with D made by the
-kit's `sg13g2_dfrbp_1` and VBN from a diode-connected NMOS fed with IU. Times are taken at VDD/2 on the
-phase lines. A switch counts as closed when either of its gate lines has crossed.
+kit's `sg13g2_dfrbp_1`, VBN from the bias block, each G loaded by a copy of the input stage, and IN of
+the minus attenuator driven through 1 kohm with 2 pF as the pin is. Times are taken at VDD/2 on the
+phase lines. A switch counts as closed when either of its gate lines has crossed. The figures come
+from `signoff sim signoff/ormvel.toml phase_timing` on the working tree of 26 December 2026 after
+commit f31d244 (step limit a two-hundredth of the period):
 
 | corner | mode | g/g gap (ns) | r, p, a gap (ns) | a to g (ns) | g to a (ns) | t_h (ns) | a open before p (ns) | CLK to D (ns) | CLK to first phase (ns) | D margin (ns) | driver (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 4.96 | 1.90 | 2.96 | 0.78 | 40.4 | 2.61 | 0.24 | 2.37 | 2.13 | 1.82 |
-| ss_cold | fast | 6.26 | 2.51 | 3.61 | 1.04 | 43.0 | 3.29 | 0.38 | 2.95 | 2.58 | 1.38 |
-| ff_hot | fast | 4.54 | 1.67 | 2.82 | 0.67 | 38.4 | 2.40 | 0.17 | 2.14 | 1.98 | 2.87 |
-| tt | low-power | 4.97 | 1.91 | 2.96 | 0.78 | 140.6 | 2.62 | 0.24 | 2.37 | 2.13 | 0.24 |
-| ss_cold | low-power | 6.26 | 2.51 | 3.61 | 1.03 | 151.1 | 3.29 | 0.37 | 2.95 | 2.58 | 0.15 |
-| ff_hot | low-power | 4.55 | 1.67 | 2.82 | 0.67 | 132.1 | 2.40 | 0.16 | 2.14 | 1.98 | 0.58 |
+| tt | fast | 4.965 | 1.89 | 2.96 | 0.777 | 40.56 | 2.605 | 0.246 | 2.377 | 2.132 | 1.80 |
+| ss_cold | fast | 6.257 | 2.488 | 3.595 | 1.036 | 56.67 | 3.265 | 0.393 | 2.961 | 2.568 | 1.38 |
+| ff_hot | fast | 4.534 | 1.655 | 2.811 | 0.671 | 28.75 | 2.386 | 0.172 | 2.149 | 1.98 | 2.72 |
+| tt | low-power | 4.96 | 1.89 | 2.96 | 0.77 | 131.4 | 2.61 | 0.25 | 2.38 | 2.13 | 0.24 |
+| ss_cold | low-power | 6.27 | 2.48 | 3.6 | 1.04 | 186.6 | 3.25 | 0.39 | 2.97 | 2.58 | 0.15 |
+| ff_hot | low-power | 4.54 | 1.66 | 2.81 | 0.67 | 90.0 | 2.39 | 0.17 | 2.15 | 1.98 | 0.52 |
 
-Lines that must stay still at an edge (r of the incoming path, p of the outgoing one) move by 4.5 mV at
-most. The driver stays well inside its 5 uA and 1 uA budgets.
+Lines that must stay still at an edge (r of the incoming path, p of the outgoing one) move by 4.4 mV at
+most (`quiet_mv`). The driver stays well inside its 5 uA and 1 uA budgets. The shortest hold is at
+ff_hot in fast mode, 28.75 ns against the 25 ns of `phase_hold`; an earlier table here gave 38.4 ns
+there, from a bench whose VBN came from a diode fed with IU rather than from the bias block.
 
 `benches/scba_check.sp` runs three attenuators at once, with IN at 0.1 V, VDD/2 and VDD - 0.1 V, each
-through 1 kohm with 2 pF at the pin and 20 fF on G. The error is the mean of G over a whole period of
-each path against IN/3 + 2VDD/3.
+through 1 kohm with 2 pF at the pin, each G driving a copy of the input stage, and the bias block
+biasing the phase driver and the input stages. The error is the mean of G over a whole period of
+each path against IN/3 + 2VDD/3. At tt (plain ngspice on the working tree of 26 December 2026 after
+commit cb63ed0):
 
-| corner | mode | error at 0.1 V (mV) | at VDD/2 (mV) | at VDD - 0.1 V (mV) | ratio error (%) | offset (mV) | nonlinear (mV) | hold step (mV) | droop (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 1.40 | 0.78 | 0.13 | 0.38 | 0.00 | 0.01 | 1.24 | 0.00 |
-| ss_cold | fast | 1.24 | 0.71 | 0.13 | 0.38 | 0.00 | 0.02 | 0.96 | 0.01 |
-| ff_hot | fast | 1.63 | 0.91 | 0.15 | 0.39 | 0.02 | 0.02 | 1.57 | 0.03 |
-| tt | low-power | 1.46 | 0.79 | 0.11 | 0.40 | -0.02 | 0.01 | 1.26 | 0.02 |
-| ss_cold | low-power | 1.27 | 0.70 | 0.12 | 0.39 | -0.01 | 0.01 | 0.97 | 0.01 |
-| ff_hot | low-power | 2.08 | 1.28 | 0.31 | 0.47 | 0.15 | 0.09 | 1.47 | 0.43 |
+| mode | error at 0.1 V (mV) | at VDD/2 (mV) | at VDD - 0.1 V (mV) | ratio error (%) | offset (mV) | nonlinear (mV) | hold step, peak to peak (mV) | droop (mV) |
+|---|---|---|---|---|---|---|---|---|
+| fast | 0.337 | 0.345 | 0.338 | -0.0003 | 0.338 | 0.007 | 0.96 | 0.005 |
+| low-power | 0.398 | 0.369 | 0.332 | 0.020 | 0.326 | 0.004 | 1.00 | 0.002 |
 
-Without mismatch, path Q gives the same G as path P to 1 uV. At every corner, A and X of the idle
-path are within 0.02 mV of VDD when its reset ends.
+With 20 fF on G the same bench had read a ratio error of 0.38% (1.40 mV at 0.1 V, 0.13 mV at
+VDD - 0.1 V, at tt in fast mode). The pair's gates load X and G far more than 20 fF, and they move
+with G, so the ratio error is gone and a common offset of about 0.34 mV is left, the same in both
+attenuators. Scratch runs at ss_cold and ff_hot with the new load read 0.23 to 0.54 mV in fast mode
+and up to 1.09 mV in low-power mode at ff_hot, where the droop is 0.58 mV, partly the pair's gate
+leakage; those two corners were not tabulated.
 
-The error grows linearly toward low IN. It is the ratio error of C1/(C1 + C2 + Cx), where Cx (about
-20 fF) is the wire and junction load on X, and it is the same in both attenuators, so the loop cancels
-it. What is left at IN = VDD (offset) and the curvature (nonlinear) stay below 0.2 mV. The hold
-leaves a step of about 1 mV on G for t_h, since A floats and takes the channel charge of the opening
-a switch. It has the same sign and size in both attenuators.
+Without mismatch, path Q gave the same G as path P to the printed digit in the tt runs above, and A
+and X of the idle path were at VDD when its reset ended (`reset_left_mv` 0). The bench with 20 fF on
+G had shown both at every corner.
+
+The hold leaves a step of about 1 mV peak to peak on G for t_h, since A floats and takes the
+channel charge of the opening a switch. It has the same sign and size in both attenuators.
 
 With `mos_tt_mismatch` and `cap_typ_mismatch` (seeds 11 to 14, fast mode) the P/Q step at G was
 0.25 mV at most at IN = 0.1 V. That agrees with the 0.1 mV sigma that one unit against two separate
