@@ -12,10 +12,8 @@
 .param period={fast > 0.5 ? 500n : 5u}
 .csparam period={period}
 * X floats in the operating point, so every node gets 1e12 ohm to ground.
-* The 1 pA this draws does not move the timing. trtol=20 overrides the configuration's 50: at 200
-* the divider, whose clock has one 1 ns edge, missed a toggle (scratch run at tt, fast mode), and at
-* 50 the crossing run at ff, 70 C, 1.08 V in low-power mode stopped with "timestep too small" on CLK.
-* At 50 and 100 the gaps at tt moved by 0.05 ns at most against the kit's default of 7.
+* The 1 pA this draws does not move the timing. trtol=20 overrides the configuration's 50, since
+* larger values let the divider miss a toggle or stopped a crossing run on CLK (benches note).
 .option method=gear reltol=1e-4 rshunt=1e12 trtol=20 klu
 
 * SUPPLY, CLOCK AND DIVIDER
@@ -45,8 +43,8 @@ xplus vdd 0 pin pin g_plus rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq g
 xminus vdd 0 feedback pin g_minus rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
 xinput vdd 0 g_plus g_minus z1 vbn vbp vcp ormvel_input
 
-* Z1 sits on a diode of the gain device's size, near where the loop holds it. Left open, it made the
-* operating point take about 70,000 iterations, 60 s of CPU at tt.
+* Z1 sits on a diode of the gain device's size, near where the loop holds it; left open, it made the
+* operating point very slow to find.
 xz1 z1 z1 0 0 sg13_lv_nmos w=5u l=1u
 
 .control

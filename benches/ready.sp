@@ -55,8 +55,8 @@ vmid MID 0 {vdd/2}
 cload OUT 0 10p
 
 * OPTIONS
-* The front end's, with a 20 ns step limit for both modes. Against 10 ns, err_mv moved by under
-* 0.01 mV at ss_cold and ff_hot and the run took 15% less CPU, most of it in low-power mode.
+* The front end's, with a 20 ns step limit for both modes, which moves err_mv by under 0.01 mV
+* against 10 ns (ctrl note).
 .option method=gear reltol=1e-4 rshunt=1e12 trtol=50 klu
 .tran 20n {tstop} 0 20n
 .save v(OUT) v(READY) v(xdut.FASTS) v(xdut.BIAS_GOOD)
