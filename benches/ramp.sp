@@ -1,6 +1,7 @@
 * Ormvel ramp tracking
 .include $ROOT/benches/frontend.inc
-.include $ROOT/benches/logic_icarus.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * reltol=1e-3 moves the figure by under 2% of its limit. With VSRC at 0 V it stopped a fast-mode
 * run at ss_cold with "timestep too small" just after the first clock edge after reset, so fast mode

@@ -1,8 +1,9 @@
 * Ormvel P/Q ripple at half the clock
 .include $ROOT/benches/frontend.inc
-.include $ROOT/benches/logic_icarus.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
-* reltol=1e-3 keeps the figure within 0.08 mV of its value at 1e-4 (benches note).
+* reltol=1e-3 keeps the figure within 0.16 mV of its value at 1e-4 (benches note).
 .option reltol=1e-3
 
 * The measure averages the last four P/Q pairs. With VSRC at 0.1 V OUT comes down from the upper

@@ -1,6 +1,7 @@
 * Ormvel step settling
 .include $ROOT/benches/frontend.inc
-.include $ROOT/benches/logic_icarus.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * 0.2 V steps up and down near each rail and about mid-supply; the moves between groups are not
 * judged. Each level is held for the row's limit and the two periods of the final value, 3 us in

@@ -1,7 +1,8 @@
 * Ormvel supply current
 .include $ROOT/benches/frontend.inc
+* LOGIC AS KIT TRANSISTORS
 * The row counts every block's current, ctrl's too, so ctrl runs as its cells' transistors here.
-.include $ROOT/benches/logic_transistors.inc
+.include $ROOT/build/ctrl/ormvel_ctrl.spice
 
 vsrc VSRC 0 {vdd/2}
 * The row is judged at tt alone, so the deck waits warm_tt.

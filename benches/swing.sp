@@ -1,6 +1,7 @@
 * Ormvel output swing with the input overdriven
 .include $ROOT/benches/frontend.inc
-.include $ROOT/benches/logic_icarus.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * reltol=1e-3 moves the figure by under 2% of its limit. Fast mode runs at trtol=30, as the ramp
 * deck does, since VSRC at 0 V stopped it in the same place (benches note).

@@ -1,6 +1,7 @@
 * Ormvel distortion, 20 kHz and 0.9 Vpp about mid-supply
 .include $ROOT/benches/frontend.inc
-.include $ROOT/benches/logic_icarus.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * reltol=1e-3 moves the figure by under 2% of its goal (benches note).
 .option reltol=1e-3

@@ -1,6 +1,7 @@
 * Ormvel step pair for the model bench
 .include $ROOT/benches/frontend.inc
-.include $ROOT/benches/logic_icarus.inc
+* LOGIC IN ICARUS
+.include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * The 0.2 V pair of the settle bench at 0.1 V and 0.3 V, the figure's slowest pair in fast mode.
 * The first step comes after the ripple deck's warm-up, which is measured with VSRC at 0.1 V. Each

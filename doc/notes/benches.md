@@ -403,14 +403,13 @@ Two cuts were tried and dropped:
   d_cosim view, whose bridges could freeze ctrl (above), so it shows little. chgtol was not taken
   further.
 
-## Clock of one ramp for the Icarus view
+## Clock of one ramp for the Icarus view (failure)
 
 The clock source of ten 100 ps segments and ten breakpoint sources cured "timestep too small" stops
 that came from the transistor flip-flops of ctrl toggling inside a clock edge. The decks that run
-ctrl in Icarus have no such flip-flops, so they now take one pulse with 1 ns edges
-(`benches/logic_icarus.inc`), and the segmented source stays with the transistor view
-(`benches/logic_transistors.inc`, the supply deck). Pairs on the tree of commit f31d244 (one thread
-each, the machine carrying up to six runs, so CPU seconds are good to about 20%):
+ctrl in Icarus have no such flip-flops, so commit c842640 gave them one pulse with 1 ns edges and
+kept the segmented source for the transistor view. Pairs on the tree of commit f31d244 (one thread
+each, the machine carrying up to six runs, so CPU seconds are good to about 20%) looked good:
 
 | run | segmented | one ramp | figure, segmented | figure, one ramp |
 |---|---|---|---|---|
@@ -422,7 +421,17 @@ each, the machine carrying up to six runs, so CPU seconds are good to about 20%)
 | swing, ss_cold, fast / low-power | 60 s / 52 s (tt) | 36 s / 32 s | 11.911 mV | 11.911 mV, 6.441 mV |
 | settle, ff_hot, fast (reltol=1e-4) | 165 s (quiet) | 165 s (loaded) | 0.6837 us / 0.584 mV | 0.6914 us / 0.573 mV |
 
-Single ripple samples moved by up to 0.12 mV between the two clocks, so samples 1 to 6 were run
+The clean-clone run of commit cb63ed0 then failed with it. Settle at ss_cold in low-power mode showed
+OUT jumping by 47 mV at every second rising edge, so its first step never settled (the same run with
+the segmented clock reads 6.258 us and 0.41 mV of edge_mv), and the model bench's low-power steps
+at ss_cold failed the same way. Ramp, follow and thd at tt in fast mode printed "Error: time
+reversal ... in Icarus Shim VPI!": ngspice rejected a step after the Icarus side had advanced past
+it, which the shim reports whenever the step back is longer than one Verilog tick, and the sign-off
+voids a run with an error line. Follow at tt and ready at tt also stopped with "timestep too small".
+None of these showed in about 200 runs of the Icarus view with the segmented clock, so every deck is
+back on it, and the CPU it would have saved is not had.
+
+Single ripple samples had moved by up to 0.12 mV between the two clocks, so samples 1 to 6 were run
 again at reltol=1e-4 with both:
 
 | sample | segmented, 1e-3 | one ramp, 1e-3 | segmented, 1e-4 | one ramp, 1e-4 |
@@ -435,8 +444,7 @@ again at reltol=1e-4 with both:
 | 6 | 0.4587 | 0.3387 | 0.3038 | 0.3040 |
 
 At 1e-4 the two clocks agree within 0.002 mV. At 1e-3 each differs from its 1e-4 value by the
-truncation of the pre-charge and edge events: up to 0.155 mV with the segmented clock and 0.071 mV
-with one ramp. The ripple deck keeps reltol=1e-3, whose error is then under 4% of the 2 mV limit;
-the earlier claim of under 2% came from three samples with the transistor ctrl. A 1e-4 ripple run
-costs about three times as much (58 to 68 s a sample on the loaded machine).
-
+truncation of the pre-charge and edge events, up to 0.155 mV with the segmented clock. The ripple
+deck keeps reltol=1e-3, whose error is then under 8% of the 2 mV limit; the earlier claim of under
+2% came from three samples with the transistor ctrl. A 1e-4 ripple run costs about three times as
+much (58 to 68 s a sample on the loaded machine).
