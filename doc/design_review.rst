@@ -354,7 +354,8 @@ the notes; the sign-off figures are those of the README.
      - The budget is counted in units of the CPU reference run, 450 before the third mode. ctrl
        runs in Icarus in the long benches, where ngspice's trtol had to be kept with ``xtrtol``,
        with a clock of one ramp (benches note).
-     - CPU of ``.ci/run`` in units in the README and each closing note.
+     - CPU of ``.ci/run`` in units in the README and each closing note. The clean-clone run of
+       commit c33b235 took about 558 units, so the budget stays in the pending list.
    * - 29
      - A SLOW pin that switched the bias itself would alter fast mode.
      - high

@@ -393,6 +393,13 @@ With the 10 ns step the planted short count still gave 33 failures and the one-s
 123. The step limit of phase_timing bounds only the quiet stretches between edges, where nothing is
 measured.
 
+A reset of FASTS into fast mode, so that the bias starts at its fast-mode current, was tried on a
+copy of ctrl with the warm-up deck (scratch runs at tt and ss_cold, both modes, VSRC at 0.1 V and
+VDD/2). Fast mode settled two to three periods earlier, but low-power mode two periods later, since
+FASTS then falls after reset and the buffer changes mode during its warm-up. With as many
+low-power runs as fast ones in the offset deck, the saving was about 150 s in a whole run, and the
+change was not made.
+
 Two cuts were tried and dropped:
 - trtol=100 in ripple, samples 1 to 10: CPU fell by about 4% while pp_mv moved by up to 0.14 mV
   (sample 8, 0.270 against 0.411 mV), 7% of the limit.
@@ -448,3 +455,16 @@ truncation of the pre-charge and edge events, up to 0.155 mV with the segmented 
 deck keeps reltol=1e-3, whose error is then under 8% of the 2 mV limit; the earlier claim of under
 2% came from three samples with the transistor ctrl. A 1e-4 ripple run costs about three times as
 much (58 to 68 s a sample on the loaded machine).
+
+## Sign-off time of commit c33b235
+
+The clean-clone `.ci/run` of commit c33b235 took 18 min 52 s on 8 cores, with 6,620 s of user CPU
+and 104 s of system CPU. The CPU reference run read 12.50, 10.93, 11.14, 12.47 and 12.30 s on the
+same machine that day, 11.87 s on average, so the run cost about 558 units against the budget of
+450. The README has each bench's share. The run before these changes, of commit 99f94d9, took
+9,540 s on the machine that ran it, which the review priced at about 790 units on a slower one.
+What is left is set by the number of clock periods that the rows need and about 1.8 s a period
+with ctrl in Icarus, of which the phase driver's 172 devices take about half (a run with a second,
+unloaded phase driver added 14 s of load time to 25 s). A leaner phase driver is the largest lever
+left.
+

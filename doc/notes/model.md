@@ -124,8 +124,10 @@ Scratch runs of `signoff sim signoff/ormvel.toml model --corner C` on the workin
 | ff_hot | fast | 0.693 / 0.565 | 0.682 / 0.576 | 1.61% / 1.87% | 181 |
 | ff_hot | low-power | 2.033 / 2.570 | 2.037 / 2.535 | 0.22% / 1.37% | |
 
-Verilator and Icarus gave the same times to the printed digit. The fitted path-change parameters
-were:
+Verilator and Icarus gave the same times to the printed digit. The clean-clone sign-off run of
+commit c33b235, with the transistor steps run before the fits, read the same step times and errors
+(9.25, 8.69 and 1.87% in fast mode, 3.33, 4.30 and 1.37% in low-power mode) in 678 s of wall time
+for the three corners, one thread each. The fitted path-change parameters were:
 
 | corner | mode | CARRY | SHARE | HOLD (ns) |
 |---|---|---|---|---|
