@@ -355,7 +355,7 @@ the notes; the sign-off figures are those of the README.
        runs in Icarus in the long benches, where ngspice's trtol had to be kept with ``xtrtol``,
        with a clock of one ramp (benches note).
      - CPU of ``.ci/run`` in units in the README and each closing note. The clean-clone run of
-       commit c33b235 took about 558 units, so the budget stays in the pending list.
+       commit c33b235 took about 552 units, so the budget stays in the pending list.
    * - 29
      - A SLOW pin that switched the bias itself would alter fast mode.
      - high

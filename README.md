@@ -93,9 +93,9 @@ core alone met at every corner and at all five output levels. The core measures 
 (0.188 mm2). `make rules` found no LU.b or wide-metal spacing fault on it.
 
 The run took 18 min 52 s on 8 cores with 6,620 s of user CPU and 104 s of system CPU. The CPU
-reference run (`cpu-reference/run.sh` of the shared folder) read 12.50, 10.93, 11.14, 12.47 and
-12.30 s on the same machine the same day, 11.87 s on average, so the run cost about 558 reference
-units of user CPU, over the budget of 450; the item is in `signoff/pending`. ctrl in Icarus halved
+reference run (`cpu-reference/run.sh` of the shared folder) read 12.50, 10.93, 11.14, 12.47,
+12.30, 12.13 and 12.49 s on the same machine the same day, 11.99 s on average, so the run cost
+about 552 reference units of user CPU (530 to 606 over the single readings), over the budget of 450; the item is in `signoff/pending`. ctrl in Icarus halved
 every whole-buffer run (benches note), and that paid for the READY bench, the model's low-power
 fit and steps and the logic bench's netlist reference; a clock of one ramp, which would have saved
 about 40% more, failed in a clean-clone run (benches note). Summed wall time of each bench's runs,

@@ -262,7 +262,7 @@ SIGNOFF PASS in the same run). The bias, the bias-good detector and the phase dr
 schematics and not drawn yet. ctrl has been placed and routed by the stock flow in a 95 um by
 95 um block, but that block is not placed beside the core. The pair, the fold sources and the
 mirror are drawn A A B B, not common-centroid, and G+ and G- differ in length inside the input
-leaf (layout note); the core is to be redrawn.
+leaf (layout note). The redraw stands in the pending list.
 
 ![Core layout](core_layout.png)
 

@@ -459,9 +459,9 @@ much (58 to 68 s a sample on the loaded machine).
 ## Sign-off time of commit c33b235
 
 The clean-clone `.ci/run` of commit c33b235 took 18 min 52 s on 8 cores, with 6,620 s of user CPU
-and 104 s of system CPU. The CPU reference run read 12.50, 10.93, 11.14, 12.47 and 12.30 s on the
-same machine that day, 11.87 s on average, so the run cost about 558 units against the budget of
-450. The README has each bench's share. The run before these changes, of commit 99f94d9, took
+and 104 s of system CPU. The CPU reference run read 12.50, 10.93, 11.14, 12.47, 12.30, 12.13 and
+12.49 s on the same machine that day, 11.99 s on average, so the run cost about 552 units against
+the budget of 450. The README has each bench's share. The run before these changes, of commit 99f94d9, took
 9,540 s on the machine that ran it, which the review priced at about 790 units on a slower one.
 What is left is set by the number of clock periods that the rows need and about 1.8 s a period
 with ctrl in Icarus, of which the phase driver's 172 devices take about half (a run with a second,

@@ -82,10 +82,11 @@ spare at the slowest corner with three count bits. The figures with six periods 
 err_mv is the largest distance of OUT from its settled value while READY is high. It is the
 ripple of the settled buffer, well under the 2 mV row. The deck's step limit is 20 ns in both
 modes: against 10 ns err_mv moved by under 0.01 mV at ss_cold and ff_hot, and the run took 15%
-less CPU, most of it in low-power mode. Its clock trains later went from ten-segment edges to one
-1 ns ramp, as in the other decks with ctrl in Icarus; at ss_cold err_mv then read 0.2508 mV and
-margin_periods 2.56 (against 0.2498 mV and 2.56), in 69 s of CPU against 88 s (commit c842640 and
-the working tree before it).
+less CPU, most of it in low-power mode. Clock trains of one 1 ns ramp were tried here as in the
+other decks with ctrl in Icarus (at ss_cold err_mv 0.2508 mV and margin_periods 2.56 in 69 s of
+CPU, against 0.2498 mV and 2.56 in 88 s), and were dropped with them after the clean-clone run of
+commit cb63ed0 stopped this deck at tt (benches note). The deck keeps the segmented edges. The
+sign-off run of commit c33b235 read the figures of the table above.
 
 OUT moves far during a mode change: 133 mV to 275 mV when going to fast mode and 84 mV to 110 mV
 when going to low-power mode (same runs). The output stage's bias resistors and its replica switch

@@ -86,7 +86,7 @@ side facing the input pair, away from the phase spines.
 - G+ and G- are equally long only up to the input leaf. Inside it they differ: the review of the
   built design measured 47.5 um of Metal3 on G+ against 87.2 um on G-; we have not measured them
   again. The kit's mismatch models draw each device at random and know no gradient, so no run
-  shows what the A A B B placement costs; the core is to be redrawn common-centroid.
+  shows what the A A B B placement costs. A common-centroid redraw stands in the pending list.
 - The output transistors keep their fingers. The floating-bias resistors (R1 to R4 and R5 to R8) sit
   in one row beside the replica devices. Each resistor is an even number of straight rppd segments of
   at most 25 um (`b = 0`), joined by Metal1, so both its ends reach the tracks below. LVS merges
