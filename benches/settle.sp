@@ -6,12 +6,13 @@
 * 0.2 V steps up and down near each rail and about mid-supply; the moves between groups are not
 * judged. Each level is held for the row's limit and the two periods of the final value, 3 us in
 * fast mode and 30 us in low-power mode, so a level that never settles reads at least the limit.
+* The first step comes two periods after the warm-up, which OUT needs at 0.1 V at ss_cold.
 
 * Low-power mode runs at reltol=1e-3, which moves its figures by under 1%. Fast mode stays at 1e-4,
 * since its edge_mv, a sub-millivolt peak, doubles at 1e-3. The control section sets it, because a
 * braced .option loses to the plain ones (benches note).
 .param th={fast > 0.5 ? 3u : 30u}
-.param t0={warm*tclk + th}
+.param t0={(warm+2)*tclk}
 .param lo1=0.1 lo2=0.3 mid1={vdd/2-0.1} mid2={vdd/2+0.1} hi1={vdd-0.3} hi2={vdd-0.1}
 vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1}
 + {t0+2*th} {lo1} {t0+2*th+10n} {mid1} {t0+3*th} {mid1} {t0+3*th+10n} {mid2}
@@ -22,7 +23,7 @@ vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1
 
 .control
 if modefast < 0.5
-  option reltol=1e-3
+  option reltol=1e-3 abstol=1e-10 vntol=1e-5
 end
 run
 * A deck whose ctrl never ran (D stuck) fails rather than measure a buffer with its phases frozen.

@@ -8,7 +8,7 @@
 * level lasts 3 us in fast mode, as in settle, and four periods in low-power mode: a step must settle
 * before the last two periods of its level, which give its final value.
 * reltol=1e-3 moved this pair's settling times by under 1% in fast mode (model note).
-.option reltol=1e-3
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5
 .param th={fast > 0.5 ? 3u : 20u}
 .param t0={(warm+2)*tclk}
 .param lo1=0.1 lo2=0.3
