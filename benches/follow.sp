@@ -4,7 +4,7 @@
 .include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * reltol=1e-3 moves the figure by under 2% of its limit (benches note).
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3
 
 * Five levels, six periods each after the warm-up; the mean is taken over the last four.
 .param th={6*tclk}

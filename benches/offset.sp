@@ -4,7 +4,7 @@
 .include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * reltol=1e-3 moves the figure by under 2% of its limit (benches note).
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3
 
 * OUT repeats every P/Q pair of periods once settled, so the mean over one pair is the mean over
 * eight (offset samples 1 and 2 at tt, both modes). The deck runs at tt alone, so it waits warm_tt.

@@ -7,7 +7,7 @@
 * run at ss_cold with "timestep too small" just after the first clock edge after reset, so fast mode
 * runs at trtol=30, set in the control section because a braced .option loses to the plain ones
 * (benches note).
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3
 
 * VSRC rises from 0 V to VDD in 100 periods in fast mode and 50 in low-power mode. The steeper
 * low-power ramp adds tracking lag, which makes the test harder.

@@ -4,7 +4,7 @@
 .include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * reltol=1e-3 keeps the figure within 0.16 mV of its value at 1e-4 (benches note).
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3
 
 * The measure averages the last four P/Q pairs. With VSRC at 0.1 V OUT comes down from the upper
 * rail and creeps its last millivolts, so the run is 24 periods and the pairs start at period 14.25

@@ -23,7 +23,7 @@ vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1
 
 .control
 if modefast < 0.5
-  option reltol=1e-3 abstol=1e-10 vntol=1e-5
+  option reltol=1e-3
 end
 run
 * A deck whose ctrl never ran (D stuck) fails rather than measure a buffer with its phases frozen.

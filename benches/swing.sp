@@ -5,7 +5,7 @@
 
 * reltol=1e-3 moves the figure by under 2% of its limit. Fast mode runs at trtol=30, as the ramp
 * deck does, since VSRC at 0 V stopped it in the same place (benches note).
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3
 
 * VSRC at 0 V for the warm-up and twelve periods, then at VDD for twelve; the mean is taken over
 * the last four of each. OUT still creeps toward the rail at the end of each level (about 2 mV a

@@ -4,7 +4,7 @@
 .include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
 
 * reltol=1e-3 moves the figure by under 2% of its goal (benches note).
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+.option reltol=1e-3
 
 * 7 us (14 clock periods) for the start-up, then one whole signal period analysed. One or two
 * analysed periods, and later starts, agree within 0.02 dB (benches note).

@@ -7,8 +7,9 @@
 * The first step comes after the ripple deck's warm-up, which is measured with VSRC at 0.1 V. Each
 * level lasts 3 us in fast mode, as in settle, and four periods in low-power mode: a step must settle
 * before the last two periods of its level, which give its final value.
-* reltol=1e-3 moved this pair's settling times by under 1% in fast mode (model note).
-.option reltol=1e-3 abstol=1e-10 vntol=1e-5
+* Fast mode runs at reltol=1e-4, as settle does: at 1e-3 the clock edges moved OUT by 2 mV on the
+* 0.3 V level at ff_hot, so the transistor step never settled (model note). The control section
+* sets low-power mode's 1e-3, because a braced .option loses to the plain ones.
 .param th={fast > 0.5 ? 3u : 20u}
 .param t0={(warm+2)*tclk}
 .param lo1=0.1 lo2=0.3
@@ -17,6 +18,9 @@ vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1
 .save v(VSRC) v(OUT) v(CLK)
 
 .control
+if modefast < 0.5
+  option reltol=1e-3
+end
 run
 wrdata steps v(VSRC) v(OUT) v(CLK)
 .endc

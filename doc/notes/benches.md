@@ -469,49 +469,60 @@ unloaded phase driver added 14 s of load time to 25 s). A leaner phase driver is
 left.
 
 
-## Edge segments and absolute tolerances
+## Edge segments
 
 A profile of an offset run (tt, fast mode, 12 periods, `perf`) put about 70% of the CPU in the PSP
 model's evaluation, so the cost follows the number of Newton iterations. The run took 284 time
 points a period, and about 120 of every edge's 142 fell in the first 5 ns after it: every corner of
 the ten clock segments and the ten breakpoint sources restarts the step at a tenth of the
 segment. Five segments of 200 ps and five breakpoint sources 400 ps apart keep the 1 ns edge and a
-breakpoint through the clock buffer's switching, with half the corners. The decks at reltol=1e-3
-also take abstol=1e-10 and vntol=1e-5: at 1e-3 the relative bound is already looser than both for
-every current and voltage that the figures read, and the pair below shows no move.
+breakpoint through the clock buffer's switching, with half the corners.
 
 Ripple samples 1 to 4 at tt (pp_mv, mV), each deck copied from one run folder of the working tree
 of 26 December 2026 with only the sources and options changed. Eight runs shared the 8-core machine,
 so CPU seconds are good to about 20%:
 
-| sample | reltol=1e-4, ten segments | 1e-3, ten segments (before) | five and five | five and five, abstol and vntol (now) | five, no breakpoint sources |
-|---|---|---|---|---|---|
-| 1 | 0.4878 (71 s) | 0.4697 (42 s) | 0.4722 (32 s) | 0.4723 (28 s) | 0.5294 (29 s) |
-| 2 | 0.3126 (62 s) | 0.3056 | 0.3316 (28 s) | 0.3338 (26 s) | 0.3040 (24 s) |
-| 3 | 0.4944 (69 s) | 0.4894 (41 s) | 0.4799 (31 s) | 0.4848 (27 s) | 0.4982 (28 s) |
-| 4 | 0.1142 (72 s) | 0.1898 (44 s) | 0.2079 (31 s) | 0.2090 (28 s) | 0.1510 (28 s) |
+| sample | reltol=1e-4, ten segments | 1e-3, ten segments (before) | 1e-3, five and five (now) | 1e-3, five, no breakpoint sources |
+|---|---|---|---|---|
+| 1 | 0.4878 (71 s) | 0.4697 (42 s) | 0.4722 (32 s) | 0.5294 (29 s) |
+| 2 | 0.3126 (62 s) | 0.3056 | 0.3316 (28 s) | 0.3040 (24 s) |
+| 3 | 0.4944 (69 s) | 0.4894 (41 s) | 0.4799 (31 s) | 0.4982 (28 s) |
+| 4 | 0.1142 (72 s) | 0.1898 (44 s) | 0.2079 (31 s) | 0.1510 (28 s) |
 
-The largest distance from the 1e-4 value is 0.076 mV before and 0.095 mV now, under 5% of the
-limit, and the time falls by about a third. Without the breakpoint sources the run is cheaper
+The largest distance from the 1e-4 value is 0.076 mV before and 0.094 mV now, under 5% of the
+limit, and the time falls by about a quarter. Without the breakpoint sources the run is cheaper
 still, but the ten-segment clock without them read sample 2 at 0.4291 mV against 0.3126 mV, and
-those sources are what cured the stop at ff_hot, so they stay. chgtol=1e-13 in place of abstol and
-vntol read 0.5178, 0.3989, 0.4517 and 0.1447 mV and was not taken.
+those sources are what cured the stop at ff_hot, so they stay.
 
-Single runs with the five-segment clock (before the tolerance change, except where named) against
-the figures of the sign-off run of commit c33b235:
+Single runs with the five-segment clock against the figures of the sign-off run of commit c33b235:
 
 | run | before | now |
 |---|---|---|
 | settle, ss_cold, low-power, ts_us / edge_mv | 6.258 us / 0.41 mV | 6.2577 us / 0.4106 mV |
-| settle, tt, fast / low-power, ts_us (both changes, first step two periods after the warm-up) | 0.879 / 2.682 us | 0.8789 / 2.6972 us |
+| settle, tt, fast / low-power, ts_us (first step two periods after the warm-up) | 0.879 / 2.682 us | 0.8789 / 2.6972 us |
 | follow, tt, fast / low-power, err_mv | 1.3669 mV (fast) | 1.3672 / 1.2651 mV |
 | thd, tt | -51.21 dBc | -51.21 dBc |
-| swing, ss_cold, fast (both changes) | 11.911 mV | 11.905 mV |
-| ready, ss_cold (both changes), err_mv / margin | 0.2498 mV / 2.56 periods | 0.2501 mV / 2.56 periods |
+| swing, ss_cold, fast | 11.911 mV | 11.905 mV |
+| ready, ss_cold, err_mv / margin | 0.2498 mV / 2.56 periods | 0.2501 mV / 2.56 periods |
+| offset, 30 samples a mode, sigma, fast / low-power | 4.258 / 4.142 mV | 4.258 / 4.142 mV |
+| ripple, 30 samples, range | 0.1037 to 1.102 mV | 0.0992 to 0.9885 mV |
 
 The settle deck's first step now comes two periods after the warm-up, as the model bench's does,
 instead of a whole 3 us or 30 us level later. At 0.1 V OUT is steady by then at every corner
 (warm-up table above), and the cut saves four periods of every settle run.
+
+**Looser absolute tolerances (dropped).** abstol=1e-10 and vntol=1e-5 beside reltol=1e-3 left the
+four ripple samples within 0.005 mV and seemed to save about 12% in the runs above. The clean-clone
+run of commit f09a0e3, which had them, stopped offset sample 19 in fast mode with "timestep too
+small" on INP at 3.918 us, 43 ns after a falling edge, where the hold ends. The same sample ran
+through without them (-0.968 mV), and without them 60 offset and 30 ripple samples ran clean, in
+3% more time than with them on the same machine at the same load. They were taken out.
+
+**Model steps at reltol=1e-3 (failure).** In the same run the model bench read 100% at ff_hot: at
+1e-3 the clock edges moved OUT by 2.0 mV below its mean on the 0.3 V level, so the transistor step
+never stayed within 2 mV. The segmented clock of ten edges read 2.01 mV in the same deck, and
+1e-4 read 0.34 mV, so the margin had been under 0.1 mV before. The step deck now runs fast mode at
+1e-4, as settle does, and read 1.57% at ff_hot.
 
 A release of RST_N at 250 ns instead of two periods brought OUT to its steady value about one fast
 period earlier and no earlier in low-power mode (scratch warm-up deck, every corner, VSRC at 0.1 V
