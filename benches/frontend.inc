@@ -23,25 +23,35 @@
 vdd VDD 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
 vss VSS 0 0
 vddclk VDDCLK 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
-* The 1 ns clock edges are five 200 ps segments, one pulse source each in series, rather than one
+* The clock edges are ten 100 ps segments, one pulse source each in series, rather than one
 * pulse. Each segment corner is a breakpoint, so the step stays small through the edge. With one
-* pulse, the step grew into the middle of an edge and Newton failed there ("timestep too small"),
-* and with ctrl in Icarus a rejected step went back past the Verilog time. A repeated PWL stopped
-* two runs one rounding step before a period boundary. Ten 100 ps segments cost a third more
-* CPU for the same figures (benches note).
-vclk0 CLKSRC clk1 pulse(0 {vdd/5} {tclk/4+0.0n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vclk1 clk1 clk2 pulse(0 {vdd/5} {tclk/4+0.2n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vclk2 clk2 clk3 pulse(0 {vdd/5} {tclk/4+0.4n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vclk3 clk3 clk4 pulse(0 {vdd/5} {tclk/4+0.6n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vclk4 clk4 bp0 pulse(0 {vdd/5} {tclk/4+0.8n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-* Five more sources of zero amplitude add a breakpoint every 400 ps for 2 ns after each edge, while
-* the clock buffer and the phase driver's first stages switch. Without them, at trtol=100, the
-* settle deck at ff_hot in fast mode stopped with "timestep too small" on CLK 1.6 ns after an edge.
-vbp0 bp0 bp1 pulse(0 0 {tclk/4+1.0n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
-vbp1 bp1 bp2 pulse(0 0 {tclk/4+1.4n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
-vbp2 bp2 bp3 pulse(0 0 {tclk/4+1.8n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
-vbp3 bp3 bp4 pulse(0 0 {tclk/4+2.2n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
-vbp4 bp4 0 pulse(0 0 {tclk/4+2.6n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
+* pulse, the step grew into the middle of an edge and, when a flip-flop toggled, Newton failed
+* there and never recovered ("timestep too small", about once in a few thousand edges). A
+* repeated PWL stopped two runs one rounding step before a period boundary, where its last point
+* and the next period's first point fall together.
+vclk0 CLKSRC clk1 pulse(0 {vdd/10} {tclk/4} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk1 clk1 clk2 pulse(0 {vdd/10} {tclk/4+0.1n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk2 clk2 clk3 pulse(0 {vdd/10} {tclk/4+0.2n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk3 clk3 clk4 pulse(0 {vdd/10} {tclk/4+0.3n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk4 clk4 clk5 pulse(0 {vdd/10} {tclk/4+0.4n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk5 clk5 clk6 pulse(0 {vdd/10} {tclk/4+0.5n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk6 clk6 clk7 pulse(0 {vdd/10} {tclk/4+0.6n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk7 clk7 clk8 pulse(0 {vdd/10} {tclk/4+0.7n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk8 clk8 clk9 pulse(0 {vdd/10} {tclk/4+0.8n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk9 clk9 bp0 pulse(0 {vdd/10} {tclk/4+0.9n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+* Ten more sources of zero amplitude add a breakpoint every 200 ps for 2 ns after each edge, while
+* the clock buffer and the flip-flops switch. Without them, at trtol=100, the settle deck at ff_hot
+* in fast mode stopped with "timestep too small" on CLK 1.6 ns after a falling edge of the source.
+vbp0 bp0 bp1 pulse(0 0 {tclk/4+1.0n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp1 bp1 bp2 pulse(0 0 {tclk/4+1.2n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp2 bp2 bp3 pulse(0 0 {tclk/4+1.4n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp3 bp3 bp4 pulse(0 0 {tclk/4+1.6n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp4 bp4 bp5 pulse(0 0 {tclk/4+1.8n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp5 bp5 bp6 pulse(0 0 {tclk/4+2.0n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp6 bp6 bp7 pulse(0 0 {tclk/4+2.2n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp7 bp7 bp8 pulse(0 0 {tclk/4+2.4n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp8 bp8 bp9 pulse(0 0 {tclk/4+2.6n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp9 bp9 0 pulse(0 0 {tclk/4+2.8n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 xclkbuf CLK CLKSRC VDDCLK VSS sg13g2_buf_2
 vfast FASTSRC 0 pwl(0 0 10n {0.05*fast*vdd} 20n {0.10*fast*vdd} 30n {0.15*fast*vdd} 40n {0.20*fast*vdd} 50n {0.25*fast*vdd} 60n {0.30*fast*vdd} 70n {0.35*fast*vdd} 80n {0.40*fast*vdd} 90n {0.45*fast*vdd} 100n {0.50*fast*vdd} 110n {0.55*fast*vdd} 120n {0.60*fast*vdd} 130n {0.65*fast*vdd} 140n {0.70*fast*vdd} 150n {0.75*fast*vdd} 160n {0.80*fast*vdd} 170n {0.85*fast*vdd} 180n {0.90*fast*vdd} 190n {0.95*fast*vdd} 200n {fast*vdd})
 rfast FASTSRC FAST 1k

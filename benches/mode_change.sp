@@ -27,29 +27,49 @@ vss VSS 0 0
 vddclk VDDCLK 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
 
 * CLOCK
-* Each train has the front end's five 200 ps edge segments and its breakpoints for 2 ns after each
+* Each train has the front end's ten 100 ps edge segments and its breakpoints for 2 ns after each
 * edge. The old train stops after its last period, which ends low at tswitch, and the new one
 * starts a quarter period later.
-vclk0 CLKSRC c1 pulse(0 {vdd/5} {tclk0/4+0.0n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk1 c1 c2 pulse(0 {vdd/5} {tclk0/4+0.2n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk2 c2 c3 pulse(0 {vdd/5} {tclk0/4+0.4n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk3 c3 c4 pulse(0 {vdd/5} {tclk0/4+0.6n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk4 c4 c5 pulse(0 {vdd/5} {tclk0/4+0.8n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk5 c5 c6 pulse(0 0 {tclk0/4+1.0n} 0.4n 0.4n {tclk0/2-0.4n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk6 c6 c7 pulse(0 0 {tclk0/4+1.4n} 0.4n 0.4n {tclk0/2-0.4n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk7 c7 c8 pulse(0 0 {tclk0/4+1.8n} 0.4n 0.4n {tclk0/2-0.4n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk8 c8 c9 pulse(0 0 {tclk0/4+2.2n} 0.4n 0.4n {tclk0/2-0.4n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk9 c9 c10 pulse(0 0 {tclk0/4+2.6n} 0.4n 0.4n {tclk0/2-0.4n} {tclk0} {floor(tswitch/tclk0+0.5)})
-vclk10 c10 c11 pulse(0 {vdd/5} {tswitch+tclk1/4+0.0n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
-vclk11 c11 c12 pulse(0 {vdd/5} {tswitch+tclk1/4+0.2n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
-vclk12 c12 c13 pulse(0 {vdd/5} {tswitch+tclk1/4+0.4n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
-vclk13 c13 c14 pulse(0 {vdd/5} {tswitch+tclk1/4+0.6n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
-vclk14 c14 c15 pulse(0 {vdd/5} {tswitch+tclk1/4+0.8n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
-vclk15 c15 c16 pulse(0 0 {tswitch+tclk1/4+1.0n} 0.4n 0.4n {tclk1/2-0.4n} {tclk1} {2*n1+2})
-vclk16 c16 c17 pulse(0 0 {tswitch+tclk1/4+1.4n} 0.4n 0.4n {tclk1/2-0.4n} {tclk1} {2*n1+2})
-vclk17 c17 c18 pulse(0 0 {tswitch+tclk1/4+1.8n} 0.4n 0.4n {tclk1/2-0.4n} {tclk1} {2*n1+2})
-vclk18 c18 c19 pulse(0 0 {tswitch+tclk1/4+2.2n} 0.4n 0.4n {tclk1/2-0.4n} {tclk1} {2*n1+2})
-vclk19 c19 0 pulse(0 0 {tswitch+tclk1/4+2.6n} 0.4n 0.4n {tclk1/2-0.4n} {tclk1} {2*n1+2})
+vclk0 CLKSRC c1 pulse(0 {vdd/10} {tclk0/4+0.0n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk1 c1 c2 pulse(0 {vdd/10} {tclk0/4+0.1n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk2 c2 c3 pulse(0 {vdd/10} {tclk0/4+0.2n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk3 c3 c4 pulse(0 {vdd/10} {tclk0/4+0.3n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk4 c4 c5 pulse(0 {vdd/10} {tclk0/4+0.4n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk5 c5 c6 pulse(0 {vdd/10} {tclk0/4+0.5n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk6 c6 c7 pulse(0 {vdd/10} {tclk0/4+0.6n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk7 c7 c8 pulse(0 {vdd/10} {tclk0/4+0.7n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk8 c8 c9 pulse(0 {vdd/10} {tclk0/4+0.8n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk9 c9 c10 pulse(0 {vdd/10} {tclk0/4+0.9n} 0.1n 0.1n {tclk0/2-0.1n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk10 c10 c11 pulse(0 0 {tclk0/4+1.0n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk11 c11 c12 pulse(0 0 {tclk0/4+1.2n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk12 c12 c13 pulse(0 0 {tclk0/4+1.4n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk13 c13 c14 pulse(0 0 {tclk0/4+1.6n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk14 c14 c15 pulse(0 0 {tclk0/4+1.8n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk15 c15 c16 pulse(0 0 {tclk0/4+2.0n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk16 c16 c17 pulse(0 0 {tclk0/4+2.2n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk17 c17 c18 pulse(0 0 {tclk0/4+2.4n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk18 c18 c19 pulse(0 0 {tclk0/4+2.6n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk19 c19 c20 pulse(0 0 {tclk0/4+2.8n} 0.2n 0.2n {tclk0/2-0.2n} {tclk0} {floor(tswitch/tclk0+0.5)})
+vclk20 c20 c21 pulse(0 {vdd/10} {tswitch+tclk1/4+0.0n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk21 c21 c22 pulse(0 {vdd/10} {tswitch+tclk1/4+0.1n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk22 c22 c23 pulse(0 {vdd/10} {tswitch+tclk1/4+0.2n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk23 c23 c24 pulse(0 {vdd/10} {tswitch+tclk1/4+0.3n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk24 c24 c25 pulse(0 {vdd/10} {tswitch+tclk1/4+0.4n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk25 c25 c26 pulse(0 {vdd/10} {tswitch+tclk1/4+0.5n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk26 c26 c27 pulse(0 {vdd/10} {tswitch+tclk1/4+0.6n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk27 c27 c28 pulse(0 {vdd/10} {tswitch+tclk1/4+0.7n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk28 c28 c29 pulse(0 {vdd/10} {tswitch+tclk1/4+0.8n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk29 c29 c30 pulse(0 {vdd/10} {tswitch+tclk1/4+0.9n} 0.1n 0.1n {tclk1/2-0.1n} {tclk1} {2*n1+2})
+vclk30 c30 c31 pulse(0 0 {tswitch+tclk1/4+1.0n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
+vclk31 c31 c32 pulse(0 0 {tswitch+tclk1/4+1.2n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
+vclk32 c32 c33 pulse(0 0 {tswitch+tclk1/4+1.4n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
+vclk33 c33 c34 pulse(0 0 {tswitch+tclk1/4+1.6n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
+vclk34 c34 c35 pulse(0 0 {tswitch+tclk1/4+1.8n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
+vclk35 c35 c36 pulse(0 0 {tswitch+tclk1/4+2.0n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
+vclk36 c36 c37 pulse(0 0 {tswitch+tclk1/4+2.2n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
+vclk37 c37 c38 pulse(0 0 {tswitch+tclk1/4+2.4n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
+vclk38 c38 c39 pulse(0 0 {tswitch+tclk1/4+2.6n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
+vclk39 c39 0 pulse(0 0 {tswitch+tclk1/4+2.8n} 0.2n 0.2n {tclk1/2-0.2n} {tclk1} {2*n1+2})
 xclkbuf CLK CLKSRC VDDCLK VSS sg13g2_buf_2
 
 * MODE AND RESET

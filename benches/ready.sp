@@ -22,39 +22,69 @@ vss VSS 0 0
 vddclk VDDCLK 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
 
 * CLOCK
-* Three trains in series, each with the front end's five 200 ps edge segments and its breakpoints
+* Three trains in series, each with the front end's ten 100 ps edge segments and its breakpoints
 * for 2 ns after each edge. Each train stops after its last period, which ends low at the switch,
 * and the next one starts a quarter of its own period later.
-vfa0 CLKSRC fa1 pulse(0 {vdd/5} {tfast/4+0.0n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
-vfa1 fa1 fa2 pulse(0 {vdd/5} {tfast/4+0.2n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
-vfa2 fa2 fa3 pulse(0 {vdd/5} {tfast/4+0.4n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
-vfa3 fa3 fa4 pulse(0 {vdd/5} {tfast/4+0.6n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
-vfa4 fa4 fa5 pulse(0 {vdd/5} {tfast/4+0.8n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
-vfa5 fa5 fa6 pulse(0 0 {tfast/4+1.0n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nfirst})
-vfa6 fa6 fa7 pulse(0 0 {tfast/4+1.4n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nfirst})
-vfa7 fa7 fa8 pulse(0 0 {tfast/4+1.8n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nfirst})
-vfa8 fa8 fa9 pulse(0 0 {tfast/4+2.2n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nfirst})
-vfa9 fa9 la pulse(0 0 {tfast/4+2.6n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nfirst})
-vsa0 la sa1 pulse(0 {vdd/5} {tlow+tslow/4+0.0n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
-vsa1 sa1 sa2 pulse(0 {vdd/5} {tlow+tslow/4+0.2n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
-vsa2 sa2 sa3 pulse(0 {vdd/5} {tlow+tslow/4+0.4n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
-vsa3 sa3 sa4 pulse(0 {vdd/5} {tlow+tslow/4+0.6n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
-vsa4 sa4 sa5 pulse(0 {vdd/5} {tlow+tslow/4+0.8n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
-vsa5 sa5 sa6 pulse(0 0 {tlow+tslow/4+1.0n} 0.4n 0.4n {tslow/2-0.4n} {tslow} {nslow})
-vsa6 sa6 sa7 pulse(0 0 {tlow+tslow/4+1.4n} 0.4n 0.4n {tslow/2-0.4n} {tslow} {nslow})
-vsa7 sa7 sa8 pulse(0 0 {tlow+tslow/4+1.8n} 0.4n 0.4n {tslow/2-0.4n} {tslow} {nslow})
-vsa8 sa8 sa9 pulse(0 0 {tlow+tslow/4+2.2n} 0.4n 0.4n {tslow/2-0.4n} {tslow} {nslow})
-vsa9 sa9 lb pulse(0 0 {tlow+tslow/4+2.6n} 0.4n 0.4n {tslow/2-0.4n} {tslow} {nslow})
-vfb0 lb fb1 pulse(0 {vdd/5} {thigh+tfast/4+0.0n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
-vfb1 fb1 fb2 pulse(0 {vdd/5} {thigh+tfast/4+0.2n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
-vfb2 fb2 fb3 pulse(0 {vdd/5} {thigh+tfast/4+0.4n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
-vfb3 fb3 fb4 pulse(0 {vdd/5} {thigh+tfast/4+0.6n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
-vfb4 fb4 fb5 pulse(0 {vdd/5} {thigh+tfast/4+0.8n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
-vfb5 fb5 fb6 pulse(0 0 {thigh+tfast/4+1.0n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nlast+1})
-vfb6 fb6 fb7 pulse(0 0 {thigh+tfast/4+1.4n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nlast+1})
-vfb7 fb7 fb8 pulse(0 0 {thigh+tfast/4+1.8n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nlast+1})
-vfb8 fb8 fb9 pulse(0 0 {thigh+tfast/4+2.2n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nlast+1})
-vfb9 fb9 0 pulse(0 0 {thigh+tfast/4+2.6n} 0.4n 0.4n {tfast/2-0.4n} {tfast} {nlast+1})
+vfa0 CLKSRC fa1 pulse(0 {vdd/10} {tfast/4+0.0n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa1 fa1 fa2 pulse(0 {vdd/10} {tfast/4+0.1n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa2 fa2 fa3 pulse(0 {vdd/10} {tfast/4+0.2n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa3 fa3 fa4 pulse(0 {vdd/10} {tfast/4+0.3n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa4 fa4 fa5 pulse(0 {vdd/10} {tfast/4+0.4n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa5 fa5 fa6 pulse(0 {vdd/10} {tfast/4+0.5n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa6 fa6 fa7 pulse(0 {vdd/10} {tfast/4+0.6n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa7 fa7 fa8 pulse(0 {vdd/10} {tfast/4+0.7n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa8 fa8 fa9 pulse(0 {vdd/10} {tfast/4+0.8n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa9 fa9 fa10 pulse(0 {vdd/10} {tfast/4+0.9n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nfirst})
+vfa10 fa10 fa11 pulse(0 0 {tfast/4+1.0n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vfa11 fa11 fa12 pulse(0 0 {tfast/4+1.2n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vfa12 fa12 fa13 pulse(0 0 {tfast/4+1.4n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vfa13 fa13 fa14 pulse(0 0 {tfast/4+1.6n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vfa14 fa14 fa15 pulse(0 0 {tfast/4+1.8n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vfa15 fa15 fa16 pulse(0 0 {tfast/4+2.0n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vfa16 fa16 fa17 pulse(0 0 {tfast/4+2.2n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vfa17 fa17 fa18 pulse(0 0 {tfast/4+2.4n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vfa18 fa18 fa19 pulse(0 0 {tfast/4+2.6n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vfa19 fa19 la pulse(0 0 {tfast/4+2.8n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nfirst})
+vsa0 la sa1 pulse(0 {vdd/10} {tlow+tslow/4+0.0n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa1 sa1 sa2 pulse(0 {vdd/10} {tlow+tslow/4+0.1n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa2 sa2 sa3 pulse(0 {vdd/10} {tlow+tslow/4+0.2n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa3 sa3 sa4 pulse(0 {vdd/10} {tlow+tslow/4+0.3n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa4 sa4 sa5 pulse(0 {vdd/10} {tlow+tslow/4+0.4n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa5 sa5 sa6 pulse(0 {vdd/10} {tlow+tslow/4+0.5n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa6 sa6 sa7 pulse(0 {vdd/10} {tlow+tslow/4+0.6n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa7 sa7 sa8 pulse(0 {vdd/10} {tlow+tslow/4+0.7n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa8 sa8 sa9 pulse(0 {vdd/10} {tlow+tslow/4+0.8n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa9 sa9 sa10 pulse(0 {vdd/10} {tlow+tslow/4+0.9n} 0.1n 0.1n {tslow/2-0.1n} {tslow} {nslow})
+vsa10 sa10 sa11 pulse(0 0 {tlow+tslow/4+1.0n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vsa11 sa11 sa12 pulse(0 0 {tlow+tslow/4+1.2n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vsa12 sa12 sa13 pulse(0 0 {tlow+tslow/4+1.4n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vsa13 sa13 sa14 pulse(0 0 {tlow+tslow/4+1.6n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vsa14 sa14 sa15 pulse(0 0 {tlow+tslow/4+1.8n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vsa15 sa15 sa16 pulse(0 0 {tlow+tslow/4+2.0n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vsa16 sa16 sa17 pulse(0 0 {tlow+tslow/4+2.2n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vsa17 sa17 sa18 pulse(0 0 {tlow+tslow/4+2.4n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vsa18 sa18 sa19 pulse(0 0 {tlow+tslow/4+2.6n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vsa19 sa19 lb pulse(0 0 {tlow+tslow/4+2.8n} 0.2n 0.2n {tslow/2-0.2n} {tslow} {nslow})
+vfb0 lb fb1 pulse(0 {vdd/10} {thigh+tfast/4+0.0n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb1 fb1 fb2 pulse(0 {vdd/10} {thigh+tfast/4+0.1n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb2 fb2 fb3 pulse(0 {vdd/10} {thigh+tfast/4+0.2n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb3 fb3 fb4 pulse(0 {vdd/10} {thigh+tfast/4+0.3n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb4 fb4 fb5 pulse(0 {vdd/10} {thigh+tfast/4+0.4n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb5 fb5 fb6 pulse(0 {vdd/10} {thigh+tfast/4+0.5n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb6 fb6 fb7 pulse(0 {vdd/10} {thigh+tfast/4+0.6n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb7 fb7 fb8 pulse(0 {vdd/10} {thigh+tfast/4+0.7n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb8 fb8 fb9 pulse(0 {vdd/10} {thigh+tfast/4+0.8n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb9 fb9 fb10 pulse(0 {vdd/10} {thigh+tfast/4+0.9n} 0.1n 0.1n {tfast/2-0.1n} {tfast} {nlast+1})
+vfb10 fb10 fb11 pulse(0 0 {thigh+tfast/4+1.0n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
+vfb11 fb11 fb12 pulse(0 0 {thigh+tfast/4+1.2n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
+vfb12 fb12 fb13 pulse(0 0 {thigh+tfast/4+1.4n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
+vfb13 fb13 fb14 pulse(0 0 {thigh+tfast/4+1.6n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
+vfb14 fb14 fb15 pulse(0 0 {thigh+tfast/4+1.8n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
+vfb15 fb15 fb16 pulse(0 0 {thigh+tfast/4+2.0n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
+vfb16 fb16 fb17 pulse(0 0 {thigh+tfast/4+2.2n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
+vfb17 fb17 fb18 pulse(0 0 {thigh+tfast/4+2.4n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
+vfb18 fb18 fb19 pulse(0 0 {thigh+tfast/4+2.6n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
+vfb19 fb19 0 pulse(0 0 {thigh+tfast/4+2.8n} 0.2n 0.2n {tfast/2-0.2n} {tfast} {nlast+1})
 xclkbuf CLK CLKSRC VDDCLK VSS sg13g2_buf_2
 
 * MODE AND RESET

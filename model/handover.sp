@@ -19,18 +19,28 @@ vss VSS 0 0
 vfasts FASTS 0 pwl(0 0 200n {fast*vdd})
 
 * CLOCK AND DIVIDER
-* Clock edges of five 200 ps segments with breakpoints after them, as in the front end: with one
+* Clock edges of ten 100 ps segments with breakpoints after them, as in the front end: with one
 * 1 ns edge a run stopped with "timestep too small" in the clock buffer.
-vclk0 CLKSRC clk1 pulse(0 {vdd/5} {tclk/4+0.0n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vclk1 clk1 clk2 pulse(0 {vdd/5} {tclk/4+0.2n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vclk2 clk2 clk3 pulse(0 {vdd/5} {tclk/4+0.4n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vclk3 clk3 clk4 pulse(0 {vdd/5} {tclk/4+0.6n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vclk4 clk4 bp0 pulse(0 {vdd/5} {tclk/4+0.8n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
-vbp0 bp0 bp1 pulse(0 0 {tclk/4+1.0n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
-vbp1 bp1 bp2 pulse(0 0 {tclk/4+1.4n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
-vbp2 bp2 bp3 pulse(0 0 {tclk/4+1.8n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
-vbp3 bp3 bp4 pulse(0 0 {tclk/4+2.2n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
-vbp4 bp4 0 pulse(0 0 {tclk/4+2.6n} 0.4n 0.4n {tclk/2-0.4n} {tclk})
+vclk0 CLKSRC clk1 pulse(0 {vdd/10} {tclk/4} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk1 clk1 clk2 pulse(0 {vdd/10} {tclk/4+0.1n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk2 clk2 clk3 pulse(0 {vdd/10} {tclk/4+0.2n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk3 clk3 clk4 pulse(0 {vdd/10} {tclk/4+0.3n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk4 clk4 clk5 pulse(0 {vdd/10} {tclk/4+0.4n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk5 clk5 clk6 pulse(0 {vdd/10} {tclk/4+0.5n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk6 clk6 clk7 pulse(0 {vdd/10} {tclk/4+0.6n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk7 clk7 clk8 pulse(0 {vdd/10} {tclk/4+0.7n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk8 clk8 clk9 pulse(0 {vdd/10} {tclk/4+0.8n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vclk9 clk9 bp0 pulse(0 {vdd/10} {tclk/4+0.9n} 0.1n 0.1n {tclk/2-0.1n} {tclk})
+vbp0 bp0 bp1 pulse(0 0 {tclk/4+1.0n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp1 bp1 bp2 pulse(0 0 {tclk/4+1.2n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp2 bp2 bp3 pulse(0 0 {tclk/4+1.4n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp3 bp3 bp4 pulse(0 0 {tclk/4+1.6n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp4 bp4 bp5 pulse(0 0 {tclk/4+1.8n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp5 bp5 bp6 pulse(0 0 {tclk/4+2.0n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp6 bp6 bp7 pulse(0 0 {tclk/4+2.2n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp7 bp7 bp8 pulse(0 0 {tclk/4+2.4n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp8 bp8 bp9 pulse(0 0 {tclk/4+2.6n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+vbp9 bp9 0 pulse(0 0 {tclk/4+2.8n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 xclkbuf CLK CLKSRC VDD VSS sg13g2_buf_2
 vreset RESET_B 0 pwl(0 0 300n 0 301n {vdd})
 xdivider D DB CLK DB RESET_B VDD VSS sg13g2_dfrbp_1

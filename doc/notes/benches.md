@@ -469,60 +469,62 @@ unloaded phase driver added 14 s of load time to 25 s). A leaner phase driver is
 left.
 
 
-## Edge segments
+## Edge segments of 200 ps (failure)
 
 A profile of an offset run (tt, fast mode, 12 periods, `perf`) put about 70% of the CPU in the PSP
 model's evaluation, so the cost follows the number of Newton iterations. The run took 284 time
 points a period, and about 120 of every edge's 142 fell in the first 5 ns after it: every corner of
 the ten clock segments and the ten breakpoint sources restarts the step at a tenth of the
-segment. Five segments of 200 ps and five breakpoint sources 400 ps apart keep the 1 ns edge and a
-breakpoint through the clock buffer's switching, with half the corners.
+segment. Commit f09a0e3 gave the clock five segments of 200 ps and five breakpoint sources 400 ps
+apart, with half the corners.
 
 Ripple samples 1 to 4 at tt (pp_mv, mV), each deck copied from one run folder of the working tree
 of 26 December 2026 with only the sources and options changed. Eight runs shared the 8-core machine,
 so CPU seconds are good to about 20%:
 
-| sample | reltol=1e-4, ten segments | 1e-3, ten segments (before) | 1e-3, five and five (now) | 1e-3, five, no breakpoint sources |
+| sample | reltol=1e-4, ten segments | 1e-3, ten segments | 1e-3, five and five | 1e-3, five, no breakpoint sources |
 |---|---|---|---|---|
 | 1 | 0.4878 (71 s) | 0.4697 (42 s) | 0.4722 (32 s) | 0.5294 (29 s) |
 | 2 | 0.3126 (62 s) | 0.3056 | 0.3316 (28 s) | 0.3040 (24 s) |
 | 3 | 0.4944 (69 s) | 0.4894 (41 s) | 0.4799 (31 s) | 0.4982 (28 s) |
 | 4 | 0.1142 (72 s) | 0.1898 (44 s) | 0.2079 (31 s) | 0.1510 (28 s) |
 
-The largest distance from the 1e-4 value is 0.076 mV before and 0.094 mV now, under 5% of the
-limit, and the time falls by about a quarter. Without the breakpoint sources the run is cheaper
-still, but the ten-segment clock without them read sample 2 at 0.4291 mV against 0.3126 mV, and
-those sources are what cured the stop at ff_hot, so they stay.
+The figures stayed within the truncation noise of reltol=1e-3 (0.094 mV at most from the 1e-4
+value, against 0.076 mV with ten segments) and single runs of settle, follow, thd, swing and ready
+moved by under 0.3%. Sixty offset and thirty ripple samples ran clean, with offset sigmas of 4.258
+and 4.142 mV, as in the sign-off run of commit c33b235, and ripple from 0.0992 to 0.9885 mV.
 
-Single runs with the five-segment clock against the figures of the sign-off run of commit c33b235:
+The clean-clone run of commit b4ce7c2 then stopped two of the six ramp runs with "timestep too
+small" on INP: ss_cold in fast mode at 25.13 us, 9.7 ns after a rising edge, and tt in low-power
+mode at 83.88 us, 133 ns after a falling edge, where the hold ends. The run of commit f09a0e3, with
+abstol=1e-10 and vntol=1e-5 beside reltol=1e-3, had stopped offset sample 19 in fast mode the same
+way, 43 ns after a falling edge, again at the end of the hold. A dump up to that point showed the
+last accepted step at the full 10 ns step limit across the hold ramp's inverter (ramp_b from 0.02
+to 0.64 V in that one step), after which no step, down to 1e-20 s, converged. More Newton
+iterations (itl4 up to 100), gmin=1e-15, other pivot tolerances and the Sparse solver in place of
+KLU all stopped at the same time point. What got through was a smaller step limit or trtol, and the
+ten-segment clock:
 
-| run | before | now |
-|---|---|---|
-| settle, ss_cold, low-power, ts_us / edge_mv | 6.258 us / 0.41 mV | 6.2577 us / 0.4106 mV |
-| settle, tt, fast / low-power, ts_us (first step two periods after the warm-up) | 0.879 / 2.682 us | 0.8789 / 2.6972 us |
-| follow, tt, fast / low-power, err_mv | 1.3669 mV (fast) | 1.3672 / 1.2651 mV |
-| thd, tt | -51.21 dBc | -51.21 dBc |
-| swing, ss_cold, fast | 11.911 mV | 11.905 mV |
-| ready, ss_cold, err_mv / margin | 0.2498 mV / 2.56 periods | 0.2501 mV / 2.56 periods |
-| offset, 30 samples a mode, sigma, fast / low-power | 4.258 / 4.142 mV | 4.258 / 4.142 mV |
-| ripple, 30 samples, range | 0.1037 to 1.102 mV | 0.0992 to 0.9885 mV |
+| run | five segments | ten segments | five, step limit halved | five, trtol=20 |
+|---|---|---|---|---|
+| ramp, ss_cold, fast, err_mv (CPU) | stopped at 25.13 us | 8.990 mV (188 s) | 8.953 mV (167 s) | 9.012 mV (152 s) |
+| ramp, tt, low-power, err_mv (CPU) | stopped at 83.88 us | 4.102 mV (96 s) | 4.109 mV (91 s) | 4.182 mV (91 s) |
+| offset sample 19, fast, with abstol and vntol, vos_mv (CPU) | stopped at 3.92 us | -0.993 mV (16 s) | -0.873 mV (17 s) | -0.968 mV (18 s) |
 
-The settle deck's first step now comes two periods after the warm-up, as the model bench's does,
-instead of a whole 3 us or 30 us level later. At 0.1 V OUT is steady by then at every corner
-(warm-up table above), and the cut saves four periods of every settle run.
+Each cure costs what the five segments saved, so the clock is back to ten segments. The saving of
+the five segments came from larger steps across the phase driver's own transitions, which is where
+these runs stopped. abstol and vntol were dropped as well: 60 offset and 30 ripple samples took 3%
+less time with them than without, not the 12% that the first runs suggested.
 
-**Looser absolute tolerances (dropped).** abstol=1e-10 and vntol=1e-5 beside reltol=1e-3 left the
-four ripple samples within 0.005 mV and seemed to save about 12% in the runs above. The clean-clone
-run of commit f09a0e3, which had them, stopped offset sample 19 in fast mode with "timestep too
-small" on INP at 3.918 us, 43 ns after a falling edge, where the hold ends. The same sample ran
-through without them (-0.968 mV), and without them 60 offset and 30 ripple samples ran clean, in
-3% more time than with them on the same machine at the same load. They were taken out.
-
-**Model steps at reltol=1e-3 (failure).** In the same run the model bench read 100% at ff_hot: at
-1e-3 the clock edges moved OUT by 2.0 mV below its mean on the 0.3 V level, so the transistor step
-never stayed within 2 mV. The segmented clock of ten edges read 2.01 mV in the same deck, and
+**Model steps at reltol=1e-3 (failure).** In the run of commit f09a0e3 the model bench read 100% at
+ff_hot: at 1e-3 the clock edges moved OUT 2.0 mV below its mean on the 0.3 V level, so the
+transistor step never stayed within 2 mV. The ten-segment clock read 2.01 mV in the same deck and
 1e-4 read 0.34 mV, so the margin had been under 0.1 mV before. The step deck now runs fast mode at
 1e-4, as settle does, and read 1.57% at ff_hot.
+
+**Settle's first step.** It now comes two periods after the warm-up, as the model bench's does,
+instead of a whole 3 us or 30 us level later. At 0.1 V OUT is steady by then at every corner
+(warm-up table above), and the cut saves four periods of every settle run.
 
 A release of RST_N at 250 ns instead of two periods brought OUT to its steady value about one fast
 period earlier and no earlier in low-power mode (scratch warm-up deck, every corner, VSRC at 0.1 V
