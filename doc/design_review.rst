@@ -352,10 +352,11 @@ the notes; the sign-off figures are those of the README.
      - The sign-off budget for a third mode did not close at 10,000 CPU seconds.
      - high
      - The budget is counted in units of the CPU reference run, 450 before the third mode. ctrl
-       runs in Icarus in the long benches, where ngspice's trtol had to be kept with ``xtrtol``,
-       with a clock of one ramp (benches note).
+       runs in Icarus in the long benches, where ngspice's trtol had to be kept with ``xtrtol``.
+       Clock edges of one ramp and of five segments each stopped runs of a clean-clone sign-off
+       and were taken out (benches note).
      - CPU of ``.ci/run`` in units in the README and each closing note. The clean-clone run of
-       commit c33b235 took about 552 units, so the budget stays in the pending list.
+       commit acba213 took about 546 units, so the budget stays in the pending list.
    * - 29
      - A SLOW pin that switched the bias itself would alter fast mode.
      - high

@@ -28,7 +28,7 @@ section II.C, scheme 1.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on commit c33b235 on 26 December 2026
+The figures below come from a clean-clone run of `.ci/run` on commit acba213 on 26 December 2026
 (`signoff run signoff/ormvel.toml` and `signoff run signoff/core.toml` side by side), which ended
 SIGNOFF PASS for both. The core (both attenuators and the three stages) is drawn by `layout/core.py`
 and simulated as its C-only extraction; the bias, the bias-good detector and the phase driver are
@@ -57,7 +57,7 @@ model, the logic, the flow and READY have no mode.
 | idd_fast | at most 160 uA | 74.7 | 85.3 uA | schematic | 74.7 |  |  |  |  |  |  |  |  |
 | idd_lp | at most 35 uA | 22.08 | 12.92 uA | schematic |  | 22.08 |  |  |  |  |  |  |  |
 | startup | at most 20 us | 8.585 | 11.41 us | schematic | 8.315 | 8.095 |  | 8.585 | 8.255 |  | 8.01 | 7.8 |  |
-| model_settle | at most 15 % | 9.25 | 5.75 % | configured |  |  | 9.25 |  |  | 8.69 |  |  | 1.87 |
+| model_settle | at most 15 % | 9.55 | 5.45 % | configured |  |  | 9.55 |  |  | 8.43 |  |  | 1.52 |
 | logic_bench | at most 0 count | 0 | 0 count | configured |  |  | 0 |  |  |  |  |  |  |
 | logic_reset | at most 0 count | 0 | 0 count | configured |  |  | 0 |  |  |  |  |  |  |
 | flow_route | at most 0 count | 0 | 0 count | configured |  |  | 0 |  |  |  |  |  |  |
@@ -92,35 +92,38 @@ an LVS match, C-only extraction, the planted layout fault caught by DRC, and the
 core alone met at every corner and at all five output levels. The core measures 995 um by 189 um
 (0.188 mm2). `make rules` found no LU.b or wide-metal spacing fault on it.
 
-The run took 18 min 52 s on 8 cores with 6,620 s of user CPU and 104 s of system CPU. The CPU
-reference run (`cpu-reference/run.sh` of the shared folder) read 12.50, 10.93, 11.14, 12.47,
-12.30, 12.13 and 12.49 s on the same machine the same day, 11.99 s on average, so the run cost
-about 552 reference units of user CPU (530 to 606 over the single readings), over the budget of 450; the item is in `signoff/pending`. ctrl in Icarus halved
-every whole-buffer run (benches note), and that paid for the READY bench, the model's low-power
-fit and steps and the logic bench's netlist reference; a clock of one ramp, which would have saved
-about 40% more, failed in a clean-clone run (benches note). Summed wall time of each bench's runs,
-one thread each, from its run folders, against the clean-clone run of commit 99f94d9 as the README
-then gave it:
+The run took 21 min 4 s on 8 cores with 6,916 s of user CPU and 115 s of system CPU. The CPU
+reference run (`cpu-reference/run.sh` of the shared folder) read 12.92, 13.52, 12.76, 13.48,
+12.15, 12.24, 12.02 and 12.26 s on the same machine the same day, 12.67 s on average, so the run
+cost about 546 reference units of user CPU (512 to 575 over the single readings), over the budget
+of 450; the item is in `signoff/pending`. The run of commit c33b235 had cost 552 units. ctrl in
+Icarus halved every whole-buffer run (benches note), and that paid for the READY bench, the model's
+low-power fit and steps and the logic bench's netlist reference. Clock edges of one ramp and of
+five segments would each have saved a quarter or more, but both stopped runs of a clean-clone
+sign-off and were taken out (benches note). Since then the model's fast-mode steps run at
+reltol=1e-4, and settle's first step comes four periods sooner. Summed wall time of each bench's
+runs, one thread each, from its run folders, against the run of commit c33b235; the two
+configurations ran side by side on 8 cores, and this time the runs' wall times add up to more than
+the user CPU:
 
-| bench | runs | periods in all | before (s) | now (s) | now, s a period |
+| bench | runs | periods in all | c33b235 (s) | acba213 (s) | acba213, s a period |
 |---|---|---|---|---|---|
-| ripple | 30 | 720 | 2,256 | 1,309 | 1.8 |
-| offset | 60 | 540 | 1,754 | 965 | 1.8 |
-| ramp | 6 | 466 | 1,410 | 920 | 2.0 |
-| settle | 6 | 336 | 1,543 | 911 | 2.7 |
-| model (command), three corners | 3 | | about 300 | 678 | |
-| follow | 6 | 228 | 679 | 449 | 2.0 |
-| swing | 6 | 192 | 618 | 348 | 1.8 |
-| ready | 3 | 96 | | 299 | 3.1 |
-| thd | 1 | 114 | 311 | 193 | 1.7 |
-| supply (ctrl as transistors) | 2 | 18 | 93 | 129 | 7.2 |
-| phase_timing | 6 | 42 | 287 | 121 | 2.9 |
-| loop, noise, startup | 18 | | 95, with the fault runs | 69, without them | |
-| flow, logic (commands) | 2 | | 92 | 83 | |
-| core: loop | 6 | | | 127 | |
+| ripple | 30 | 720 | 1,309 | 1,448 | 2.0 |
+| offset | 60 | 540 | 965 | 1,463 | 2.7 |
+| ramp | 6 | 466 | 920 | 817 | 1.8 |
+| settle | 6 | 312 | 911 | 823 | 2.6 |
+| model (command), three corners | 3 | | 678 | 755 | |
+| follow | 6 | 228 | 449 | 429 | 1.9 |
+| swing | 6 | 192 | 348 | 443 | 2.3 |
+| ready | 3 | 96 | 299 | 260 | 2.7 |
+| thd | 1 | 114 | 193 | 189 | 1.7 |
+| supply (ctrl as transistors) | 2 | 18 | 129 | 121 | 6.7 |
+| phase_timing | 6 | 42 | 121 | 136 | 3.2 |
+| loop, noise, startup | 18 | | 69 | 67 | |
+| flow, logic (commands) | 2 | | 83 | 102 | |
+| core: loop | 6 | | 127 | 120 | |
 
-The faults, DRC, LVS, extraction, the builds and the tests make up the rest. The machine that ran
-commit 99f94d9 took 9,540 s of user CPU for its whole run; its reference figure was not recorded.
+The faults, DRC, LVS, extraction, the builds and the tests make up the rest.
 
 Missed and on the pending list (`signoff/pending`): the stretch row thd (-51.21 dBc at tt in fast
 mode against -60 dBc), which gates nothing, the CPU budget, the saturation margins of the
@@ -143,7 +146,7 @@ Figures printed beside the judged ones, from the logs of the same run:
 | bias start-up, ramped copy and zero-current copy, tt | 8.32 us, 0.33 us | 8.10 us, 0.88 us |
 | hold of the active path around each pre-charge, tt | 40.6 ns | 131.4 ns |
 | kT/C sampling noise of the attenuators, estimate, 0.5 Hz to 10 kHz | 12.9 uV | 40.7 uV |
-| model's settling error, worst step, tt, ss_cold, ff_hot (Verilator and Icarus alike) | 9.25, 8.69, 1.87% | 3.33, 4.30, 1.37% |
+| model's settling error, worst step, tt, ss_cold, ff_hot (Verilator and Icarus alike) | 9.55, 8.43, 1.52% | 3.33, 4.30, 1.37% |
 | READY after power-up, tt, ss_cold, ff_hot: OUT settled, READY high (us after RST_N) | 3.68 / 5.94, 4.90 / 6.44, 3.12 / 4.94 | |
 | mode change to fast and to low-power, tt, ss_cold, ff_hot: largest OUT excursion | 209, 134, 275 mV | 86, 84, 110 mV |
 | ctrl's slack at the slow and fast corners, 5% derate | 0.29 ns, 0.12 ns (hold) | |
@@ -163,7 +166,7 @@ same run. The green band is the window in which the error is judged.
 Each attenuator path leaves reset with A at VDD and is then pre-charged from INP, so every
 pre-charge moves about C1 C2 / (C1 + C2) (VDD - VIN) of charge through the pin, for both
 attenuators. A mean current of 4.29 uA flows out of the pin at 0.1 V in fast mode at tt (0.43 uA in
-low-power mode), falling to 0.38 uA at VDD - 0.1 V (follow bench, sign-off run of commit c33b235),
+low-power mode), falling to 0.38 uA at VDD - 0.1 V (follow bench, sign-off run of commit acba213),
 and each pre-charge kicks the pin by about 330 mV. The kick must die away within the hold around
 the pre-charge: 28.75 ns at ff_hot in fast mode in the same run, and 27.5 ns at ff, 1.08 V and
 70 C, the shortest that `make crossings` found (commit ec04b03, with 20 fF on G in the phase

@@ -529,3 +529,15 @@ instead of a whole 3 us or 30 us level later. At 0.1 V OUT is steady by then at 
 A release of RST_N at 250 ns instead of two periods brought OUT to its steady value about one fast
 period earlier and no earlier in low-power mode (scratch warm-up deck, every corner, VSRC at 0.1 V
 and 0.6 V), since the bias start-up, not the divider, sets the warm-up. It was not taken.
+
+## Sign-off time of commit acba213
+
+The clean-clone `.ci/run` of commit acba213 took 21 min 4 s on 8 cores, with 6,916 s of user CPU
+and 115 s of system CPU, and ended SIGNOFF PASS for both configurations with no stopped run. The
+CPU reference run read 12.92, 13.52, 12.76, 13.48, 12.15, 12.24, 12.02 and 12.26 s on the same
+machine that day, 12.67 s on average, so the run cost about 546 units against the budget of 450.
+Its figures are those of the run of commit c33b235 except `model_settle` (9.55, 8.43 and 1.52%),
+whose transistor steps now run at reltol=1e-4 in fast mode. The two cuts that the edges allowed are
+gone with them, and the levers left are those of the architecture: a leaner phase driver, which
+takes about half of every whole-buffer run, and a bias that starts faster, since its start-up sets
+most of every fast-mode warm-up.

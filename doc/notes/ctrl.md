@@ -86,7 +86,7 @@ less CPU, most of it in low-power mode. Clock trains of one 1 ns ramp were tried
 other decks with ctrl in Icarus (at ss_cold err_mv 0.2508 mV and margin_periods 2.56 in 69 s of
 CPU, against 0.2498 mV and 2.56 in 88 s), and were dropped with them after the clean-clone run of
 commit cb63ed0 stopped this deck at tt (benches note). The deck keeps the segmented edges. The
-sign-off run of commit c33b235 read the figures of the table above.
+sign-off runs of commits c33b235 and acba213 read the figures of the table above.
 
 OUT moves far during a mode change: 133 mV to 275 mV when going to fast mode and 84 mV to 110 mV
 when going to low-power mode (same runs). The output stage's bias resistors and its replica switch

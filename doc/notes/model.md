@@ -127,7 +127,22 @@ Scratch runs of `signoff sim signoff/ormvel.toml model --corner C` on the workin
 Verilator and Icarus gave the same times to the printed digit. The clean-clone sign-off run of
 commit c33b235, with the transistor steps run before the fits, read the same step times and errors
 (9.25, 8.69 and 1.87% in fast mode, 3.33, 4.30 and 1.37% in low-power mode) in 678 s of wall time
-for the three corners, one thread each. The fitted path-change parameters were:
+for the three corners, one thread each.
+
+The step deck then moved to reltol=1e-4 in fast mode, as settle runs: at 1e-3 the clock edges
+moved OUT 2.0 mV below its mean on the 0.3 V level at ff_hot, so in the clean-clone run of commit
+f09a0e3 the transistor up step never stayed within 2 mV and the row read 100% (benches note). At
+1e-4 the transistors' fast steps are those of the settle bench, and the clean-clone run of commit
+acba213 read, against the model's unchanged times:
+
+| corner | transistors, up / down (us) | model, up / down (us) | error, up / down |
+|---|---|---|---|
+| tt | 0.558 / 0.879 | 0.505 / 0.832 | 9.55% / 5.34% |
+| ss_cold | 0.873 / 0.631 | 0.946 / 0.598 | 8.43% / 5.30% |
+| ff_hot | 0.684 / 0.567 | 0.682 / 0.576 | 0.25% / 1.52% |
+
+The low-power errors were unchanged (3.33, 4.30 and 1.37%). The bench took 755 s of wall time for
+the three corners in that run. The fitted path-change parameters were:
 
 | corner | mode | CARRY | SHARE | HOLD (ns) |
 |---|---|---|---|---|
@@ -143,9 +158,10 @@ slower step of each side. At ff_hot the model's up step settled in 0.386 us agai
 fast, and the row read 8.53% only because the model's down step (0.635 us) met the transistors' up
 step.
 
-reltol=1e-3 moves the step pair's settling times by under 1% in fast mode: settle at tt and at
-ss_cold read 0.555 and 0.879 us, and 0.873 and 0.631 us, for this pair at 1e-4, and 0.560 and 0.879
-us, and 0.869 and 0.625 us at 1e-3 (runs of commit a17dbe9).
+reltol=1e-3 moved the step pair's settling times by under 1% in fast mode at tt and ss_cold: settle
+read 0.555 and 0.879 us, and 0.873 and 0.631 us, for this pair at 1e-4, and 0.560 and 0.879 us, and
+0.869 and 0.625 us at 1e-3 (runs of commit a17dbe9). At ff_hot it was not enough (above), so fast
+mode now runs at 1e-4.
 
 ## Planted circuit fault
 
