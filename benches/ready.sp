@@ -122,7 +122,6 @@ cload OUT 0 10p
 * xtrtol as in the front end, since the bridges of ctrl's d_cosim view would drop trtol to 1
 set xtrtol=50
 run
-linearize v(OUT) v(READY) v(xdut.FASTS) v(xdut.BIAS_GOOD)
 let band = 2m
 let out = v(OUT)
 let ready = v(READY) gt supply/2
@@ -143,13 +142,15 @@ if fasts_rise ge tstop
 end
 
 * SETTLED VALUES
-* Each is OUT's mean over the last two periods before the next change.
-let window = (time ge tlow - 2*tfast)*(time lt tlow)
-let final_first = mean(out*window)/mean(window)
-let window = (time ge thigh - tslow)*(time lt thigh)
-let final_slow = mean(out*window)/mean(window)
-let window = time ge tstop - 2*tfast
-let final_last = mean(out*window)/mean(window)
+* Each is OUT's mean over the last two periods before the next change, and over the last period in
+* low-power mode, where two would start before OUT has settled at ss_cold. The peaks below are taken
+* on the simulator's own time points, so a short move between them is not lost.
+let t1 = tlow - 2*tfast
+meas tran final_first avg v(OUT) from=$&t1 to=$&tlow
+let t1 = thigh - tslow
+meas tran final_slow avg v(OUT) from=$&t1 to=$&thigh
+let t1 = tstop - 2*tfast
+meas tran final_last avg v(OUT) from=$&t1 to=$&tstop
 
 * POWER-UP
 * OUT must have settled before the final window, or the settled value means nothing.

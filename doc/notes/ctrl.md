@@ -88,6 +88,22 @@ CPU, against 0.2498 mV and 2.56 in 88 s), and were dropped with them after the c
 commit cb63ed0 stopped this deck at tt (benches note). The deck keeps the segmented edges. The
 sign-off runs of commits c33b235 and acba213 read the figures of the table above.
 
+**Peaks read on resampled points (failure).** Up to commit acba213 the deck ran `linearize` on its
+vectors before measuring, so every figure came from points 20 ns apart, the deck's step limit. The
+settled values need an even grid for their means, but the peaks of OUT between edges fell between
+those points, and err_mv read low. The settled values now come from `meas avg`, and the peaks, the
+settling times and READY's edge from the simulator's own points. Scratch runs of `ready` at each
+corner after the change (working tree of 26 December 2026) read:
+
+| corner | err_mv, 20 ns points | err_mv, own points | margin_periods, 20 ns points | margin_periods, own points |
+|---|---|---|---|---|
+| tt | 0.330 | 0.399 | 3.40 | 3.39 |
+| ss_cold | 0.250 | 0.359 | 2.56 | 2.50 |
+| ff_hot | 0.462 | 0.545 | 3.64 | 3.60 |
+
+Both rows are still met at every corner, with err_mv 1.45 mV and the margin 0.50 periods inside
+their limits.
+
 OUT moves far during a mode change: 133 mV to 275 mV when going to fast mode and 84 mV to 110 mV
 when going to low-power mode (same runs). The output stage's bias resistors and its replica switch
 at once with FASTS, and while the floating biases settle to the new current the output devices'
