@@ -356,7 +356,7 @@ the notes; the sign-off figures are those of the README.
        Clock edges of one ramp and of five segments each stopped runs of a clean-clone sign-off
        and were taken out (benches note).
      - CPU of ``.ci/run`` in units in the README and each closing note. The clean-clone run of
-       commit acba213 took about 546 units, so the budget stays in the pending list.
+       commit 4f1b5fd took about 496 units, so the budget stays in the pending list.
    * - 29
      - A SLOW pin that switched the bias itself would alter fast mode.
      - high

@@ -28,7 +28,7 @@ section II.C, scheme 1.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on commit acba213 on 26 December 2026
+The figures below come from a clean-clone run of `.ci/run` on commit 4f1b5fd on 26 December 2026
 (`signoff run signoff/ormvel.toml` and `signoff run signoff/core.toml` side by side), which ended
 SIGNOFF PASS for both. The core (both attenuators and the three stages) is drawn by `layout/core.py`
 and simulated as its C-only extraction; the bias, the bias-good detector and the phase driver are
@@ -69,8 +69,8 @@ model, the logic, the flow and READY have no mode.
 | phase_rpa_gap | at least 1 ns | 1.655 | 0.655 ns | schematic | 1.89 | 1.89 |  | 2.488 | 2.48 |  | 1.655 | 1.66 |  |
 | phase_d_margin | at least 1 ns | 1.98 | 0.98 ns | schematic | 2.132 | 2.13 |  | 2.568 | 2.58 |  | 1.98 | 1.98 |  |
 | phase_hold | at least 25 ns | 28.75 | 3.754 ns | schematic | 40.56 | 131.4 |  | 56.67 | 186.6 |  | 28.75 | 90.01 |  |
-| ready | at most 2 mV | 0.4625 | 1.537 mV | schematic |  |  | 0.3298 |  |  | 0.2498 |  |  | 0.4625 |
-| ready_margin | at least 2 periods | 2.56 | 0.56 periods | schematic |  |  | 3.4 |  |  | 2.56 |  |  | 3.64 |
+| ready | at most 2 mV | 0.5448 | 1.455 mV | schematic |  |  | 0.3989 |  |  | 0.3593 |  |  | 0.5448 |
+| ready_margin | at least 2 periods | 2.497 | 0.4969 periods | schematic |  |  | 3.39 |  |  | 2.497 |  |  | 3.601 |
 
 `ready` and `ready_margin` are the project's own rows: the largest distance of OUT from its
 settled value while READY is high, after a power-up with RST_N released as the supply reaches full
@@ -92,36 +92,35 @@ an LVS match, C-only extraction, the planted layout fault caught by DRC, and the
 core alone met at every corner and at all five output levels. The core measures 995 um by 189 um
 (0.188 mm2). `make rules` found no LU.b or wide-metal spacing fault on it.
 
-The run took 21 min 4 s on 8 cores with 6,916 s of user CPU and 115 s of system CPU. The CPU
-reference run (`cpu-reference/run.sh` of the shared folder) read 12.92, 13.52, 12.76, 13.48,
-12.15, 12.24, 12.02 and 12.26 s on the same machine the same day, 12.67 s on average, so the run
-cost about 546 reference units of user CPU (512 to 575 over the single readings), over the budget
-of 450; the item is in `signoff/pending`. The run of commit c33b235 had cost 552 units. ctrl in
-Icarus halved every whole-buffer run (benches note), and that paid for the READY bench, the model's
-low-power fit and steps and the logic bench's netlist reference. Clock edges of one ramp and of
-five segments would each have saved a quarter or more, but both stopped runs of a clean-clone
-sign-off and were taken out (benches note). Since then the model's fast-mode steps run at
-reltol=1e-4, and settle's first step comes four periods sooner. Summed wall time of each bench's
-runs, one thread each, from its run folders, against the run of commit c33b235; the two
-configurations ran side by side on 8 cores, and this time the runs' wall times add up to more than
-the user CPU:
+The run took 18 min 34 s on 8 cores with 6,309 s of user CPU and 95 s of system CPU. The CPU
+reference run (`cpu-reference/run.sh` of the shared folder) read between 12.02 and 13.52 s in
+thirteen readings on the same machine the same day, 12.71 s on average, so the run cost about 496
+reference units of user CPU (467 to 525 over the single readings), over the budget of 450; the
+item is in `signoff/pending`. The same tree without the ready deck's repair (commit acba213) took
+6,916 s in a run earlier that day, and the run of commit c33b235 had cost 552 units, so the load of
+the machine moves a whole run by about 10%. ctrl in Icarus halved every whole-buffer run (benches
+note), and that paid for the READY bench, the model's low-power fit and steps and the logic bench's
+netlist reference. Clock edges of one ramp and of five segments would each have saved a quarter or
+more, but both stopped runs of a clean-clone sign-off and were taken out (benches note). Since then
+the model's fast-mode steps run at reltol=1e-4, and settle's first step comes four periods sooner.
+Summed wall time of each bench's runs, one thread each, from its run folders:
 
-| bench | runs | periods in all | c33b235 (s) | acba213 (s) | acba213, s a period |
+| bench | runs | periods in all | c33b235 (s) | 4f1b5fd (s) | 4f1b5fd, s a period |
 |---|---|---|---|---|---|
-| ripple | 30 | 720 | 1,309 | 1,448 | 2.0 |
-| offset | 60 | 540 | 965 | 1,463 | 2.7 |
-| ramp | 6 | 466 | 920 | 817 | 1.8 |
-| settle | 6 | 312 | 911 | 823 | 2.6 |
-| model (command), three corners | 3 | | 678 | 755 | |
-| follow | 6 | 228 | 449 | 429 | 1.9 |
-| swing | 6 | 192 | 348 | 443 | 2.3 |
-| ready | 3 | 96 | 299 | 260 | 2.7 |
-| thd | 1 | 114 | 193 | 189 | 1.7 |
-| supply (ctrl as transistors) | 2 | 18 | 129 | 121 | 6.7 |
-| phase_timing | 6 | 42 | 121 | 136 | 3.2 |
-| loop, noise, startup | 18 | | 69 | 67 | |
-| flow, logic (commands) | 2 | | 83 | 102 | |
-| core: loop | 6 | | 127 | 120 | |
+| ripple | 30 | 720 | 1,309 | 1,202 | 1.7 |
+| offset | 60 | 540 | 965 | 984 | 1.8 |
+| settle | 6 | 312 | 911 | 848 | 2.7 |
+| ramp | 6 | 466 | 920 | 778 | 1.7 |
+| model (command), three corners | 3 | | 678 | 666 | |
+| follow | 6 | 228 | 449 | 384 | 1.7 |
+| swing | 6 | 192 | 348 | 364 | 1.9 |
+| ready | 3 | 96 | 299 | 268 | 2.8 |
+| thd | 1 | 114 | 193 | 168 | 1.5 |
+| supply (ctrl as transistors) | 2 | 18 | 129 | 122 | 6.8 |
+| phase_timing | 6 | 42 | 121 | 111 | 2.6 |
+| loop, noise, startup | 18 | | 69 | 64 | |
+| flow, logic (commands) | 2 | | 83 | 75 | |
+| core: loop | 6 | | 127 | 116 | |
 
 The faults, DRC, LVS, extraction, the builds and the tests make up the rest.
 
@@ -147,8 +146,8 @@ Figures printed beside the judged ones, from the logs of the same run:
 | hold of the active path around each pre-charge, tt | 40.6 ns | 131.4 ns |
 | kT/C sampling noise of the attenuators, estimate, 0.5 Hz to 10 kHz | 12.9 uV | 40.7 uV |
 | model's settling error, worst step, tt, ss_cold, ff_hot (Verilator and Icarus alike) | 9.55, 8.43, 1.52% | 3.33, 4.30, 1.37% |
-| READY after power-up, tt, ss_cold, ff_hot: OUT settled, READY high (us after RST_N) | 3.68 / 5.94, 4.90 / 6.44, 3.12 / 4.94 | |
-| mode change to fast and to low-power, tt, ss_cold, ff_hot: largest OUT excursion | 209, 134, 275 mV | 86, 84, 110 mV |
+| READY after power-up, tt, ss_cold, ff_hot: OUT settled, READY high (us after RST_N) | 3.69 / 5.93, 4.90 / 6.43, 3.13 / 4.93 | |
+| mode change to fast and to low-power, tt, ss_cold, ff_hot: largest OUT excursion | 210, 134, 275 mV | 87, 84, 110 mV |
 | ctrl's slack at the slow and fast corners, 5% derate | 0.29 ns, 0.12 ns (hold) | |
 
 The mismatch samples of the same seeds come out differently once the netlist changes: ctrl's
@@ -166,7 +165,7 @@ same run. The green band is the window in which the error is judged.
 Each attenuator path leaves reset with A at VDD and is then pre-charged from INP, so every
 pre-charge moves about C1 C2 / (C1 + C2) (VDD - VIN) of charge through the pin, for both
 attenuators. A mean current of 4.29 uA flows out of the pin at 0.1 V in fast mode at tt (0.43 uA in
-low-power mode), falling to 0.38 uA at VDD - 0.1 V (follow bench, sign-off run of commit acba213),
+low-power mode), falling to 0.38 uA at VDD - 0.1 V (follow bench, sign-off run of commit 4f1b5fd),
 and each pre-charge kicks the pin by about 330 mV. The kick must die away within the hold around
 the pre-charge: 28.75 ns at ff_hot in fast mode in the same run, and 27.5 ns at ff, 1.08 V and
 70 C, the shortest that `make crossings` found (commit ec04b03, with 20 fF on G in the phase

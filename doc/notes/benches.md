@@ -530,7 +530,7 @@ A release of RST_N at 250 ns instead of two periods brought OUT to its steady va
 period earlier and no earlier in low-power mode (scratch warm-up deck, every corner, VSRC at 0.1 V
 and 0.6 V), since the bias start-up, not the divider, sets the warm-up. It was not taken.
 
-## Sign-off time of commit acba213
+## Sign-off time of commits acba213 and 4f1b5fd
 
 The clean-clone `.ci/run` of commit acba213 took 21 min 4 s on 8 cores, with 6,916 s of user CPU
 and 115 s of system CPU, and ended SIGNOFF PASS for both configurations with no stopped run. The
@@ -541,3 +541,8 @@ whose transistor steps now run at reltol=1e-4 in fast mode. The two cuts that th
 gone with them, and the levers left are those of the architecture: a leaner phase driver, which
 takes about half of every whole-buffer run, and a bias that starts faster, since its start-up sets
 most of every fast-mode warm-up.
+
+The run of commit 4f1b5fd, whose only change is the ready deck's measure (ctrl note), took 18 min
+34 s with 6,309 s of user CPU and 95 s of system CPU, also SIGNOFF PASS with no stopped run. With
+the thirteen reference readings of that day (12.02 to 13.52 s, 12.71 s on average) that is about
+496 units, and the 10% between the two runs of nearly the same tree is the load of the machine.

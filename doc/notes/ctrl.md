@@ -86,7 +86,8 @@ less CPU, most of it in low-power mode. Clock trains of one 1 ns ramp were tried
 other decks with ctrl in Icarus (at ss_cold err_mv 0.2508 mV and margin_periods 2.56 in 69 s of
 CPU, against 0.2498 mV and 2.56 in 88 s), and were dropped with them after the clean-clone run of
 commit cb63ed0 stopped this deck at tt (benches note). The deck keeps the segmented edges. The
-sign-off runs of commits c33b235 and acba213 read the figures of the table above.
+sign-off runs of commits c33b235 and acba213 read the figures of the table above, on the deck's
+20 ns points (below).
 
 **Peaks read on resampled points (failure).** Up to commit acba213 the deck ran `linearize` on its
 vectors before measuring, so every figure came from points 20 ns apart, the deck's step limit. The
@@ -102,7 +103,7 @@ corner after the change (working tree of 26 December 2026) read:
 | ff_hot | 0.462 | 0.545 | 3.64 | 3.60 |
 
 Both rows are still met at every corner, with err_mv 1.45 mV and the margin 0.50 periods inside
-their limits.
+their limits. The clean-clone sign-off run of commit 4f1b5fd read the same figures.
 
 OUT moves far during a mode change: 133 mV to 275 mV when going to fast mode and 84 mV to 110 mV
 when going to low-power mode (same runs). The output stage's bias resistors and its replica switch

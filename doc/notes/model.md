@@ -132,8 +132,8 @@ for the three corners, one thread each.
 The step deck then moved to reltol=1e-4 in fast mode, as settle runs: at 1e-3 the clock edges
 moved OUT 2.0 mV below its mean on the 0.3 V level at ff_hot, so in the clean-clone run of commit
 f09a0e3 the transistor up step never stayed within 2 mV and the row read 100% (benches note). At
-1e-4 the transistors' fast steps are those of the settle bench, and the clean-clone run of commit
-acba213 read, against the model's unchanged times:
+1e-4 the transistors' fast steps are those of the settle bench, and the clean-clone runs of commits
+acba213 and 4f1b5fd read, against the model's unchanged times:
 
 | corner | transistors, up / down (us) | model, up / down (us) | error, up / down |
 |---|---|---|---|
@@ -141,8 +141,8 @@ acba213 read, against the model's unchanged times:
 | ss_cold | 0.873 / 0.631 | 0.946 / 0.598 | 8.43% / 5.30% |
 | ff_hot | 0.684 / 0.567 | 0.682 / 0.576 | 0.25% / 1.52% |
 
-The low-power errors were unchanged (3.33, 4.30 and 1.37%). The bench took 755 s of wall time for
-the three corners in that run. The fitted path-change parameters were:
+The low-power errors were unchanged (3.33, 4.30 and 1.37%). The bench took 755 and 666 s of wall
+time for the three corners in those runs. The fitted path-change parameters were:
 
 | corner | mode | CARRY | SHARE | HOLD (ns) |
 |---|---|---|---|---|
