@@ -3,12 +3,17 @@
 * failed at random, because the attenuators' X nodes have no DC path. The ramps are cut into 10 ns
 * segments for the same reason as the clock edges below. The clock buffer has its own supply so that
 * supply.idd_ua counts the buffer's input load only.
-.param tclk={fast > 0.5 ? 500n : 5u}
-* A step limit of a fiftieth of a fast period and a hundredth of a low-power one; finer costs more
-* and coarser saves nothing (benches note).
-.param tmax={fast > 0.5 ? 10n : 50n}
+* The sign-off writes its own .param lines after the deck, so slow stays 0 for every row that does
+* not set it, and fast mode ignores it as ctrl does.
+.param slow=0
+.param micro={fast > 0.5 ? 0 : slow}
+.param tclk={fast > 0.5 ? 500n : (micro > 0.5 ? 20u : 5u)}
+* A step limit of a fiftieth of a fast period and a hundredth of a low-power or micro-power one;
+* finer costs more and coarser saves nothing (benches note).
+.param tmax={fast > 0.5 ? 10n : (micro > 0.5 ? 200n : 50n)}
 .csparam period={tclk}
 .csparam modefast={fast}
+.csparam modemicro={micro}
 .csparam supply={vdd}
 
 * WARM-UP
@@ -55,6 +60,8 @@ vbp9 bp9 0 pulse(0 0 {tclk/4+2.8n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 xclkbuf CLK CLKSRC VDDCLK VSS sg13g2_buf_2
 vfast FASTSRC 0 pwl(0 0 10n {0.05*fast*vdd} 20n {0.10*fast*vdd} 30n {0.15*fast*vdd} 40n {0.20*fast*vdd} 50n {0.25*fast*vdd} 60n {0.30*fast*vdd} 70n {0.35*fast*vdd} 80n {0.40*fast*vdd} 90n {0.45*fast*vdd} 100n {0.50*fast*vdd} 110n {0.55*fast*vdd} 120n {0.60*fast*vdd} 130n {0.65*fast*vdd} 140n {0.70*fast*vdd} 150n {0.75*fast*vdd} 160n {0.80*fast*vdd} 170n {0.85*fast*vdd} 180n {0.90*fast*vdd} 190n {0.95*fast*vdd} 200n {fast*vdd})
 rfast FASTSRC FAST 1k
+vslow SLOWSRC 0 pwl(0 0 200n 0 400n {slow*vdd})
+rslow SLOWSRC SLOW 1k
 * RST_N rises in ten 100 ps segments like the clock: with one 1 ns edge a scratch offset run at
 * ff_hot stopped with "timestep too small" at the release.
 vrst RST_N 0 pwl(0 0 {2*tclk} 0 {2*tclk+0.1n} {0.1*vdd} {2*tclk+0.2n} {0.2*vdd} {2*tclk+0.3n} {0.3*vdd} {2*tclk+0.4n} {0.4*vdd} {2*tclk+0.5n} {0.5*vdd} {2*tclk+0.6n} {0.6*vdd} {2*tclk+0.7n} {0.7*vdd} {2*tclk+0.8n} {0.8*vdd} {2*tclk+0.9n} {0.9*vdd} {2*tclk+1n} {1*vdd})
@@ -68,7 +75,7 @@ cpin INP 0 {csource}
 * BUFFER
 .include $ROOT/spice/ormvel.spice
 .include $ROOT/spice/ormvel_core.spice
-xdut INP OUT CLK FAST RST_N READY VDD VSS ormvel
+xdut INP OUT CLK FAST SLOW RST_N READY VDD VSS ormvel
 
 * LOAD
 rload OUT MID 10k

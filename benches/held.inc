@@ -3,10 +3,14 @@
 * deck instead, and the phase driver sees CLK and D high, so path P drives G and path Q sits in
 * reset. With CLK held low the driver's own D latch would be bistable too.
 .csparam supply={vdd}
+.param slow=0
+.param micro={fast > 0.5 ? 0 : slow}
 .csparam modefast={fast}
+.csparam modemicro={micro}
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vfasts FASTS 0 {fast*vdd}
+vmicro MICRO 0 {(fast > 0.5 ? 0 : slow)*vdd}
 vclkhold CLKHOLD 0 {vdd}
 vdhold DHOLD 0 {vdd}
 
@@ -14,9 +18,9 @@ vdhold DHOLD 0 {vdd}
 .include $ROOT/spice/ormvel_core.spice
 .include $ROOT/build/xschem/ormvel_bias.spice
 .include $ROOT/build/xschem/ormvel_phase.spice
-xbias VDD VSS FASTS VBN VBP VCP ormvel_bias
+xbias VDD VSS FASTS MICRO VBN VBP VCP ormvel_bias
 xphase VDD VSS CLKHOLD DHOLD VBN RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB ormvel_phase
-xcore VDD VSS INP OUT FB FASTS VBN VBP VCP RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB
+xcore VDD VSS INP OUT FB FASTS MICRO VBN VBP VCP RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB
 + ormvel_core
 
 * SOURCE, LOOP BREAK AND LOAD

@@ -91,7 +91,7 @@ cpin INP 0 2p
 .include $ROOT/spice/ormvel.spice
 .include $ROOT/spice/ormvel_core.spice
 .include $ROOT/build/ctrl/ormvel_ctrl_cosim.spice
-xdut INP OUT CLK FAST RST_N READY VDD VSS ormvel
+xdut INP OUT CLK FAST SLOW RST_N READY VDD VSS ormvel
 
 * LOAD
 rload OUT MID 10k

@@ -8,8 +8,9 @@
 .include build/xschem/ormvel_bias.spice
 .include build/xschem/ormvel_input.spice
 
-.param vdd=1.2 fast=1
-.param period={fast > 0.5 ? 500n : 5u}
+.param vdd=1.2 fast=1 slow=0
+.param micro={fast > 0.5 ? 0 : slow}
+.param period={fast > 0.5 ? 500n : (micro > 0.5 ? 20u : 5u)}
 .csparam period={period}
 * X floats in the operating point, so every node gets 1e12 ohm to ground.
 * The 1 pA this draws does not move the timing. trtol=20 overrides the configuration's 50, since
@@ -25,7 +26,8 @@ xdivider d d_b clk d_b reset_b vdd 0 sg13g2_dfrbp_1
 
 * BIAS
 vfasts fasts 0 {fast*vdd}
-xbias vdd 0 fasts vbn vbp vcp ormvel_bias
+vmicro micro 0 {(fast > 0.5 ? 0 : slow)*vdd}
+xbias vdd 0 fasts micro vbn vbp vcp ormvel_bias
 
 * DRIVER
 vdriver vdd_driver 0 {vdd}
@@ -78,10 +80,13 @@ let quiet = vector(4) * 0 + 1
 
 * RISING EDGES
 foreach k 0 1 2 3
-  unlet t_edge d_new t_d g_out_off gb_out_off a_out_off ab_out_off r_out_on rb_out_on
+  unlet t_edge t_from d_new t_d g_out_off gb_out_off a_out_off ab_out_off r_out_on rb_out_on
   unlet p_in_off pb_in_off a_in_on ab_in_on g_in_on gb_in_on r_in_max p_out_max
   let edge = $k + 3
   meas tran t_edge when v(clk)=$&th rise=$&edge
+  * $& prints six digits, about 1 ns at 110 us in micro-power mode, which could land after D has
+  * already moved, so every search starts 2 ns early. Nothing switches in the 2 ns before an edge.
+  let t_from = t_edge - 2e-9
   let t_end = t_edge + window
   meas tran d_new find v(d) at=$&t_end
   if d_new > th
@@ -99,7 +104,7 @@ foreach k 0 1 2 3
     let r_out = v(rq)
     let rb_out = v(rqb)
     let p_out = v(pq)
-    meas tran t_d when v(d)=$&supply*0.9 rise=1 from=$&t_edge
+    meas tran t_d when v(d)=$&supply*0.9 rise=1 from=$&t_from
   else
     let g_in = v(gq)
     let gb_in = v(gqb)
@@ -115,24 +120,24 @@ foreach k 0 1 2 3
     let r_out = v(rp)
     let rb_out = v(rpb)
     let p_out = v(pp)
-    meas tran t_d when v(d)=$&supply*0.1 fall=1 from=$&t_edge
+    meas tran t_d when v(d)=$&supply*0.1 fall=1 from=$&t_from
   end
 
   * outgoing path opens g and a, then closes r
-  meas tran g_out_off when g_out=$&th fall=1 from=$&t_edge
-  meas tran gb_out_off when gb_out=$&th rise=1 from=$&t_edge
-  meas tran a_out_off when a_out=$&th fall=1 from=$&t_edge
-  meas tran ab_out_off when ab_out=$&th rise=1 from=$&t_edge
-  meas tran r_out_on when r_out=$&th rise=1 from=$&t_edge
-  meas tran rb_out_on when rb_out=$&th fall=1 from=$&t_edge
+  meas tran g_out_off when g_out=$&th fall=1 from=$&t_from
+  meas tran gb_out_off when gb_out=$&th rise=1 from=$&t_from
+  meas tran a_out_off when a_out=$&th fall=1 from=$&t_from
+  meas tran ab_out_off when ab_out=$&th rise=1 from=$&t_from
+  meas tran r_out_on when r_out=$&th rise=1 from=$&t_from
+  meas tran rb_out_on when rb_out=$&th fall=1 from=$&t_from
 
   * incoming path opens p, then closes a and g
-  meas tran p_in_off when p_in=$&th fall=1 from=$&t_edge
-  meas tran pb_in_off when pb_in=$&th rise=1 from=$&t_edge
-  meas tran a_in_on when a_in=$&th rise=1 from=$&t_edge
-  meas tran ab_in_on when ab_in=$&th fall=1 from=$&t_edge
-  meas tran g_in_on when g_in=$&th rise=1 from=$&t_edge
-  meas tran gb_in_on when gb_in=$&th fall=1 from=$&t_edge
+  meas tran p_in_off when p_in=$&th fall=1 from=$&t_from
+  meas tran pb_in_off when pb_in=$&th rise=1 from=$&t_from
+  meas tran a_in_on when a_in=$&th rise=1 from=$&t_from
+  meas tran ab_in_on when ab_in=$&th fall=1 from=$&t_from
+  meas tran g_in_on when g_in=$&th rise=1 from=$&t_from
+  meas tran gb_in_on when gb_in=$&th fall=1 from=$&t_from
 
   let g_off = latest(g_out_off, gb_out_off)
   let g_on = earliest(g_in_on, gb_in_on)
@@ -147,16 +152,17 @@ foreach k 0 1 2 3
   let margin[$k] = first - t_d
 
   * phases that must not move at this edge
-  meas tran r_in_max max r_in from=$&t_edge to=$&t_end
-  meas tran p_out_max max p_out from=$&t_edge to=$&t_end
+  meas tran r_in_max max r_in from=$&t_from to=$&t_end
+  meas tran p_out_max max p_out from=$&t_from to=$&t_end
   let quiet[$k] = latest(r_in_max, p_out_max)
 end
 
 * FALLING EDGES
 foreach k 0 1 2 3
-  unlet t_edge d_now a_off ab_off a_on ab_on r_off rb_off p_on pb_on
+  unlet t_edge t_from d_now a_off ab_off a_on ab_on r_off rb_off p_on pb_on
   let edge = $k + 3
   meas tran t_edge when v(clk)=$&th fall=$&edge
+  let t_from = t_edge - 2e-9
   meas tran d_now find v(d) at=$&t_edge
   if d_now > th
     let a_act = v(ap)
@@ -173,14 +179,14 @@ foreach k 0 1 2 3
     let p_idle = v(pp)
     let pb_idle = v(ppb)
   end
-  meas tran a_off when a_act=$&th fall=1 from=$&t_edge
-  meas tran ab_off when ab_act=$&th rise=1 from=$&t_edge
-  meas tran a_on when a_act=$&th rise=1 from=$&t_edge
-  meas tran ab_on when ab_act=$&th fall=1 from=$&t_edge
-  meas tran r_off when r_idle=$&th fall=1 from=$&t_edge
-  meas tran rb_off when rb_idle=$&th rise=1 from=$&t_edge
-  meas tran p_on when p_idle=$&th rise=1 from=$&t_edge
-  meas tran pb_on when pb_idle=$&th fall=1 from=$&t_edge
+  meas tran a_off when a_act=$&th fall=1 from=$&t_from
+  meas tran ab_off when ab_act=$&th rise=1 from=$&t_from
+  meas tran a_on when a_act=$&th rise=1 from=$&t_from
+  meas tran ab_on when ab_act=$&th fall=1 from=$&t_from
+  meas tran r_off when r_idle=$&th fall=1 from=$&t_from
+  meas tran rb_off when rb_idle=$&th rise=1 from=$&t_from
+  meas tran p_on when p_idle=$&th rise=1 from=$&t_from
+  meas tran pb_on when pb_idle=$&th fall=1 from=$&t_from
 
   let p_start = earliest(p_on, pb_on)
   let rpa_idle[$k] = p_start - latest(r_off, rb_off)

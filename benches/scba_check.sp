@@ -25,7 +25,8 @@ xbuffer clk clk_source vdd 0 sg13g2_buf_4
 vreset reset_b 0 pwl(0 0 150n 0 151n {vdd})
 xdivider d d_b clk d_b reset_b vdd 0 sg13g2_dfrbp_1
 vfasts fasts 0 pwl(0 0 50n {fast*vdd})
-xbias vdd 0 fasts vbn vbp vcp ormvel_bias
+vmicro micro 0 0
+xbias vdd 0 fasts micro vbn vbp vcp ormvel_bias
 xphase vdd 0 clk d vbn rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_phase
 
 * ONE ATTENUATOR A LEVEL, EACH FROM ITS OWN SOURCE AND INTO ITS OWN INPUT STAGE

@@ -3,17 +3,22 @@ Ormvel bias start-up from a supply ramp and from the zero-current state
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
+.param slow=0
+.param micro={fast > 0.5 ? 0 : slow}
+
 * COPY 1, SUPPLY RAMP
 vsupply1 vdd1 0 pwl(0 0 10u {vdd})
 vmode1 mode1 0 pwl(0 0 10u {fast*vdd})
 rmode1 mode1 fasts1 1k
-xbias1 vdd1 0 fasts1 vbn1 vbp1 vcp1 ormvel_bias
+vmicro1 micro1 0 pwl(0 0 10u {(fast > 0.5 ? 0 : slow)*vdd})
+xbias1 vdd1 0 fasts1 micro1 vbn1 vbp1 vcp1 ormvel_bias
 
 * COPY 2, FULL SUPPLY FROM ZERO CURRENT
 vsupply2 vdd2 0 {vdd}
 vmode2 mode2 0 {fast*vdd}
 rmode2 mode2 fasts2 1k
-xbias2 vdd2 0 fasts2 vbn2 vbp2 vcp2 ormvel_bias
+vmicro2 micro2 0 {(fast > 0.5 ? 0 : slow)*vdd}
+xbias2 vdd2 0 fasts2 micro2 vbn2 vbp2 vcp2 ormvel_bias
 
 * The .ic holds both core gates where no core device conducts (ngate low, pgate
 * at the supply) through the operating point and lets go at t = 0. uic is not
@@ -45,10 +50,11 @@ xprobe probe_d vbn1 0 0 sg13_lv_nmos w=2u l=2u
 
 * MODE FLAG FOR THE CONTROL BLOCK
 vflag flag 0 {fast}
+vmicroflag microflag 0 {fast > 0.5 ? 0 : slow}
 
 .control
 set num_threads=1
-save i(vsupply1) i(vsupply2) i(viu) v(flag)
+save i(vsupply1) i(vsupply2) i(viu) v(flag) v(microflag)
 tran 5n 40u 0 20n
 
 * REFERENCE
@@ -56,9 +62,10 @@ tran 5n 40u 0 20n
 * runs, every branch but the start-up pull-up (20 to 50 nA) is a fixed multiple
 * of it, so the 90% point is the core's own. The design value is the block's
 * supply current at tt. Linearize first, so the window mean is a plain mean.
-linearize i(vsupply1) i(vsupply2) i(viu) v(flag)
+linearize i(vsupply1) i(vsupply2) i(viu) v(flag) v(microflag)
 let fast = v(flag)[0]
-let idesign = 5.4e-6*fast + 3.9e-6*(1 - fast)
+let micro = v(microflag)[0]
+let idesign = 5.4e-6*fast + 3.9e-6*(1 - fast - micro) + 2.4e-6*micro
 let isupply1 = -i(vsupply1)
 let isupply2 = -i(vsupply2)
 let window = time ge 35u

@@ -46,9 +46,9 @@ vreset RESET_B 0 pwl(0 0 300n 0 301n {vdd})
 xdivider D DB CLK DB RESET_B VDD VSS sg13g2_dfrbp_1
 
 * BLOCKS
-xbias VDD VSS FASTS VBN VBP VCP ormvel_bias
+xbias VDD VSS FASTS MICRO VBN VBP VCP ormvel_bias
 xphase VDD VSS CLK D VBN RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB ormvel_phase
-xcore VDD VSS INP OUT FB FASTS VBN VBP VCP RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB
+xcore VDD VSS INP OUT FB FASTS MICRO VBN VBP VCP RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB
 + ormvel_core
 
 * SOURCES AND LOAD

@@ -1,4 +1,4 @@
-.subckt ormvel_core VDD VSS INP OUT FB FASTS VBN VBP VCP
+.subckt ormvel_core VDD VSS INP OUT FB FASTS MICRO VBN VBP VCP
 + RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB
 
 * ATTENUATORS
@@ -10,5 +10,5 @@ xatn VDD VSS FB INP GNEG RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB
 * AMPLIFIER
 xinput VDD VSS GPOS GNEG Z1 VBN VBP VCP ormvel_input
 xgain VDD VSS Z1 K VBP ormvel_gain
-xoutput VDD VSS K OUT FASTS ormvel_output
+xoutput VDD VSS K OUT FASTS MICRO ormvel_output
 .ends ormvel_core

@@ -18,7 +18,7 @@ T {M9, M10: local inverse of FASTS} 1700 -240 0 0 0.2 0.2 {}
 T {M11: full gate drive, a few mV drop at 0.75 uA.
 L = 0.5u keeps its off leakage out of VBN} 560 -640 0 0 0.2 0.2 {}
 T {VBN, VBP} 340 -480 0 0 0.4 0.4 {}
-T {M12A to M12D: 0.25 uA units, M12B to M12D only in fast mode} 340 -420 0 0 0.2 0.2 {}
+T {M12A to M12D: 0.25 uA units, M12B to M12D only in fast mode, M12A off in micro-power mode} 340 -420 0 0 0.2 0.2 {}
 T {M13, M15: reference diodes that the stages copy} 900 180 0 0 0.2 0.2 {}
 T {M14 copies IU from VBN into M15} 900 220 0 0 0.2 0.2 {}
 T {M18, M19: M14 alone, at a drain of 0.75 V, carries 25% more than M13
@@ -34,6 +34,7 @@ T {WIRE LOADS} -60 440 0 0 0.4 0.4 {}
 C {iopin.sym} -800 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -800 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -800 -540 0 0 {name=p3 lab=FASTS}
+C {ipin.sym} -800 -420 0 0 {name=p7 lab=MICRO}
 C {opin.sym} -800 -510 0 0 {name=p4 lab=VBN}
 C {opin.sym} -800 -480 0 0 {name=p5 lab=VBP}
 C {opin.sym} -800 -450 0 0 {name=p6 lab=VCP}
@@ -112,7 +113,7 @@ C {lab_pin.sym} 820 -530 0 1 {name=l57 lab=switched}
 C {lab_pin.sym} 820 -560 0 1 {name=l58 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M12A l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 380 -300 0 0 {name=l60 lab=pgate}
+C {lab_pin.sym} 380 -300 0 0 {name=l60 lab=gate_unit}
 C {lab_pin.sym} 420 -270 0 1 {name=l61 lab=cascode}
 C {lab_pin.sym} 420 -300 0 1 {name=l62 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M12B l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -195,3 +196,66 @@ C {lab_pin.sym} 200 870 0 0 {name=l203 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 400 840 0 0 {name=C8 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 810 0 0 {name=l204 lab=VCP}
 C {lab_pin.sym} 400 870 0 0 {name=l205 lab=VDD}
+T {MICRO-POWER STEP} 2100 -480 0 0 0.4 0.4 {}
+T {M12M1 to M12M4: one unit cell stacked four high, a quarter of M12A} 2100 -440 0 0 0.2 0.2 {}
+T {Gates switched rather than sources, so no switch drop enters IU in the other modes} 2100 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=l1001 lab=VDD}
+C {lab_pin.sym} 2080 -300 0 0 {name=l1002 lab=MICRO}
+C {lab_pin.sym} 2120 -270 0 1 {name=l1003 lab=micro_n}
+C {lab_pin.sym} 2120 -300 0 1 {name=l1004 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 1 {name=l1005 lab=micro_n}
+C {lab_pin.sym} 2080 100 0 0 {name=l1006 lab=MICRO}
+C {lab_pin.sym} 2120 130 0 1 {name=l1007 lab=VSS}
+C {lab_pin.sym} 2120 100 0 1 {name=l1008 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 70 0 1 {name=l1009 lab=gate_unit}
+C {lab_pin.sym} 2280 100 0 0 {name=l1010 lab=micro_n}
+C {lab_pin.sym} 2320 130 0 1 {name=l1011 lab=pgate}
+C {lab_pin.sym} 2320 100 0 1 {name=l1012 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -330 0 1 {name=l1013 lab=pgate}
+C {lab_pin.sym} 2280 -300 0 0 {name=l1014 lab=MICRO}
+C {lab_pin.sym} 2320 -270 0 1 {name=l1015 lab=gate_unit}
+C {lab_pin.sym} 2320 -300 0 1 {name=l1016 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -300 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -330 0 1 {name=l1017 lab=VDD}
+C {lab_pin.sym} 2480 -300 0 0 {name=l1018 lab=micro_n}
+C {lab_pin.sym} 2520 -270 0 1 {name=l1019 lab=gate_unit}
+C {lab_pin.sym} 2520 -300 0 1 {name=l1020 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 70 0 1 {name=l1021 lab=gate_micro}
+C {lab_pin.sym} 2680 100 0 0 {name=l1022 lab=MICRO}
+C {lab_pin.sym} 2720 130 0 1 {name=l1023 lab=pgate}
+C {lab_pin.sym} 2720 100 0 1 {name=l1024 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -330 0 1 {name=l1025 lab=pgate}
+C {lab_pin.sym} 2680 -300 0 0 {name=l1026 lab=micro_n}
+C {lab_pin.sym} 2720 -270 0 1 {name=l1027 lab=gate_micro}
+C {lab_pin.sym} 2720 -300 0 1 {name=l1028 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 -330 0 1 {name=l1029 lab=VDD}
+C {lab_pin.sym} 2880 -300 0 0 {name=l1030 lab=MICRO}
+C {lab_pin.sym} 2920 -270 0 1 {name=l1031 lab=gate_micro}
+C {lab_pin.sym} 2920 -300 0 1 {name=l1032 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -300 0 0 {name=M12M1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -330 0 1 {name=l1033 lab=VDD}
+C {lab_pin.sym} 3080 -300 0 0 {name=l1034 lab=gate_micro}
+C {lab_pin.sym} 3120 -270 0 1 {name=l1035 lab=stack1}
+C {lab_pin.sym} 3120 -300 0 1 {name=l1036 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=M12M2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -330 0 1 {name=l1037 lab=stack1}
+C {lab_pin.sym} 3280 -300 0 0 {name=l1038 lab=gate_micro}
+C {lab_pin.sym} 3320 -270 0 1 {name=l1039 lab=stack2}
+C {lab_pin.sym} 3320 -300 0 1 {name=l1040 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -300 0 0 {name=M12M3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -330 0 1 {name=l1041 lab=stack2}
+C {lab_pin.sym} 3480 -300 0 0 {name=l1042 lab=gate_micro}
+C {lab_pin.sym} 3520 -270 0 1 {name=l1043 lab=stack3}
+C {lab_pin.sym} 3520 -300 0 1 {name=l1044 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -300 0 0 {name=M12M4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -330 0 1 {name=l1045 lab=stack3}
+C {lab_pin.sym} 3680 -300 0 0 {name=l1046 lab=gate_micro}
+C {lab_pin.sym} 3720 -270 0 1 {name=l1047 lab=cascode}
+C {lab_pin.sym} 3720 -300 0 1 {name=l1048 lab=VDD}
