@@ -77,6 +77,7 @@ vfast FASTSRC 0 pwl(0 0 10n {0.05*start*vdd} 20n {0.10*start*vdd} 30n {0.15*star
 + 120n {0.60*start*vdd} 130n {0.65*start*vdd} 140n {0.70*start*vdd} 150n {0.75*start*vdd} 160n {0.80*start*vdd} 170n {0.85*start*vdd} 180n {0.90*start*vdd} 190n {0.95*start*vdd} 200n {1.00*start*vdd} {tswitch} {start*vdd}
 + {tswitch+0.1n} {(start+(1-2*start)*0.1)*vdd} {tswitch+0.2n} {(start+(1-2*start)*0.2)*vdd} {tswitch+0.3n} {(start+(1-2*start)*0.3)*vdd} {tswitch+0.4n} {(start+(1-2*start)*0.4)*vdd} {tswitch+0.5n} {(start+(1-2*start)*0.5)*vdd} {tswitch+0.6n} {(start+(1-2*start)*0.6)*vdd} {tswitch+0.7n} {(start+(1-2*start)*0.7)*vdd} {tswitch+0.8n} {(start+(1-2*start)*0.8)*vdd} {tswitch+0.9n} {(start+(1-2*start)*0.9)*vdd} {tswitch+1.0n} {(start+(1-2*start)*1.0)*vdd})
 rfast FASTSRC FAST 1k
+vslow SLOW 0 0
 * The reset and mode edges are cut into ten 100 ps segments like the clock edges.
 vrst RST_N 0 pwl(0 0 {trelease} 0 {trelease+0.1n} {0.1*vdd} {trelease+0.2n} {0.2*vdd} {trelease+0.3n} {0.3*vdd} {trelease+0.4n} {0.4*vdd} {trelease+0.5n} {0.5*vdd} {trelease+0.6n} {0.6*vdd} {trelease+0.7n} {0.7*vdd} {trelease+0.8n} {0.8*vdd} {trelease+0.9n} {0.9*vdd} {trelease+1.0n} {1.0*vdd}
 + {treset} {vdd} {treset+0.1n} {(1-0.1)*vdd} {treset+0.2n} {(1-0.2)*vdd} {treset+0.3n} {(1-0.3)*vdd} {treset+0.4n} {(1-0.4)*vdd} {treset+0.5n} {(1-0.5)*vdd} {treset+0.6n} {(1-0.6)*vdd} {treset+0.7n} {(1-0.7)*vdd} {treset+0.8n} {(1-0.8)*vdd} {treset+0.9n} {(1-0.9)*vdd} {treset+1.0n} {(1-1.0)*vdd}

@@ -26,7 +26,11 @@ let period = 500e-9
 if modefast < 0.5
   let period = 5e-6
 end
+if modemicro > 0.5
+  let period = 20e-6
+end
 let ktc_est_uv = 1e6 * sqrt(2 * 9 * 1.380649e-23 * 300 / 4.5e-12 * 2 * period * 10e3)
-print ktc_est_uv
+let vn_with_ktc_uv = sqrt(vn_uv^2 + ktc_est_uv^2)
+print ktc_est_uv vn_with_ktc_uv
 .endc
 .end

@@ -1,10 +1,13 @@
 * Ormvel READY after power-up and after a mode change
 * The buffer powers up in fast mode with RST_N released as the supply reaches its full value, then
-* changes to low-power mode and back, FAST and the clock switching together. The front end has one
-* clock train, so the deck carries its own sources, cut into segments as there.
-.param tfast=500n tslow=5u
+* changes to low-power mode and back, FAST and the clock switching together. With slow = 1, SLOW is
+* high throughout, so the middle stretch runs in micro-power mode and fast mode must ignore SLOW.
+* That stretch is then long enough for READY to rise in micro-power mode, and is judged too.
+* The front end has one clock train, so the deck carries its own sources, cut into segments as there.
+.param slow=0
+.param tfast=500n tslow={slow > 0.5 ? 20u : 5u}
 .param trelease=200n
-.param nfirst=17 nslow=4 nlast=11
+.param nfirst=17 nslow={slow > 0.5 ? 10 : 4} nlast=11
 .param tlow={nfirst*tfast}
 .param thigh={tlow + nslow*tslow}
 .param tstop={thigh + nlast*tfast}
@@ -15,6 +18,7 @@
 .csparam thigh={thigh}
 .csparam tstop={tstop}
 .csparam supply={vdd}
+.csparam micro={slow}
 
 * SUPPLIES
 vdd VDD 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*vdd} 50n {0.25*vdd} 60n {0.30*vdd} 70n {0.35*vdd} 80n {0.40*vdd} 90n {0.45*vdd} 100n {0.50*vdd} 110n {0.55*vdd} 120n {0.60*vdd} 130n {0.65*vdd} 140n {0.70*vdd} 150n {0.75*vdd} 160n {0.80*vdd} 170n {0.85*vdd} 180n {0.90*vdd} 190n {0.95*vdd} 200n {vdd})
@@ -92,6 +96,8 @@ vfast FASTSRC 0 pwl(0 0 10n {0.05*vdd} 20n {0.10*vdd} 30n {0.15*vdd} 40n {0.20*v
 + {tlow} {vdd} {tlow+0.1n} {(1-0.1)*vdd} {tlow+0.2n} {(1-0.2)*vdd} {tlow+0.3n} {(1-0.3)*vdd} {tlow+0.4n} {(1-0.4)*vdd} {tlow+0.5n} {(1-0.5)*vdd} {tlow+0.6n} {(1-0.6)*vdd} {tlow+0.7n} {(1-0.7)*vdd} {tlow+0.8n} {(1-0.8)*vdd} {tlow+0.9n} {(1-0.9)*vdd} {tlow+1.0n} 0
 + {thigh} 0 {thigh+0.1n} {0.1*vdd} {thigh+0.2n} {0.2*vdd} {thigh+0.3n} {0.3*vdd} {thigh+0.4n} {0.4*vdd} {thigh+0.5n} {0.5*vdd} {thigh+0.6n} {0.6*vdd} {thigh+0.7n} {0.7*vdd} {thigh+0.8n} {0.8*vdd} {thigh+0.9n} {0.9*vdd} {thigh+1.0n} {vdd})
 rfast FASTSRC FAST 1k
+vslow SLOWSRC 0 pwl(0 0 200n {slow*vdd})
+rslow SLOWSRC SLOW 1k
 vrst RST_N 0 pwl(0 0 {trelease} 0 {trelease+0.1n} {0.1*vdd} {trelease+0.2n} {0.2*vdd} {trelease+0.3n} {0.3*vdd} {trelease+0.4n} {0.4*vdd} {trelease+0.5n} {0.5*vdd} {trelease+0.6n} {0.6*vdd} {trelease+0.7n} {0.7*vdd} {trelease+0.8n} {0.8*vdd} {trelease+0.9n} {0.9*vdd} {trelease+1.0n} {vdd})
 
 * SOURCE AND PIN
@@ -171,17 +177,30 @@ let powerup_settle_us = (outside - trelease)/1u
 let powerup_ready_us = (vecmin(time + late*(1 - high)) - trelease)/1u
 let powerup_margin_periods = (powerup_ready_us - powerup_settle_us)*1u/tfast
 
-* CHANGE TO LOW-POWER MODE
-* READY is low from the FASTS edge on, so this change gives only the datasheet's figures.
+* CHANGE TO LOW-POWER OR MICRO-POWER MODE
+* In low-power mode READY is low from the FASTS edge on, so this change gives only the datasheet's
+* figures. In micro-power mode READY rises before the change back and is judged like the others.
 let error = abs(out - final_slow)
 let slow = (time ge fasts_fall)*(time lt thigh)
 let outside = vecmax(time*(error gt band)*slow)
 if outside ge thigh - tslow
-  echo "error: OUT did not settle in low-power mode"
+  echo "error: OUT did not settle in low-power or micro-power mode"
   quit 1
 end
 let slow_settle_us = (outside - fasts_fall)/1u
 let slow_excursion_mv = 1e3*vecmax(error*slow)
+let high = ready*slow
+let slow_err_mv = 1e3*vecmax(error*high)
+let slow_margin_periods = 1e3
+if micro > 0.5
+  if vecmax(high) lt 0.5
+    echo "error: READY did not rise in micro-power mode"
+    quit 1
+  end
+  let slow_ready_us = (vecmin(time + late*(1 - high)) - fasts_fall)/1u
+  let slow_margin_periods = (slow_ready_us - slow_settle_us)*1u/tslow
+  print slow_err_mv slow_ready_us slow_margin_periods
+end
 
 * CHANGE TO FAST MODE
 let error = abs(out - final_last)
@@ -204,8 +223,8 @@ let change_margin_periods = (change_ready_us - change_settle_us)*1u/tfast
 
 * FIGURES
 * margin_periods is how long READY waited after OUT had settled, the worse of the two cases.
-let err_mv = max(powerup_err_mv, change_err_mv)
-let margin_periods = min(powerup_margin_periods, change_margin_periods)
+let err_mv = max(max(powerup_err_mv, change_err_mv), slow_err_mv)
+let margin_periods = min(min(powerup_margin_periods, change_margin_periods), slow_margin_periods)
 print err_mv margin_periods
 print powerup_err_mv powerup_settle_us powerup_ready_us powerup_margin_periods
 print change_err_mv change_settle_us change_excursion_mv change_ready_us change_margin_periods

@@ -6,9 +6,9 @@ set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 
 # INPUTS
-# FAST and BIAS_GOOD are asynchronous to CLK and each enters a two-stage synchroniser, so their
-# paths into the first stages are not timed.
-set_false_path -from [get_ports {FAST BIAS_GOOD}]
+# FAST, SLOW and BIAS_GOOD are asynchronous to CLK and each enters a two-stage synchroniser, so
+# their paths into the first stages are not timed.
+set_false_path -from [get_ports {FAST SLOW BIAS_GOOD}]
 
 # RST_N may be asserted at any time, but ctrl has no reset synchroniser, so the system must release
 # it from a flip-flop on CLK.
@@ -17,4 +17,4 @@ set_input_delay -clock CLK -min 0 [get_ports RST_N]   ;# no credit for its clock
 
 # OUTPUTS
 # D races the phase driver's delayed CLK, which the phase_timing bench checks on transistors.
-set_output_delay -clock CLK 0 [get_ports {D FASTS READY}] ;# untimed analog loads
+set_output_delay -clock CLK 0 [get_ports {D FASTS MICRO READY}] ;# untimed analog loads

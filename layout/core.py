@@ -63,9 +63,10 @@ GAIN = {
 
 OUTPUT = {
     'ormvel_output_mos': ('mos', [
-        ('nmos', ['XM4', 'XM5', 'XM7', 'XM1', 'XM9', 'XM11', 'XM14', 'XM16']),
-        ('pmos', ['XM3', 'XM6', 'XM8', 'XM2', 'XM10', 'XM12', 'XM13', 'XM15']),
+        ('nmos', ['XM4', 'XM5', 'XM7', 'XM1', 'XM17', 'XM19', 'XM21', 'XM23', 'XM25', 'XM9', 'XM11', 'XM14', 'XM16']),
+        ('pmos', ['XM3', 'XM6', 'XM8', 'XM2', 'XM18', 'XM20', 'XM22', 'XM24', 'XM26', 'XM10', 'XM12', 'XM13', 'XM15']),
     ]),
+    'ormvel_output_micro': ('res', [['XR9'], ['XR10'], ['XR11'], ['XR12']]),
     'ormvel_output_res': ('res', ['XR1', 'XR2', 'XR3', 'XR4', 'XR5', 'XR6', 'XR7', 'XR8']),
     'ormvel_output_cap': ('caps', ['XC1', 'XC2']),
 }
@@ -80,7 +81,7 @@ ORDER = [('xoutput', False), ('xgain', False), ('xatp', False), ('xinput', False
 # core coupled 92 fF, so every pre-charge dip of the pin reached OUT, and the phase lines beside VCP
 # kicked the cascodes' bias; both pairs now have a shield between them.
 CHANNEL = [('GPOS', 'GNEG'), 'Z1', 'K', 'OUT', 'VSS', 'VDD', 'INP', 'VSS/input', 'FB', 'VSS/feedback',
-           'FASTS', 'VBN', 'VBP', 'VCP', 'VSS/bias',
+           'FASTS', 'MICRO', 'VBN', 'VBP', 'VCP', 'VSS/bias',
            'RP', 'RPB', 'PP', 'PPB', 'AP', 'APB', 'GP', 'GPB', 'RQ', 'RQB', 'PQ', 'PQB', 'AQ', 'AQB', 'GQ', 'GQB']
 SUPPLIES = ('VDD', 'VSS')
 
@@ -401,52 +402,73 @@ def frange(start, stop, step):
 SEGMENT = 25.0       # longest straight rppd segment
 
 
-# An even count of segments puts both ends of a resistor at the bottom, next to its tracks.
+# An even count of segments puts both ends of a resistor at the bottom, next to its tracks. Names
+# given as a list of lists stand in rows, one above the other, each over its own tracks.
 def res_block(name, names, devices, exported):
     cell = layout.create_cell(name)
-    groups = []
-    for res in names:
-        device = devices[res]
-        length, width = size(device, 'l'), size(device, 'w')
-        count = 2 * max(1, -(-int(round(length * 1000)) // int(2 * SEGMENT * 1000)))
-        groups.append((device, width, length / count, count))
-    nets = list(dict.fromkeys(net for device, *_ in groups for net in device['nodes'][:2]))
-    spine_nets = [net for net in nets if net in exported]
+    rows = names if isinstance(names[0], list) else [names]
+    built = []
+    for row in rows:
+        groups = []
+        for res in row:
+            device = devices[res]
+            length, width = size(device, 'l'), size(device, 'w')
+            count = 2 * max(1, -(-int(round(length * 1000)) // int(2 * SEGMENT * 1000)))
+            groups.append((device, width, length / count, count))
+        nets = list(dict.fromkeys(net for device, *_ in groups for net in device['nodes'][:2]))
+        built.append((groups, nets))
+
+    # spines for nets that leave the block or join rows
+    uses = {}
+    for _, nets in built:
+        for net in nets:
+            uses[net] = uses.get(net, 0) + 1
+    spine_nets = [net for net in uses if net in exported or uses[net] > 1]
     spine_x = {net: 0.6 + i * PITCH for i, net in enumerate(spine_nets)}
-    band, top = stack(nets, 0.5)
-    base = top + 1.2
-    x = 0.6 + len(spine_nets) * PITCH + 0.8
-    straps = []
-    for device, width, length, count in groups:
-        segment = pcell('rppd', w=um(width), l=um(length), b='0')
-        heads = merged(segment, 'Metal1')
-        low, high = heads[0], heads[-1]
-        pitch = segment.dbbox().width() + 0.6
-        origin = x - segment.dbbox().left
-        for i in range(count):
-            place(cell, segment, origin + i * pitch, base)
-        for i in range(count - 1):
-            head = high if i % 2 == 0 else low
-            rect(cell, 'Metal1', origin + i * pitch + head.left, base + head.bottom,
-                 origin + (i + 1) * pitch + head.right, base + head.top)
-        for net, i in ((device['nodes'][0], 0), (device['nodes'][1], count - 1)):
-            cx, cy = origin + i * pitch + low.center().x, base + low.center().y
-            via(cell, 'Via1', cx, cy)
-            straps.append((net, cx, cy))
-        x += count * pitch + 1.0
-    for net, sx, sy in straps:
-        rect(cell, 'Metal2', sx - STRAP / 2, band[net] - 0.15, sx + STRAP / 2, sy + 0.15)
-        via(cell, 'Via2', sx, band[net])
-    top = base + max(length for _, _, length, _ in groups) + 1.5
+    spans = {net: [] for net in spine_nets}
+
+    y = 0.5
+    for groups, nets in built:
+        band, top = stack(nets, y)
+        base = top + 1.2
+        x = 0.6 + len(spine_nets) * PITCH + 0.8
+        straps = []
+        for device, width, length, count in groups:
+            segment = pcell('rppd', w=um(width), l=um(length), b='0')
+            heads = merged(segment, 'Metal1')
+            low, high = heads[0], heads[-1]
+            pitch = segment.dbbox().width() + 0.6
+            origin = x - segment.dbbox().left
+            for i in range(count):
+                place(cell, segment, origin + i * pitch, base)
+            for i in range(count - 1):
+                head = high if i % 2 == 0 else low
+                rect(cell, 'Metal1', origin + i * pitch + head.left, base + head.bottom,
+                     origin + (i + 1) * pitch + head.right, base + head.top)
+            for net, i in ((device['nodes'][0], 0), (device['nodes'][1], count - 1)):
+                cx, cy = origin + i * pitch + low.center().x, base + low.center().y
+                via(cell, 'Via1', cx, cy)
+                straps.append((net, cx, cy))
+            x += count * pitch + 1.0
+        for net, sx, sy in straps:
+            rect(cell, 'Metal2', sx - STRAP / 2, band[net] - 0.15, sx + STRAP / 2, sy + 0.15)
+            via(cell, 'Via2', sx, band[net])
+        for net, ty in band.items():
+            xs = [sx for n, sx, _ in straps if n == net]
+            if net in spine_x:
+                xs.append(spine_x[net])
+                via(cell, 'Via3', spine_x[net], ty)
+                spans[net].append(ty)
+            rect(cell, 'Metal3', min(xs) - 0.3, ty - 0.15, max(xs) + 0.3, ty + 0.15)
+        y = base + max(length for _, _, length, _ in groups) + 1.5
+
+    top = y
     spines = []
-    for net, ty in band.items():
-        xs = [sx for n, sx, _ in straps if n == net]
-        if net in spine_x:
-            xs.append(spine_x[net])
-            via(cell, 'Via3', spine_x[net], ty)
-            rect(cell, 'Metal4', spine_x[net] - SPINE / 2, ty - 0.2, spine_x[net] + SPINE / 2, top)
+    for net, ys in spans.items():
+        upper = top if net in exported else max(ys) + 0.2
+        rect(cell, 'Metal4', spine_x[net] - SPINE / 2, min(ys) - 0.2, spine_x[net] + SPINE / 2, upper)
+        if net in exported:
             spines.append((net, spine_x[net]))
-        rect(cell, 'Metal3', min(xs) - 0.3, ty - 0.15, max(xs) + 0.3, ty + 0.15)
     return cell, spines, top
 
 
@@ -634,7 +656,7 @@ def covered_join(cell, net, xs, y, ground):
 def block_devices(kind, entries):
     if kind == 'mos':
         return [entry if isinstance(entry, str) else entry[0] for _, row in entries for entry in row]
-    if kind == 'array':
+    if kind == 'array' or kind == 'res' and isinstance(entries[0], list):
         return [entry for row in entries for entry in row]
     return list(entries)
 

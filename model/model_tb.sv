@@ -26,7 +26,8 @@ module model_tb;
     real INP = 0.0;
     real OUT;
 
-    ormvel_ctrl ctrl (.CLK, .RST_N, .FAST, .BIAS_GOOD(1'b1), .D, .FASTS, .READY);  // the model has no bias start-up
+    // The model has no bias start-up and no micro-power mode yet.
+    ormvel_ctrl ctrl (.CLK, .RST_N, .FAST, .SLOW(1'b0), .BIAS_GOOD(1'b1), .D, .FASTS, .MICRO(), .READY);
 
     ormvel_model model (.CLK, .D, .FASTS, .VDD(supply), .INP, .OUT);
 

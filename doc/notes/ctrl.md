@@ -1,20 +1,72 @@
 # ctrl
 
-The control logic is nine flip-flops with an asynchronous, active-low reset. One divides CLK by two
-to give D, two bring FAST into the clock domain as FASTS, two bring BIAS_GOOD in from the
-bias-good detector, three count clock periods and one holds READY. Yosys maps the logic to nine
-`sg13g2_dfrbpq_1` and twelve gates, and `rtl/spice_netlist.py` writes the result both as a
-subcircuit of the kit's cell netlists and as the cells' Verilog in Icarus behind bridges (d_cosim).
+The control logic is eleven flip-flops with an asynchronous, active-low reset. One divides CLK by
+two to give D, four bring FAST and SLOW into the clock domain as FASTS and MICRO, two bring
+BIAS_GOOD in from the bias-good detector, three count clock periods and one holds READY. Yosys maps
+the logic to eleven `sg13g2_dfrbpq_1` and fifteen gates, and `rtl/spice_netlist.py` writes the
+result both as a subcircuit of the kit's cell netlists and as the cells' Verilog in Icarus behind
+bridges (d_cosim).
 
 | port | direction | function |
 |---|---|---|
 | CLK | in | system clock |
 | RST_N | in | asynchronous reset, low active |
-| FAST | in | mode, asynchronous to CLK |
+| FAST | in | fast mode when high, asynchronous to CLK |
+| SLOW | in | micro-power mode when high while FAST is low, asynchronous to CLK |
 | BIAS_GOOD | in | high once the bias lines have settled (`ormvel_bias_good`), asynchronous to CLK |
 | D | out | toggles at every rising CLK edge, low in reset |
 | FASTS | out | FAST after two rising edges, low in reset |
-| READY | out | low in reset; high from the sixth rising edge after the later of FASTS changing and BIAS_GOOD reaching the second synchroniser stage |
+| MICRO | out | SLOW and not FAST after two rising edges, from a flip-flop at the same edge as FASTS, never high with FASTS, low in reset |
+| READY | out | low in reset; high from the sixth rising edge after the later of the mode (FASTS, MICRO) changing and BIAS_GOOD reaching the second synchroniser stage |
+
+## Micro-power mode
+
+| FAST | SLOW | mode | FASTS | MICRO | CLK |
+|---|---|---|---|---|---|
+| 1 | either | fast | 1 | 0 | 2 MHz |
+| 0 | 0 | low-power | 0 | 0 | 200 kHz |
+| 0 | 1 | micro-power | 0 | 1 | 50 kHz |
+
+SLOW gets a two-stage synchroniser like FAST's. The mode is decoded once, from the two first
+stages, into the two second stages: FASTS takes FAST's first stage and MICRO takes SLOW's first
+stage and not FAST's. Both are flip-flop outputs that change at the same edge, so MICRO does not
+glitch and the two are never high together. A change of both pins that the first stages take at
+consecutive edges rests for one period in the mode of the pin taken first, which is low-power mode
+between fast and micro-power mode and fast mode between low-power mode and fast mode with SLOW high.
+The count restarts whenever the decode of the first stages differs from (FASTS, MICRO), the period
+before the mode changes. A SLOW change in fast mode changes neither output, so READY stays high
+through it. Reset clears both new stages, so a reset in micro-power mode passes two edges in
+low-power mode, as one in fast mode does. The two new flip-flops are all the state added.
+
+The logic bench (below) now drives SLOW, checks MICRO against its reference, and runs the clock at
+20,000 ns in micro-power mode. Its added steps go from low-power to micro-power mode and back, from
+micro-power to fast mode and back with SLOW high, toggle SLOW in fast mode (READY must stay high
+and MICRO low), change both pins together in each direction between fast and micro-power mode and
+between low-power mode and fast mode with SLOW high, change them half a period apart across an
+edge (one period of low-power mode between), pulse SLOW high between edges and across one in
+low-power and fast mode and low across an edge in micro-power mode, and reset ctrl in micro-power
+mode during a count. On every sample it also checks that
+MICRO is low while FASTS is high and while FAST was high at the last two rising edges. The model
+keeps its ports for now and runs micro-power mode as low-power mode. Runs of the worktree on 26
+December 2026, based on commit e4cdd27:
+
+| run | figures |
+|---|---|
+| `bash benches/logic.sh` | failures 0 (Icarus RTL 0, Verilator RTL 0, Icarus netlist 0), unknown_outputs 0 (Icarus RTL 0, netlist 0); 1,856 us simulated, 61 s and 70 s of user CPU in two runs of the three simulators against 24 s before the change |
+| the same with the planted fault `ctrl_short_count` | failures 75 (25 in each run), unknown_outputs 0 |
+| the same with the planted fault `ctrl_single_stage_sync` | failures 231 (77 in each run), unknown_outputs 0 |
+| the same with MICRO decoded from SLOW's first stage alone | failures 303, unknown_outputs 0 |
+| the same with the count not restarted on a MICRO change | failures 63, unknown_outputs 0 |
+| the same with MICRO's decode taken from SLOW without its first stage | failures 69, unknown_outputs 0 |
+| the same with MICRO's decode masked by FASTS instead of FAST's first stage | failures 36, unknown_outputs 0 |
+| `bash flow/run.sh` | route_violations 0, slack_slow_ns 0.2709, slack_fast_ns 0.1137 (both hold; setup 398.80 ns and 399.49 ns), 35 s of CPU |
+| `benches/ctrl_check.sp`, SLOW high throughout | d_delay_ns 0.278, 0.486 and 0.179 at tt, ss_cold and ff_hot (0.282, 0.465 and 0.179 for the nine flip-flops of commit e4cdd27 the same day), fasts_ok 1 and micro_ok 1 at each |
+
+In `ctrl_check` ctrl leaves reset in micro-power mode, and MICRO must be low through reset, high
+from the second edge after the release and low from the edge at which FASTS rises (`micro_ok`).
+The two added flip-flops load CLK, which adds 0.02 ns to D's delay at ss_cold, well inside the
+phase_timing bench's 2.57 ns margin. The SDC now also makes SLOW's path into its first stage false
+and gives MICRO an output delay like FASTS.
 
 ## READY
 
@@ -26,8 +78,8 @@ supply and OUT only left the upper rail then. The old count of seven periods fro
 ended at 4.6 us and OUT settled at 5.1 us (scratch run with the old ctrl in its d_cosim view,
 working tree of commit 9b2fb1c, 26 December 2026). So ctrl now also waits for BIAS_GOOD.
 
-The count restarts whenever the two mode stages differ, which is exactly the period before FASTS
-changes, and whenever the second bias stage is low. Only the second stage of each synchroniser
+The count restarts whenever the decoded mode stages differ, which is exactly the period before
+FASTS or MICRO changes, and whenever the second bias stage is low. Only the second stage of each synchroniser
 reaches the count. READY is a flip-flop of its own rather than a decode of the count, since a
 decode can pulse while the count bits clear at slightly different times. Reset clears both
 synchronisers, so BIAS_GOOD reaches the count two edges after the release even when the bias
@@ -145,7 +197,7 @@ run of commit 70625d2), so the 0.05 ns added here leaves it well above its 1 ns 
 
 `benches/logic_tb.sv` runs ctrl with the model three times (`benches/logic.sh`, bench `logic`): the
 RTL in Icarus and in Verilator, and Yosys's netlist on the kit's Verilog cells in Icarus. A
-reference in the bench, with its own count of six periods, checks D, FASTS and READY once a
+reference in the bench, with its own count of six periods, checks D, FASTS, MICRO and READY once a
 period and during clock stops. The sequence covers a reset release before BIAS_GOOD, mode changes
 in both directions with the clock rate switching along, BIAS_GOOD lost while READY is high and
 during a count, FAST and BIAS_GOOD pulses shorter than a period (between edges and across one), a
@@ -173,8 +225,8 @@ bench tests the reduction XOR of the outputs against x instead.
 
 `flow/run.sh` takes the RTL through the stock OpenROAD flow of the kit (bench `flow`) with the
 settings for two corners, and then reads setup and hold slack with one corner's Liberty loaded at a
-time, the SDC's 5% derate applied. The SDC times CLK at 2 MHz and makes only the paths from FAST
-and BIAS_GOOD into the first synchroniser stages false. ctrl has no reset synchroniser, so the
+time, the SDC's 5% derate applied. The SDC times CLK at 2 MHz and makes only the paths from FAST,
+SLOW and BIAS_GOOD into the first synchroniser stages false. ctrl has no reset synchroniser, so the
 system must release RST_N from a flip-flop on CLK, and the SDC gives it 100 ns of that period. The
 power grid's TopMetal1 straps need a core about 54 um wide, so the die is fixed at 95 um square.
 Fill cells go in after detailed routing in this version of the flow, and no DRC deck runs on the

@@ -10,6 +10,8 @@ redraws `doc/core_layout.png`.
 
 ![Core layout](../core_layout.png)
 
+The picture is from the GDS of the run of the worktree of commit b6697a2 on 2026-12-26.
+
 ## Floorplan
 
 The leaves stand in one row with their top edges aligned, under a channel of horizontal Metal3
@@ -19,15 +21,17 @@ surroundings.
 
 | leaf | placed at x (um) | size (um) | contents |
 |---|---|---|---|
-| `ormvel_output` | 0 | 235 x 68 | transistor rows, resistor row, C1 and C2 |
-| `ormvel_gain` | 239 | 114 x 46 | transistor rows, R1, C1 |
-| `ormvel_scba` (xatp) | 358 | 254 x 164 | A switches, capacitor array, X switches |
-| `ormvel_input` | 616 | 119 x 39 | one NMOS and one PMOS row |
-| `ormvel_scba` (xatn, mirrored) | 739 | 254 x 164 | as xatp |
+| `ormvel_output` | 0 | 348 x 129 | transistor rows, micro-power resistors, resistor row, C1 and C2 |
+| `ormvel_gain` | 352 | 114 x 46 | transistor rows, R1, C1 |
+| `ormvel_scba` (xatp) | 470 | 254 x 164 | A switches, capacitor array, X switches |
+| `ormvel_input` | 728 | 119 x 39 | one NMOS and one PMOS row |
+| `ormvel_scba` (xatn, mirrored) | 851 | 254 x 164 | as xatp |
 
-The core is 995 um by 189 um (GDS of commit 1254384). Inside a leaf, each block (a set of transistor rows, a resistor row, a
-group of capacitors or the array) is a subcell, and the leaf has a small channel of its own for nets
-that join two of its blocks (A and X of each path in `ormvel_scba`).
+The core is 1108 um by 190 um in the GDS of the run of the worktree of commit b6697a2 on
+2026-12-26, against 995 um by 189 um in the GDS of commit 1254384 before the micro-power devices.
+Inside a leaf, each block (a set of transistor rows, a resistor row, a group of capacitors or the
+array) is a subcell, and the leaf has a small channel of its own for nets that join two of its
+blocks (A and X of each path in `ormvel_scba`).
 
 Wiring uses one layer for each direction:
 
@@ -91,6 +95,49 @@ side facing the input pair, away from the phase spines.
   in one row beside the replica devices. Each resistor is an even number of straight rppd segments of
   at most 25 um (`b = 0`), joined by Metal1, so both its ends reach the tracks below. LVS merges
   the segments in series and the split transistors in parallel.
+
+## Micro-power devices
+
+The output stage's micro-power set (the MICRO inverter M17/M18, the transmission gates M19 to M26
+and the resistors R9 to R12) is drawn in the output leaf, and the rest of the core only moved to
+make room. The sizes below are from the run of the worktree of commit b6697a2 on 2026-12-26.
+
+- M17 to M26 are five more units in each row of the transistor block, between the FASTS inverter
+  (M1, M2) and the gates at K (M9 to M12). The block is now 57 um wide and 69 um tall.
+- R9 to R12 (1300 um each, w = 0.5 um) form a block of their own, `ormvel_output_micro`, placed
+  between the transistor block and the row of R1 to R8. It is 87 um wide and 117 um tall. Each
+  resistor is one row of 52 straight rppd segments of 25 um over its own two tracks, and the four
+  rows stand one above the other. Every end of a resistor has a Metal4 spine on the left edge of
+  the block, which passes the tracks of the rows above it without a via.
+- RAM, RBM, PM and NM join the gates to the resistors over the leaf's own channel, as RA, RC, PA
+  and NA do.
+- MICRO has a top-channel track just above FASTS and reaches its pin at the left edge of the core
+  in the same way.
+
+The output leaf grew to 348 um by 129 um, so the core is now 1108 um wide. Its height of 190 um is
+still set by the attenuators. Nothing else was redrawn: the leaves stay in one row, the gain,
+attenuator and input leaves are unchanged apart from their position, the resistor row of R1 to R8
+is the same cell as before, and most of the area below the other blocks of the output leaf stays
+empty. The compact redraw of the whole core is still open.
+
+`signoff run signoff/core.toml` passed in that run.
+
+| check | result |
+|---|---|
+| DRC (kit KLayout deck, density rules off) | 0 errors |
+| LVS | 102 devices and 26 ports match |
+| extraction (C only) | 5241 fF of wiring capacitance |
+| planted fault `layout_track_space` | caught by DRC (M3.b) |
+| `make rules` | LU.b and wide-metal spacing, 0 violations |
+
+Phase margin of the loop on the extracted core (`loop.pm_deg`, limit 55 deg). Micro-power mode is
+`fast = 0` with `slow = 1`, and its least margin lies at OUT = VDD - 0.2 V at every corner.
+
+| corner | low power (deg) | fast (deg) | micro-power (deg) |
+|---|---|---|---|
+| tt | 69.1 | 73.9 | 62.9 |
+| ss_cold | 74.8 | 68.4 | 66.2 |
+| ff_hot | 65.7 | 70.5 | 62.1 |
 
 ## Results
 
