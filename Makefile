@@ -7,7 +7,7 @@ CELLS := ormvel_scba ormvel_phase ormvel_input ormvel_gain ormvel_output ormvel_
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all deps netlists ctrl layout layout-plot rules test signoff crossings source-sweep mode-change oppoint model-thd ramp-plot doc-plot doc-plots clean
+.PHONY: all deps netlists ctrl layout layout-plot rules test signoff crossings source-sweep mode-change micro-power micro-mismatch supply-shares oppoint model-thd ramp-plot doc-plot doc-plots clean
 
 all: netlists ctrl layout
 
@@ -104,6 +104,31 @@ source-sweep: deps all
 # corners of the sign-off, outside CI; the figures chose ctrl's settling count (doc/notes/ctrl.md).
 mode-change: deps all
 	signoff sim benches/mode_change.toml mode_change --at start=0,1 --out build/signoff/mode_change
+
+# MICRO-POWER MODE
+# The long transients of micro-power mode at every corner, outside CI, where each runs at one corner.
+# A missed row is a result here, so the runs' status is ignored; the table script fails when a run
+# left no figures, and marks each miss.
+MICRO_RUN := build/signoff/micro_power
+micro-power: deps all
+	-signoff sim signoff/ormvel.toml follow --at fast=0 --at slow=1 --out $(MICRO_RUN)/follow
+	-signoff sim signoff/ormvel.toml swing --at fast=0 --at slow=1 --out $(MICRO_RUN)/swing
+	-signoff sim signoff/ormvel.toml settle --at fast=0 --at slow=1 --out $(MICRO_RUN)/settle
+	$(PYTHON) benches/micro_table.py $(MICRO_RUN) doc/notes/micro_power_corners.md
+
+# MICRO-POWER MISMATCH AT 70 C
+# The held nodes float about 30 us in micro-power mode and leak most at 70 C. Only the difference
+# between the attenuators and between P and Q reaches OUT, so the ripple deck's P/Q figure runs on
+# 30 fixed-seed samples at tt and 70 C, outside CI.
+micro-mismatch: deps all
+	-signoff sim signoff/ormvel.toml ripple --corner tt --at fast=0 --at slow=1 --at temp=70 --samples 30 \
+		--out build/signoff/micro_mismatch
+
+# SUPPLY CURRENT BY BLOCK
+# The supply deck's current split by block, at tt in each mode, outside CI.
+supply-shares: deps all
+	signoff sim benches/mode_change.toml supply_shares --corner tt --at fast=0,1 --out build/signoff/supply_shares
+	signoff sim benches/mode_change.toml supply_shares --corner tt --at fast=0 --at slow=1 --out build/signoff/supply_shares_micro
 
 # OPERATING POINT
 # Saturation margins of every amplifier device and the bias outputs at the loop bench's three levels,

@@ -5,13 +5,14 @@
 
 * 0.2 V steps up and down near each rail and about mid-supply; the moves between groups are not
 * judged. Each level is held for the row's limit and the two periods of the final value, 3 us in
-* fast mode and 30 us in low-power mode, so a level that never settles reads at least the limit.
+* fast mode, 30 us in low-power mode and 120 us in micro-power mode, so a level that never settles
+* reads at least the limit.
 * The first step comes two periods after the warm-up, which OUT needs at 0.1 V at ss_cold.
 
 * Low-power mode runs at reltol=1e-3, which moves its figures by under 1%. Fast mode stays at 1e-4,
 * since its edge_mv, a sub-millivolt peak, doubles at 1e-3. The control section sets it, because a
 * braced .option loses to the plain ones (benches note).
-.param th={fast > 0.5 ? 3u : 30u}
+.param th={fast > 0.5 ? 3u : (micro > 0.5 ? 120u : 30u)}
 .param t0={(warm+2)*tclk}
 .param lo1=0.1 lo2=0.3 mid1={vdd/2-0.1} mid2={vdd/2+0.1} hi1={vdd-0.3} hi2={vdd-0.1}
 vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1}

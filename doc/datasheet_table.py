@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from results_table import limits as rows, records  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-MODES = {"1": "fast", "0": "low-power", "": ""}
+MODES = {"1": "fast", "0": "low-power", "micro": "micro-power", "": ""}
 # What each bench simulates, beside what signoff writes in values.csv
 SOURCES = {
     "ramp": "extracted core", "follow": "extracted core", "swing": "extracted core",
@@ -55,9 +55,9 @@ def electrical(spec, configurations, run):
     found = values(os.path.join(spec, "values.csv"))
     for name, row in rows(configurations).items():
         bench = row["figure"].split(".")[0]
-        if not any(found.get((name, mode)) for mode in ("1", "0", "")):
+        if not any(found.get((name, mode)) for mode in MODES):
             raise TableError(f"row {name} has no values in {spec}")
-        for mode in ("1", "0", ""):
+        for mode in MODES:
             corners = found.get((name, mode))
             if not corners:
                 continue

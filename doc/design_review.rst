@@ -355,10 +355,18 @@ the notes; the sign-off figures are those of the README.
        runs in Icarus in the long benches, where ngspice's trtol had to be kept with ``xtrtol``.
        Clock edges of one ramp and of five segments each stopped runs of a clean-clone sign-off
        and were taken out (benches note).
-     - CPU of ``.ci/run`` in units in the README and each closing note. The clean-clone run of
-       commit 4f1b5fd took about 496 units, so the budget stays in the pending list.
+       Each micro-power run was priced from a measured run before it went in, and the long
+       transients of micro-power mode run in CI at the corner that binds them in low-power mode,
+       with every corner in ``make micro-power``.
+     - CPU of ``.ci/run`` in units in the README and each closing note, with the table of
+       micro-power runs in the benches note. The budget stays in the pending list while a
+       clean-clone run exceeds it.
    * - 29
      - A SLOW pin that switched the bias itself would alter fast mode.
      - high
-     - Planned: ctrl decodes MICRO once; not built yet.
-     - Pending list (micro-power mode).
+     - ctrl synchronises SLOW in two stages and registers MICRO (SLOW and not FAST) at the same
+       edge as FASTS. The bias and the output stage see only FASTS and MICRO, and READY restarts
+       when the pair changes, so a SLOW change in fast mode leaves READY high.
+     - ``logic_bench`` (MICRO checked low whenever FASTS is high and whenever FAST was high at the
+       last two edges, SLOW toggled in fast mode with READY held); ``ready`` and
+       ``ready_margin_micro`` with SLOW high throughout, fast mode included; ctrl note.

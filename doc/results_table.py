@@ -9,7 +9,7 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 NETLISTS = {}
-MODES = (("1", "fast"), ("0", "low-power"), ("", "no mode"))
+MODES = (("1", "fast"), ("0", "low-power"), ("micro", "micro-power"), ("", "no mode"))
 
 
 def limits(paths):
@@ -33,13 +33,20 @@ def margin(row, value):
 
 
 def records(path):
-    """Each record of values.csv with its corner, mode ("" for none) and sample count (None)."""
+    """Each record of values.csv with its corner, mode ("" for none) and sample count (None).
+
+    fast=0 with slow=1 is micro-power mode. slow=1 alone (SLOW high through a run that changes mode)
+    names no mode, since its rows say so themselves.
+    """
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            where = re.match(r"(\S+)(?: fast=(\d))?(?: sample \d+)?(?:, sigma of (\d+) samples)?$", record["where"])
+            where = re.match(r"(\S+)(?: fast=(\d)(?:\.0)?)?(?: slow=(\d)(?:\.0)?)?(?: sample \d+)?"
+                             r"(?:, sigma of (\d+) samples)?$", record["where"])
             if not where:
                 sys.exit(f"{os.path.basename(sys.argv[0])}: can't read where '{record['where']}' in {path}")
-            yield record, where.group(1), where.group(2) or "", where.group(3)
+            fast, slow = where.group(2) or "", where.group(3) or ""
+            mode = "micro" if fast == "0" and slow == "1" else fast
+            yield record, where.group(1), mode, where.group(4)
 
 
 def values(path):

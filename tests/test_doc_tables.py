@@ -57,3 +57,12 @@ def test_row_without_values_fails(tmp_path, kept):
         results_table.main(str(spec), str(limits))
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.electrical(str(spec), [str(limits)], "test run")
+
+
+@pytest.mark.parametrize("where, mode", [("tt fast=1", "1"), ("ff_hot fast=0", "0"), ("ff_hot fast=0 slow=1", "micro"),
+                                         ("ss_cold slow=1", ""), ("tt", "")])
+def test_mode_of_each_run(tmp_path, where, mode):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + f"rail_gap,{where},12.0,mV,schematic\n")
+    [(_, corner, found, _)] = list(results_table.records(str(path)))
+    assert (corner, found) == (where.split(" ")[0], mode)
