@@ -40,8 +40,22 @@ def ripple(folder):
 
 def thd(folder):
     time, vectors = waveform.load(os.path.join(folder, "thd.txt"), ["OUT"])
-    signal_period = 50e-6
-    value = waveform.thd_dbc(time, vectors["OUT"], 1 / signal_period, time[-1] - signal_period, 1)
+    # The deck writes its signal frequency (deck parameter fsig) beside the waveform.
+    try:
+        with open(os.path.join(folder, "thd_fsig.txt")) as file:
+            frequency = float(file.read().split()[0])
+    except (OSError, ValueError, IndexError) as error:
+        raise waveform.MeasureError(f"can't read the signal frequency from thd_fsig.txt: {error}") from error
+    signal_period = 1 / frequency
+    start = time[-1] - signal_period
+    value = waveform.thd_dbc(time, vectors["OUT"], frequency, start, 1)
+    fundamental, rows = waveform.harmonic_table(time, vectors["OUT"], frequency, start, 1)
+    print(f"fsig_hz = {frequency:.6g}")
+    print(f"h1_mv = {fundamental * 1e3:.3f}")
+    for harmonic, (amplitude, dbc, degrees) in rows.items():
+        print(f"h{harmonic}_mv = {amplitude * 1e3:.4f}")
+        print(f"h{harmonic}_dbc = {dbc:.2f}")
+        print(f"h{harmonic}_deg = {degrees:.1f}")
     print(f"thd_dbc = {value:.2f}")
 
 

@@ -1,7 +1,7 @@
 * Ormvel supply current by block
-* The supply deck's run with a second buffer whose blocks each have their own 0 V source, outside CI. The hierarchy is
-* written out here, so it must follow spice/ormvel.spice and spice/ormvel_core.spice.
-.include $ROOT/benches/frontend.inc
+* The supply deck's run with each block of the buffer fed through its own 0 V source, outside CI.
+* The hierarchy is written out here, so it must follow spice/ormvel.spice and spice/ormvel_core.spice.
+.include $ROOT/benches/sources.inc
 .include $ROOT/build/ctrl/ormvel_ctrl.spice
 .include $ROOT/build/xschem/ormvel_scba.spice
 .include $ROOT/build/xschem/ormvel_input.spice
@@ -28,15 +28,8 @@ xgain vdd_gain VSS Z1 K VBP ormvel_gain
 xoutput vdd_output VSS K OUT FASTS MICRO ormvel_output
 .ends ormvel_split
 
-* The front end's own buffer stays in the circuit; the split copy has its own clock buffer, pin
-* network and load, and only its sources are read.
 vsrc VSRC 0 {vdd/2}
-rsrc_split VSRC INP_SPLIT 1k
-cpin_split INP_SPLIT 0 {csource}
-xclkbuf_split CLK_SPLIT CLKSRC VDDCLK VSS sg13g2_buf_2
-xsplit INP_SPLIT OUT_SPLIT CLK_SPLIT FAST SLOW RST_N READY_SPLIT VDD VSS ormvel_split
-rload_split OUT_SPLIT MID 10k
-cload_split OUT_SPLIT 0 10p
+xdut INP OUT CLK FAST SLOW RST_N READY VDD VSS ormvel_split
 .tran {tmax} {(warm_tt+2)*tclk} 0 {tmax}
 
 .control
@@ -44,7 +37,7 @@ run
 let t1 = warm_tt*period
 let t2 = t1 + 2*period
 foreach block ctrl bias good phase attenuators input gain output
-  meas tran mean_$block avg i(v.xsplit.v$block) from=$&t1 to=$&t2
+  meas tran mean_$block avg i(v.xdut.v$block) from=$&t1 to=$&t2
   let share_{$block}_ua = 1e6*mean_$block
   print share_{$block}_ua
 end

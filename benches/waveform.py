@@ -182,8 +182,12 @@ def edge_excursion(time, signal, clock, before=5e-9, after=200e-9, edges=8):
 
 # DISTORTION
 
-def thd_dbc(time, output, frequency, start, cycles, harmonics=range(2, 6)):
-    """Total harmonic distortion over whole signal periods, by a DFT at each harmonic."""
+def _phasors(time, output, frequency, start, cycles, harmonics):
+    """Complex amplitude of each harmonic over whole signal periods from start, by a DFT at each.
+
+    The phasor c of harmonic k is 2 mean(x exp(-j 2 pi k f (t - start))), so that |c| is its
+    amplitude and the harmonic is |c| cos(2 pi k f (t - start) + angle(c)).
+    """
     stop = start + cycles / frequency
     if start < time[0] or stop > time[-1] * (1 + 1e-9):
         raise MeasureError("the analysis window lies outside the run")
@@ -192,12 +196,40 @@ def thd_dbc(time, output, frequency, start, cycles, harmonics=range(2, 6)):
     values = np.interp(grid, time, output)
     values = values - values.mean()
 
-    def amplitude(harmonic):
+    def phasor(harmonic):
         phase = 2 * np.pi * harmonic * frequency * (grid - start)
-        return 2 * abs(np.mean(values * np.exp(-1j * phase)))
+        return 2 * np.mean(values * np.exp(-1j * phase))
 
-    fundamental = amplitude(1)
+    return {harmonic: phasor(harmonic) for harmonic in harmonics}
+
+
+def thd_dbc(time, output, frequency, start, cycles, harmonics=range(2, 6)):
+    """Total harmonic distortion over whole signal periods, by a DFT at each harmonic."""
+    phasors = _phasors(time, output, frequency, start, cycles, [1, *harmonics])
+    fundamental = abs(phasors[1])
     if fundamental <= 0:
         raise MeasureError("no fundamental")
-    distortion = np.sqrt(sum(amplitude(harmonic) ** 2 for harmonic in harmonics))
+    distortion = np.sqrt(sum(abs(phasors[harmonic]) ** 2 for harmonic in harmonics))
     return 20 * np.log10(distortion / fundamental)
+
+
+def harmonic_table(time, output, frequency, start, cycles, harmonics=range(2, 6)):
+    """Fundamental amplitude and, for each harmonic, (amplitude, dBc, phase in degrees).
+
+    The phase is the harmonic's against k times the fundamental's, in the cosine convention: with
+    OUT = A1 cos(w t) + sum of Ak cos(k w t + phi_k), phi_k is printed, so it does not depend on
+    where the window starts. A memoryless curvature gives 0 or 180 degrees (H2 at 0 when the upper
+    half of the swing is stretched, H3 at 180 when both ends are compressed); an error that follows
+    the slope, as from a loop gain falling with frequency, gives about +-90 degrees.
+    """
+    phasors = _phasors(time, output, frequency, start, cycles, [1, *harmonics])
+    fundamental = phasors[1]
+    if abs(fundamental) <= 0:
+        raise MeasureError("no fundamental")
+    rows = {}
+    for harmonic in harmonics:
+        relative = np.angle(phasors[harmonic]) - harmonic * np.angle(fundamental)
+        degrees = float(np.degrees(np.angle(np.exp(1j * relative))))
+        amplitude = abs(phasors[harmonic])
+        rows[harmonic] = (amplitude, 20 * np.log10(amplitude / abs(fundamental)), degrees)
+    return abs(fundamental), rows

@@ -209,6 +209,48 @@ def test_thd_of_known_harmonics():
     assert waveform.thd_dbc(time, output, frequency, 50e-6, 2) == pytest.approx(expected, abs=0.05)
 
 
+def test_harmonic_table_amplitudes_and_phases():
+    # OUT = A1 cos(wt - 30 deg) + A2 cos(2 (wt - 30 deg) + 90 deg) + A3 cos(3 (wt - 30 deg) + 180 deg):
+    # the phases against the fundamental must not depend on where the fundamental starts.
+    frequency = 2e3
+    time = np.linspace(0, 1e-3, 40001)
+    phase = 2 * np.pi * frequency * time - np.radians(30)
+    output = 0.6 + 0.45 * np.cos(phase) + 1e-3 * np.cos(2 * phase + np.pi / 2) - 0.5e-3 * np.cos(3 * phase)
+    fundamental, rows = waveform.harmonic_table(time, output, frequency, 0.5e-3, 1)
+    assert fundamental == pytest.approx(0.45, rel=1e-4)
+    assert rows[2][0] == pytest.approx(1e-3, rel=1e-3)
+    assert rows[2][1] == pytest.approx(20 * np.log10(1e-3 / 0.45), abs=0.01)
+    assert rows[2][2] == pytest.approx(90, abs=0.2)
+    assert rows[3][0] == pytest.approx(0.5e-3, rel=1e-3)
+    assert abs(rows[3][2]) == pytest.approx(180, abs=0.2)
+    assert rows[4][0] < 1e-7 and rows[5][0] < 1e-7
+
+
+def test_post_thd_follows_the_deck_frequency(tmp_path):
+    frequency = 2e3
+    time = np.linspace(0, 7e-6 + 1 / frequency, 20001)
+    phase = 2 * np.pi * frequency * time
+    output = 0.6 + 0.45 * np.sin(phase) + 0.45e-3 * np.sin(2 * phase)
+    np.savetxt(tmp_path / "thd.txt", np.column_stack((time, output)))
+    (tmp_path / "thd_fsig.txt").write_text("2000\n")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "thd"],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["thd_dbc"]) == pytest.approx(-60, abs=0.05)
+    assert float(figures["h2_dbc"]) == pytest.approx(-60, abs=0.05)
+    # sin(2 wt) against sin(wt) is cos(2 wt' + 90 deg) against cos(wt') in the cosine convention.
+    assert float(figures["h2_deg"]) == pytest.approx(90, abs=0.5)
+
+
+def test_post_thd_without_frequency_file_fails(tmp_path):
+    time = np.linspace(0, 57e-6, 5001)
+    np.savetxt(tmp_path / "thd.txt", np.column_stack((time, np.sin(2 * np.pi * 20e3 * time))))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "thd"],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0 and "thd_fsig.txt" in result.stderr
+
+
 def test_thd_window_outside_the_run_fails():
     time = np.linspace(0, 100e-6, 1001)
     with pytest.raises(waveform.MeasureError):

@@ -342,6 +342,137 @@ Rc is 100 um, four 25 um segments in the layout as before. The loop row on the d
 (`signoff/core.toml`) read 68.7 degrees worst at the bench's former levels and reads 73.0 at the
 architecture's (Loop above), and `make crossings` gives the rest.
 
+## Distortion in fast mode
+
+The stretch row `thd` (20 kHz, 0.9 Vpp about VDD/2, fast mode, tt, goal -60 dBc) reads -51.2 dBc.
+The thd deck now takes the signal frequency `fsig` (default 20 kHz; the run is 7 us plus one signal
+period) and the front end takes the load resistor `rl` (default 10 kohm) and the source resistor
+`rsource` (default 1 kohm), so the row runs as before. `post.py thd` prints, beside `thd_dbc`,
+harmonics 2 to 5 as `hN_mv`, `hN_dbc` and `hN_deg`. The phase is the harmonic's against N times the
+fundamental's in the cosine convention: a memoryless curvature gives 0 or 180 degrees, an error that
+follows the slope of the signal gives about +-90 degrees (+90 for H2 when the error is smaller in
+the upper half of the swing).
+
+### Runs
+
+Each is a run of the worktree of commit e4cdd27 on 2026-12-26 (`signoff sim signoff/ormvel.toml thd
+--corner tt --at fast=1 [--at ...] -j 1`, extracted core, ctrl in Icarus, one thread):
+
+| run | what changed | thd_dbc | H2, mV / dBc (deg) | H3, mV / dBc (deg) | CPU |
+|---|---|---|---|---|---|
+| a | nothing (20 kHz, 10 kohm and 10 pF, 1 kohm source) | -51.21 | 1.136 / -51.96 (+87.1) | 0.489 / -59.27 (-94.0) | 155 s |
+| b | `fsig=2k` | -70.33 | 0.124 / -71.16 (+72.9) | 0.051 / -78.86 (-105.6) | 1,449 s |
+| c | `rl=1e15`, no resistive load (10 pF kept) | -63.72 | 0.265 / -64.61 (+90.0) | 0.125 / -71.14 (-87.8) | 178 s |
+| d | `rsource=1e-3`, ideal source at the pin | -51.21 | 1.138 / -51.94 (+86.7) | 0.487 / -59.32 (-95.2) | 164 s |
+
+H4 and H5 stay under -83 dBc in every run, and the fundamental reads 449.8 to 449.9 mV. Run a
+repeats the sign-off's -51.21 dBc.
+
+- H2 falls by 19.2 dB for a tenth of the frequency (run b), and sits near +90 degrees at 20 kHz. It
+  is an error that follows the slope, not a static curvature such as the attenuator, the pre-charge
+  current or a DC gain that varies with the level.
+- The source network plays no part (run d: thd_dbc the same, H2 and H3 within 0.05 dB).
+- The load does (run c: H2 12.6 dB lower without the 10 kohm).
+
+OUT - VSRC, averaged over each clock period, fits e = s(x) + tau(x) dVSRC/dt within 16 to 29 uV rms
+(cubics in x = (VSRC - VDD/2)/0.45 V). The lag tau is 1/(2 pi f |T(f)|) for a loop gain T that falls
+as 1/f. At 0.15, 0.3, 0.6, 0.9 and 1.05 V it reads 152, 118, 76, 65 and 69 ns in run a, 149, 119,
+75, 62 and 71 ns in run b, and 47, 40, 30, 28 and 30 ns in run c. Its linear term gives H2 = 1.10 mV
+and its square term H3 = 0.49 mV in run a, which is what was measured. The static part s(x) gives H2
+of 0.04 to 0.08 mV (-75 to -82 dBc).
+
+The loop bench on the same worktree (`signoff sim signoff/ormvel.toml loop --corner tt --at fast=1`)
+reads |T(20 kHz)| = 38, 58, 110, 126 and 69 at OUT = 0.1, 0.2, 0.6, 1.0 and 1.1 V, with the phase
+within 1 degree of -90. Its crossovers are 0.80, 1.30, 2.36, 2.74 and 1.68 MHz; the 1.30 and 2.74
+MHz often quoted for the ends belong to 0.2 V and VDD - 0.2 V. A lag interpolated through these five
+levels (PCHIP or cubic spline), plus the bench's static errors, gives these harmonics:
+
+| | 20 kHz, H2 | 20 kHz, H3 | 2 kHz, H2 | 2 kHz, H3 |
+|---|---|---|---|---|
+| from the loop bench | -53.1 to -51.8 dBc (+89.5 deg) | -58.8 to -60.0 dBc (-89 deg) | -72.8 to -71.5 dBc (+74 to +76 deg) | -78.8 to -79.7 dBc (-98 to -103 deg) |
+| run a or b | -51.96 dBc (+87.1 deg) | -59.27 dBc (-94.0 deg) | -71.16 dBc (+72.9 deg) | -78.86 dBc (-105.6 deg) |
+
+At 2 kHz the loop gain has left its 1/f slope (phase about -70 degrees), so the static part turns
+the H2 phase toward 0.
+
+### Mechanism
+
+Cc and Rc wrap only the gain stage (Z1 to K), and the output stage follows them. Below the crossover
+the loop gain is therefore about beta gm1 A3 / (2 pi f Cc), with A3 the output stage's gain from K:
+(gm15 + gm16) / (1/RL + gds15 + gds16). A scratch operating-point run gave the terms (schematic
+core, the loop bench's fixture, tt, fast mode, run of the worktree of commit e4cdd27 on 2026-12-26),
+with currents in uA and conductances in uS:
+
+| OUT (V) | I15 / I16, 10 kohm | gm15 + gm16 | gds15 + gds16 + 1/RL | A3, 10 kohm | I15 = I16, no load | A3, no load |
+|---|---|---|---|---|---|---|
+| 0.15 | 8.3 / 53.5 | 1345 | 212 | 6.3 | 26.7 | 19.1 |
+| 0.3 | 16.3 / 46.4 | 1435 | 179 | 8.0 | 31.2 | 23.6 |
+| 0.6 | 38.1 / 38.3 | 1773 | 156 | 11.4 | 38.2 | 31.9 |
+| 0.9 | 61.5 / 31.7 | 2035 | 157 | 12.9 | 42.4 | 35.7 |
+| 1.05 | 72.4 / 27.6 | 2063 | 198 | 10.4 | 43.1 | 27.4 |
+
+gm1 moves only from 12.8 to 13.8 uS over the same range. Two things make A3 vary:
+
+- Gm, mostly the odd part, so H2. At the bottom the NMOS sinks the load and the PMOS is nearly off
+  (8 uA). At the top the idle NMOS keeps 28 uA, since at vds near 1 V the barrier lowering of its
+  0.2 um channel holds it on. Even without load the idle current drifts from 27 to 43 uA over the
+  swing. Run c therefore keeps about the same relative variation at about 2.5 times the loop gain
+  (2.8 times A3).
+- gds, the even part, so most of H3. Each output device's gds rises as it nears its rail: 109 uS for
+  the NMOS at 0.15 V and 80 uS for the PMOS at 1.05 V, against 100 uS for the load.
+
+By the same interpolation, with the other terms held at their mid-rail values, Gm alone gives about
+60% of H2 and gds alone about 60% of H3. The aim is therefore a loop gain at 20 kHz that does not
+carry A3, rather than a different output stage. Longer output devices (scratch AC runs, L from 0.2
+to 0.4 um, both sides or the NMOS side alone) bought only 4 to 7 dB in the estimate below, and they
+drew 3.5 to 24 uA more quiescent current.
+
+### Proposed change (not made)
+
+Nested compensation: cut Cc from 2.5 pF to 0.5 pF (Rc kept) and add Cm = 0.25 pF from OUT to F1, the
+fold node on the mirror side. Current into F1 passes the mirror and leaves Z1, so this feedback is
+negative. Below the crossover the loop gain becomes beta gm1 / (2 pi f (Cm + Cc/A3)). Cc/A3 is then
+0.04 to 0.08 pF against 0.25 pF. Over the swing (0.15 to 1.05 V) |T(20 kHz)| then spans 89 to 118
+instead of 53 to 136 at tt, a lag that varies by +-14% instead of +-44%.
+
+Scratch AC runs (schematic core with the loop bench's fixture, ideal capacitors, eleven levels from
+0.1 V to VDD - 0.1 V, run of the worktree of commit e4cdd27 on 2026-12-26) compared the drawn values
+with the proposal:
+
+| corner | mode | least margin, drawn / proposed (deg) | crossover, drawn / proposed (MHz) |
+|---|---|---|---|
+| tt | fast | 81.6 / 82.5 | 0.85 to 3.05 / 1.51 to 2.27 |
+| ff_hot | fast | 79.3 / 81.2 | 0.89 to 3.83 / 1.63 to 2.57 |
+| ss_cold | fast | 72.4 / 73.4 | 0.71 to 2.34 / 1.29 to 1.96 |
+| ss, 0 C, 1.08 V, passives bcs | fast | 64.7 / 71.2 | 0.76 to 2.61 / 1.44 to 2.31 |
+| ff, 70 C, 1.32 V, passives wcs | fast | 81.8 / 83.4 | 0.73 to 3.82 / 1.43 to 2.26 |
+| tt | low-power | 77.4 / 84.4 | 0.24 to 0.58 / 0.55 to 0.87 |
+| ff_hot | low-power | 76.5 / 82.9 | 0.21 to 0.71 / 0.58 to 1.08 |
+| ss_cold | low-power | 78.1 / 81.6 | 0.21 to 0.44 / 0.46 to 0.66 |
+
+The estimate is the one above, a lag interpolated through the eleven levels at tt. It reads -51.5
+dBc for the drawn schematic (run a: -51.21) and -63.4 dBc for the proposal (H2 -64.0, H3 -73.1 dBc).
+Neighbouring values read worse: Cm = 0.15 pF gave 54.0 degrees at ss with bcs passives, and Cc = 0.7
+pF (with Cm = 0.2 pF) gave -61.3 dBc. A 0.2 V step with the attenuators held (from 0.1, 0.5 and 0.9
+V up and from 0.7 V down) settled to 2 mV in 0.27 to 0.40 us at tt, ff_hot and ss_cold, against 0.35
+to 0.89 us as drawn. The exception is the top step at ss_cold, which took 1.49 us against 3.25 us.
+Every step overshot by under 0.4 mV. Expected effects on the rows:
+
+- Supply current: unchanged, since only capacitors change (about 74 uA at tt in fast mode).
+- Follower error, rail gap and offset: unchanged at DC. The operating points of the scan are the
+  same to the printed digit.
+- Phase margin: the schematic figures above. The drawn core has lost about 10 degrees at ff_hot
+  mid-rail to wiring (83 on the schematic against 73.0 extracted, Loop above), and the new OUT-to-F1
+  wire adds its own.
+- Settling: the held step is faster. Settle's clocked runs were not made.
+- Area: the capacitors shrink from one 41 um square to about 18 and 13 um squares.
+
+**Not run:** the proposal in any transient bench (thd, settle, ripple and edge_mv, ramp, the model
+fit), on an extracted layout, with mismatch or in `make crossings`. The thd row was not run at other
+corners, in low-power mode, or at 2 kHz without the load, and OUT's error was not taken against the
+pin instead of VSRC. The one-pole model's -60.44 dBc (model note) includes a level-dependent
+amplifier, so its variation must be smaller than this 2:1 loop gain at 20 kHz; that was not checked.
+
 ## Results and open points
 
 In the clean-clone sign-off run of commit ec04b03 (core extracted):
@@ -371,3 +502,6 @@ Open from the operating point (`make oppoint` on the working tree of commit 0676
   than 50 mV at 0.1 V from a rail, and no change has been tried for them.
 - The loop bench's three levels do not include the worst margin over the range, which lies about
   0.1 V under the top level (Loop).
+- THD in fast mode (-51.2 dBc against the -60 dBc goal) comes from the loop gain at 20 kHz, which
+  carries the output stage's gain and varies 2:1 over the swing. Nested compensation is proposed and
+  not made (Distortion in fast mode).

@@ -8,8 +8,15 @@ inversion. The PMOS pair M3 and M4 closes the loop. The core current never chang
 so a FAST change cannot stop it.
 
 The outputs are voltages that the amplifier stages copy (table below). Four PMOS units of 1u/2u, each a quarter of M4, feed the VBN diode M13 (2u/2u). M12A is
-always on, and M12B to M12D take their source through M11, which the local inverter M9 and M10
-turns on in fast mode. IU is therefore 4:1 by unit count. M14 copies IU from VBN into the VBP diode
+on in fast and low-power mode, and M12B to M12D take their source through M11, which the local
+inverter M9 and M10 turns on in fast mode. IU is therefore 4:1 by unit count.
+
+Micro-power mode adds a third step. M12M1 to M12M4 are four unit cells stacked in series, a quarter
+of M12A, and MICRO moves the gate of M12A to VDD and connects the stack's gate to pgate instead.
+The gates are switched (M22 to M27, with the local inverter M20 and M21) rather than the sources,
+so no switch drop enters IU in fast or low-power mode, and IU there is what it was before the
+step was added. The core current does not change with MICRO either, so a mode change never
+restarts the core. M14 copies IU from VBN into the VBP diode
 M15 (4u/2u), and M18 and M19 hold M14's drain at VBN (see the failures below).
 
 VCP comes from the narrow diode M16 (0.3u/0.5u) in series with R2 (rppd, 0.5u by 20u, about
@@ -27,8 +34,9 @@ then carries under 0.5 nA. The pull-up draws 4 nA at ss_cold, 20 nA at tt and 48
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
-| FASTS | in | mode, VDD for fast, 0 for low-power |
-| VBN | out | gate and drain of the 2u/2u NMOS diode carrying IU (1 uA fast, 0.25 uA low-power) |
+| FASTS | in | mode, VDD for fast, 0 for low-power or micro-power |
+| MICRO | in | VDD for micro-power mode; never high with FASTS |
+| VBN | out | gate and drain of the 2u/2u NMOS diode carrying IU (1 uA fast, 0.25 uA low-power, about 0.07 uA micro-power) |
 | VBP | out | gate and drain of the 4u/2u PMOS diode carrying IU |
 | VCP | out | gate of the 4u/0.5u PMOS cascodes stacked on VBP sources |
 

@@ -1,0 +1,67 @@
+# Micro-power mode
+
+Micro-power mode serves ECG-only parts whose converter samples at a 50 kHz clock. SLOW picks it
+while FAST is low. ctrl synchronises SLOW like FAST and registers MICRO (SLOW and not FAST) at the
+same edge as FASTS, and the bias and the output stage see only FASTS and MICRO, so fast mode is
+the same whatever SLOW does (ctrl note).
+
+| FAST | SLOW | mode | CLK | IU at tt |
+|---|---|---|---|---|
+| 1 | either | fast | 2 MHz | 1 uA |
+| 0 | 0 | low-power | 200 kHz | 0.25 uA |
+| 0 | 1 | micro-power | 50 kHz | 0.066 uA |
+
+## Circuit
+
+- **Bias.** A stack of four unit cells takes the place of M12A, so IU falls to about a quarter of
+  low-power mode's (bias note). The beta multiplier keeps its core current, and the start-up
+  is unchanged.
+- **Input and gain stages.** They copy IU, so they need no change of their own.
+- **Output stage.** R9 and R10 (1.3 mm of rppd each) join the replica leg, and R11 and R12 join the
+  two floating legs, so the replica current and the output devices' quiescent current fall about
+  four times again. Each segment has a transmission gate (M19 to M26, 2u/0.13u) that bypasses it
+  outside micro-power mode. The replica carries two such gates and each floating leg one, so their
+  on-resistance cancels as the fast-mode gates' does. Each fast-mode gate spans both the low-power
+  and the micro-power segment of its leg, so fast mode sees one gate a leg, as before. The output
+  devices carry the load near the rails as in low-power mode, because their gates are driven to
+  the rail through the same floating legs.
+- **Phase driver.** The hold delay scales with 1/IU: 303 ns at ff_hot, 480 ns at tt and 691 ns at
+  ss_cold, well inside the 10 us half period and far beyond the pin's 2 ns time constant.
+- **Drawn core.** The new gates are five more units in each transistor row of the output leaf, and
+  the four segments sit in their own block beside it (layout note).
+
+## Results
+
+Schematic runs of the working tree of 26 December 2026 (commits b6697a2 to d49070d), one bench at
+a time with `signoff sim`, except the loop row on the extracted core, which comes from
+`signoff run signoff/core.toml` on the worktree of commit b6697a2:
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| phase margin, schematic (deg) | 69.9 | 72.0 | 71.4 | at least 55 |
+| phase margin, extracted core (deg) | 62.9 | 66.2 | 62.1 | at least 55 |
+| crossover at VDD/2 (kHz) | 40 | 18 | 73 | |
+| start-up t_bias (us) | 8.21 | 9.13 | 7.66 | at most 20 |
+| bias supply current (uA) | 2.40 | 1.77 | 3.36 | |
+| hold (ns) | 480 | 691 | 303 | at least 25 |
+| g to g gap (ns) | 4.97 | 6.2 | 4.5 | at least 2 |
+| r, p, a gap (ns) | 1.9 | 2.5 | 1.6 | at least 1 |
+| D margin (ns) | 2.13 | 2.58 | 1.98 | at least 1 |
+| noise from `.noise` (uV) | 101 | 114 | 95 | |
+| follower error (mV) | | | 6.58 | at most 20 |
+| rail gap (mV) | | | 17.1 | at most 80 |
+| settling to 2 mV (us) | | 26.8 | | at most 80 |
+| ramp tracking (mV) | 6.39 | | | at most 20 |
+| supply current (uA) | 7.53 | | | at most 10, goal 8 |
+
+The follower error at ff_hot is largest at VDD - 0.1 V (6.6 mV against 1.0 to 3.1 mV at the other
+four levels), where the loop gain is lowest. The ready deck with SLOW high throughout (power-up in
+fast mode, then micro-power mode, then fast mode) read 0.29 mV while READY was high and a margin
+of 2.82 periods at tt; in micro-power mode OUT settled 14.9 us after FASTS fell and READY rose at
+120 us. The change back to fast mode moves OUT by up to 512 mV, against 210 mV from low-power mode.
+
+## Noise
+
+kT/C sampling noise of the attenuators is held for a whole period, so it doubles against
+low-power mode: the estimate beside the `.noise` figure is 81 uV over 0.5 Hz to 10 kHz. The noise
+row of micro-power mode judges the root sum of both, 130 uV at tt from the figures above.
