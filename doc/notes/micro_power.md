@@ -60,6 +60,27 @@ fast mode, then micro-power mode, then fast mode) read 0.29 mV while READY was h
 of 2.82 periods at tt; in micro-power mode OUT settled 14.9 us after FASTS fell and READY rose at
 120 us. The change back to fast mode moves OUT by up to 512 mV, against 210 mV from low-power mode.
 
+## Supply current by block
+
+`benches/supply_shares.sp` repeats the supply deck with each block fed through its own 0 V source
+(`make supply-shares`). In micro-power mode at tt (schematic, run of the working tree of commit
+df0e1d6 on 26 December 2026) the blocks draw:
+
+| block | uA | share |
+|---|---|---|
+| output stage (replica, floating legs, quiescent current of the output devices) | 4.12 | 55% |
+| bias | 2.40 | 32% |
+| gain stage | 0.68 | 9% |
+| input stage | 0.14 | 2% |
+| phase driver | 0.11 | 1.4% |
+| attenuators (reset charge) | 0.057 | 0.8% |
+| ctrl, as the kit cells' transistors | 0.020 | 0.3% |
+| bias-good detector | 0.008 | 0.1% |
+| all, against the supply deck's 7.54 uA | 7.54 | |
+
+The output stage and the bias take 87%, as planned. The beta multiplier's two core branches, about
+1.08 uA each at tt (bias note), are the part of the bias that no mode lowers.
+
 ## Noise
 
 kT/C sampling noise of the attenuators is held for a whole period, so it doubles against
