@@ -3,7 +3,8 @@
 Ormvel is a 1.2 V rail-to-rail buffer for the SAR ADC input of a wearable ECG and PPG chip on IHP
 SG13G2, built from `sg13_lv` MOS devices, `rppd` resistors and `cap_cmim` capacitors. It runs from
 1.08 V to 1.32 V over 0 C to 70 C and drives 10 kohm to mid-supply in parallel with 10 pF. FAST
-selects fast mode (2 MHz clock, multiplexed PPG channels) or low-power mode (200 kHz clock, ECG).
+selects fast mode (2 MHz clock, multiplexed PPG channels). With FAST low, SLOW selects low-power mode
+(200 kHz clock, ECG) or micro-power mode (50 kHz clock, ECG-only parts, under 8 uA).
 
 An NMOS input pair can't see inputs near ground at this supply, so each amplifier input is fed
 through a switched-capacitor based attenuator (SCBA) that divides by 3 and shifts the signal up
@@ -21,9 +22,9 @@ section II.C, scheme 1.
    └────────────────────────────────────────────────────────────────────────────────────────┘
   CLK ───► ctrl ── D ───► phase driver ── r, p, a, g of paths P and Q ──► both SCBAs
   RST_N ─► ctrl ── READY
-  FAST ──► ctrl ── FASTS ──► bias (beta multiplier, start-up, 4:1 select) ── VBN, VBP, VCP ──► stages
-            ▲                                                                  │
-            └──── BIAS_GOOD ◄── bias-good detector (VBP copy against VBN copy) ◄┘
+  FAST ──► ctrl ── FASTS, MICRO ──► bias (beta multiplier, start-up, 16:4:1 select) ── VBN, VBP, VCP ──► stages
+  SLOW ──►  ▲                       FASTS, MICRO ──► output stage segments               │
+            └──── BIAS_GOOD ◄── bias-good detector (VBP copy against VBN copy) ◄─────────────┘
 ```
 
 ## Results
@@ -236,8 +237,9 @@ CI runs both side by side.
 |---|---|---|
 | INP | in | signal, 0 V to VDD |
 | OUT | out | buffered signal into 10 kohm to VDD/2 with 10 pF |
-| CLK | in | 2 MHz in fast mode, 200 kHz in low-power mode |
-| FAST | in | 1 for fast mode, 0 for low-power mode |
+| CLK | in | 2 MHz in fast mode, 200 kHz in low-power mode, 50 kHz in micro-power mode |
+| FAST | in | 1 for fast mode; with FAST at 0, SLOW picks low-power (0) or micro-power (1) mode |
+| SLOW | in | see FAST; ignored while FAST is 1 |
 | RST_N | in | logic reset, low active |
-| READY | out | high once OUT has settled after reset or a mode change: six clock periods after the bias is up and FASTS has last changed |
+| READY | out | high once OUT has settled after reset or a mode change: six clock periods after the bias is up and the decoded mode (FASTS, MICRO) has last changed |
 | VDD, VSS | supply | 1.08 V to 1.32 V |

@@ -5,7 +5,8 @@ devices, `rppd` resistors and `cap_cmim` capacitors. It follows its input from 0
 on a 1.08 V to 1.32 V supply over 0 C to 70 C, and drives 10 kohm to mid-supply in parallel with
 10 pF. A switched-capacitor attenuator at each amplifier input divides by three and shifts the
 signal toward VDD, so an NMOS input pair sees inputs down to ground. FAST selects fast mode (2 MHz
-clock, multiplexed PPG channels) or low-power mode (200 kHz clock, ECG).
+clock, multiplexed PPG channels). With FAST low, SLOW selects low-power mode (200 kHz clock, ECG) or
+micro-power mode (50 kHz clock, ECG-only parts).
 
 Every figure below names where it comes from (the extracted core, a schematic block, the model, the
 RTL or ctrl's flow) and the run that made it. Unless a figure names another run, it
@@ -22,9 +23,9 @@ SIGNOFF PASS for both configurations.
    └────────────────────────────────────────────────────────────────────────────────────────┘
   CLK ───► ctrl ── D ───► phase driver ── r, p, a, g of paths P and Q ──► both SCBAs
   RST_N ─► ctrl ── READY
-  FAST ──► ctrl ── FASTS ──► bias (beta multiplier, start-up, 4:1 select) ── VBN, VBP, VCP ──► stages
-            ▲                                                                  │
-            └──── BIAS_GOOD ◄── bias-good detector (VBP copy against VBN copy) ◄┘
+  FAST ──► ctrl ── FASTS, MICRO ──► bias (beta multiplier, start-up, 16:4:1 select) ── VBN, VBP, VCP ──► stages
+  SLOW ──►  ▲                       FASTS, MICRO ──► output stage segments               │
+            └──── BIAS_GOOD ◄── bias-good detector (VBP copy against VBN copy) ◄─────────────┘
 ```
 
 ## Pins
@@ -33,8 +34,9 @@ SIGNOFF PASS for both configurations.
 |---|---|---|
 | INP | in | signal, 0 V to VDD |
 | OUT | out | buffered signal |
-| CLK | in | 2 MHz in fast mode, 200 kHz in low-power mode |
-| FAST | in | 1 for fast mode, 0 for low-power mode, asynchronous to CLK |
+| CLK | in | 2 MHz in fast mode, 200 kHz in low-power mode, 50 kHz in micro-power mode |
+| FAST | in | 1 for fast mode; with FAST at 0, SLOW picks the mode; asynchronous to CLK |
+| SLOW | in | 0 for low-power mode, 1 for micro-power mode, ignored while FAST is 1; asynchronous to CLK |
 | RST_N | in | logic reset, low active |
 | READY | out | high once OUT has settled after reset or a mode change |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
@@ -48,7 +50,7 @@ SIGNOFF PASS for both configurations.
 | input range | 0.1 V to VDD - 0.1 V for the rows; at 0 V and at VDD, OUT stops at the rail gap (swing bench) |
 | load | 10 kohm to VDD/2 in parallel with 10 pF |
 | source | 1 kohm with 2 pF at the pin as specified; the rows hold up to a source time constant of 500 ns (see Input current) |
-| clock | 2 MHz (fast) or 200 kHz (low-power), 1 ns edges, changed together with FAST |
+| clock | 2 MHz (fast), 200 kHz (low-power) or 50 kHz (micro-power), 1 ns edges, changed together with FAST and SLOW |
 | reset | RST_N released from a flip-flop on CLK within 100 ns after a rising edge, at any time from the start of the supply ramp; READY waits for the bias |
 
 ## Electrical characteristics
@@ -139,9 +141,10 @@ Mean current into INP in uA (negative: out of the pin), follow bench, extracted 
 
 ## Mode change and READY
 
-READY is low in reset and rises at the sixth rising CLK edge after the later of two events: FASTS
-changing, and the bias-good detector's output reaching the second stage of its synchroniser. FASTS
-follows FAST after two rising edges. The detector compares copies of the bias lines' currents and
+READY is low in reset and rises at the sixth rising CLK edge after the later of two events: the
+decoded mode (FASTS, MICRO) changing, and the bias-good detector's output reaching the second stage
+of its synchroniser. FASTS follows FAST after two rising edges, and MICRO (SLOW and not FAST) changes
+at the same edge, so a SLOW change in fast mode leaves READY high. The detector compares copies of the bias lines' currents and
 goes high once VBP has settled, so RST_N may be released as soon as the supply ramp starts. Reset
 clears FASTS, so a reset pulse in fast mode passes through low-power mode, and READY rises six
 periods after FASTS returns.

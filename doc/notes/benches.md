@@ -546,3 +546,31 @@ The run of commit 4f1b5fd, whose only change is the ready deck's measure (ctrl n
 34 s with 6,309 s of user CPU and 95 s of system CPU, also SIGNOFF PASS with no stopped run. With
 the thirteen reference readings of that day (12.02 to 13.52 s, 12.71 s on average) that is about
 496 units, and the 10% between the two runs of nearly the same tree is the load of the machine.
+
+## Micro-power runs, priced
+
+Each run that micro-power mode added was priced from one measured run before it went into the
+configuration: schematic core, one thread a run, working tree of commits b6697a2 to d49070d on
+26 December 2026, with other simulations on the machine, so the seconds are good to about 20%.
+A micro-power period costs about what a low-power one does (1.7 s in follow against 1.8 s), since
+the step limit is the same hundredth of a period.
+
+| run | corners | periods a run | seconds a run | seconds |
+|---|---|---|---|---|
+| ready with SLOW high (17 fast, 10 micro-power, 11 fast) | 3 | 38 | 117 | 351 |
+| settle, 120 us a level | ss_cold | 54 | 91 | 91 |
+| ramp, 50 periods | tt | 55 | 86 | 86 |
+| follow | ff_hot | 34 | 58 | 58 |
+| supply, ctrl as transistors | tt | 6 | 52 | 52 |
+| swing | ff_hot | 28 | 48 | 48 |
+| phase_timing | 3 | 7 | 21 | 63 |
+| loop, startup, noise | 3 each | | 1 to 6 | 27 |
+| loop on the drawn core (core.toml) | 3 | | 6 | 18 |
+| logic bench, micro-power steps in three simulators | | | | about 40 |
+| sum | | | | about 834 |
+
+That is about 66 units of the CPU reference on this machine, against the 50 that the budget grew by
+for the third mode, before the model bench's micro-power fit and steps. The ready runs with SLOW
+high are the largest part, because the deck's 20 ns step limit holds through the micro-power
+stretch. The measured figures of the whole sign-off are in the closing note of the change and in
+the README.

@@ -81,6 +81,27 @@ df0e1d6 on 26 December 2026) the blocks draw:
 The output stage and the bias take 87%, as planned. The beta multiplier's two core branches, about
 1.08 uA each at tt (bias note), are the part of the bias that no mode lowers.
 
+## Mismatch at 70 C
+
+X floats for about 30 us in micro-power mode (from the end of its reset through the pre-charge and
+the active period), and junction and switch leakage at 70 C droops it. The common part shows in
+settle's `edge_mv`; only the difference between the two attenuators and between P and Q reaches
+OUT as a step at half the clock. `make micro-mismatch` runs the ripple deck (VSRC at 0.1 V, the P/Q
+step of OUT averaged over four pairs of periods) in micro-power mode at tt and 70 C on 30
+fixed-seed samples, outside CI. The run of commit df0e1d6 on 26 December 2026 (extracted core,
+bias and phase driver as schematics, 1,598 s of CPU) read:
+
+| figure | least | largest | sigma |
+|---|---|---|---|
+| P/Q step `pp_mv` (mV) | 0.046 | 1.82 (sample 5) | 0.41 |
+| pre-charge glitch on OUT (mV) | 0.41 | 0.43 | 0.005 |
+
+Four samples read over 1.1 mV (5, 12, 19 and 23: 1.82, 1.43, 1.25 and 1.13 mV). The fast-mode
+ripple row, 2 mV for every sample at 27 C, read 0.10 to 1.10 mV in the sign-off run of commit
+4f1b5fd, so the longer float and the higher temperature add up to about 0.7 mV at the worst sample.
+The step falls at 25 kHz, far above the ECG band, and the converter samples each period at the
+same phase, but it is not yet judged by a row of micro-power mode.
+
 ## Noise
 
 kT/C sampling noise of the attenuators is held for a whole period, so it doubles against
