@@ -99,8 +99,7 @@ bias and phase driver as schematics, 1,598 s of CPU) read:
 Four samples read over 1.1 mV (5, 12, 19 and 23: 1.82, 1.43, 1.25 and 1.13 mV). The fast-mode
 ripple row, 2 mV for every sample at 27 C, read 0.10 to 1.10 mV in the sign-off run of commit
 4f1b5fd, so the longer float and the higher temperature add up to about 0.7 mV at the worst sample.
-The step falls at 25 kHz, far above the ECG band, and the converter samples each period at the
-same phase, but it is not yet judged by a row of micro-power mode.
+The step falls at 25 kHz, far above the ECG band. No row of micro-power mode judges it.
 
 ## Noise
 
