@@ -1,9 +1,11 @@
 """Write the table of a `make micro-power` run: follow, swing and settle in micro-power mode at every corner."""
 
-import csv
 import os
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc"))
+import results_table  # noqa: E402
 
 ROWS = {
     "follower_error_micro": ("follow", "follower error", "mV", "at most", 20.0),
@@ -17,15 +19,7 @@ def read_values(folder):
     path = os.path.join(folder, "spec", "values.csv")
     if not os.path.exists(path):
         sys.exit(f"micro_table.py: {path} is missing, so that run did not finish")
-    values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                corner = record["where"].split(" ")[0]
-                values[(record["row"], corner)] = float(record["value"])
-            except (KeyError, ValueError, IndexError) as error:
-                sys.exit(f"micro_table.py: unreadable line in {path}: {record} ({error})")
-    return values
+    return {(record["row"], corner): float(record["value"]) for record, corner, _, _ in results_table.records(path)}
 
 
 def cell(row, value):
@@ -58,7 +52,7 @@ def main(run_folder, output):
             misses += text.endswith("*")
             cells.append(text)
         lines.append(f"| {row} | {words}, {unit} | {sense} {limit:g} | " + " | ".join(cells) + " |")
-    lines += ["", f"Rows missed or not measured: {misses}.", ""]
+    lines += ["", f"Figures missed or not measured: {misses}.", ""]
     with open(output, "w") as handle:
         handle.write("\n".join(lines))
     print(f"micro_table.py: {output} written, {misses} missed")
