@@ -40,7 +40,6 @@ module logic_tb;
     );
 
     // BUFFER MODEL
-    // The model has no micro-power mode yet and runs micro-power mode as low-power mode.
     real VDD = 1.2;
     real INP = 0.35;
     real OUT;
@@ -49,6 +48,7 @@ module logic_tb;
         .CLK(CLK),
         .D(D),
         .FASTS(FASTS),
+        .MICRO(MICRO),
         .VDD(VDD),
         .INP(INP),
         .OUT(OUT)

@@ -8,9 +8,11 @@
 .param slow=0
 .param micro={fast > 0.5 ? 0 : slow}
 .param tclk={fast > 0.5 ? 500n : (micro > 0.5 ? 20u : 5u)}
-* A step limit of a fiftieth of a fast period and a hundredth of a low-power or micro-power one;
-* finer costs more and coarser saves nothing (benches note).
-.param tmax={fast > 0.5 ? 10n : (micro > 0.5 ? 200n : 50n)}
+* A step limit of a fiftieth of a fast period and a hundredth of a low-power one; finer costs more
+* and coarser saves nothing (benches note). Micro-power mode takes a two-hundredth: at a hundredth a
+* settle run at ss_cold stopped with "timestep too small" on INP where the hold ends, and at 100 ns
+* the same run took as long.
+.param tmax={fast > 0.5 ? 10n : (micro > 0.5 ? 100n : 50n)}
 .csparam period={tclk}
 .csparam modefast={fast}
 .csparam modemicro={micro}

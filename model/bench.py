@@ -1,4 +1,4 @@
-"""Model bench: fit the real-number model at one corner and compare its settling in both modes."""
+"""Model bench: fit the real-number model at one corner and compare its settling in each mode."""
 
 import json
 import os
@@ -17,8 +17,12 @@ import run  # noqa: E402
 import waveform  # noqa: E402
 
 SIMULATORS = ("verilator", "icarus")
-# fast-mode files stay at the top of the run folder, where the datasheet's plot script reads them
-MODES = (("FAST", 1, "", ""), ("LOW_POWER", 0, "low_power", "_lp"))
+# Parameter suffix, deck parameters fast and slow, folder, figure tag and the model's time step.
+# Fast-mode files stay at the top of the run folder, where the datasheet's plot script reads them.
+# Micro-power mode takes 4 ns steps, which cut Icarus's time by three quarters and moved no step
+# time by more than 2 ns at tt.
+MODES = (("FAST", 1, 0, "", "", 1e-9), ("LOW_POWER", 0, 0, "low_power", "_lp", 1e-9),
+         ("MICRO", 0, 1, "micro", "_micro", 4e-9))
 KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # The drawn core comes from the configuration's netlist, so the hand-written level is dropped.
@@ -65,7 +69,7 @@ def expand(path, included, flat):
     return lines
 
 
-def assemble(deck, folder, header, netlist, flat, fast=1):
+def assemble(deck, folder, header, netlist, flat, fast=1, slow=0):
     """A runnable copy of `deck` in `folder` with the corner's header and cells, in one mode."""
     included = set()
     body = expand(os.path.join(ROOT, deck), included, flat)
@@ -73,8 +77,16 @@ def assemble(deck, folder, header, netlist, flat, fast=1):
     with open(header, encoding="utf-8") as file:
         head = file.read().splitlines()
     extra = [f".include {os.path.join(ROOT, name)}" for name in EXTRA if name not in included]
-    text = [title] + head + [f".param fast={fast}", f".include {netlist}"] + extra + \
-        [".include sg13g2_stdcell.spice"] + rest
+    # The mode goes after the deck, as the sign-off writes it: the last .param of a name wins, and
+    # the decks set slow=0 themselves.
+    end = len(rest)
+    while end > 0 and not re.match(r"\s*\.end\s*$", rest[end - 1], re.IGNORECASE):
+        end -= 1
+    if end == 0:
+        raise BenchError(f"{deck} has no .end line")
+    mode = [f".param fast={fast}", f".param slow={slow}"]
+    text = [title] + head + [f".include {netlist}"] + extra + [".include sg13g2_stdcell.spice"] + \
+        rest[:end - 1] + mode + rest[end - 1:]
     path = os.path.join(folder, os.path.basename(deck))
     with open(path, "w", encoding="utf-8") as file:
         file.write("\n".join(text) + "\n")
@@ -130,7 +142,7 @@ def spice_init(folder, kit):
         file.write("set num_threads=1\n")
 
 
-def compare(folder, parameters, fast, supply, tag):
+def compare(folder, parameters, fast, slow, supply, tag, step=1e-9):
     """Worst step error of the model in both simulators against the transistor steps in folder."""
     time, vectors = waveform.load(os.path.join(folder, "steps"), ["VSRC", "OUT", "CLK"])
     transistors = settling(time, vectors["VSRC"], vectors["OUT"], vectors["CLK"])
@@ -141,7 +153,8 @@ def compare(folder, parameters, fast, supply, tag):
     worst = []
     for simulator in SIMULATORS:
         model_time, source, output, clock = run.run_model(
-            simulator, parameters, pwl, period, fast, supply, float(time[-1]), os.path.join(folder, simulator))
+            simulator, {**parameters, "TIME_STEP": step}, pwl, period, fast, supply, float(time[-1]),
+            os.path.join(folder, simulator), output_step=step, slow=slow)
         steps = settling(model_time, source, output, clock)
         errors = step_errors(transistors, steps)
         for index, (value, error) in enumerate(zip(steps, errors), 1):
@@ -169,10 +182,10 @@ def main():
     # TRANSISTOR STEPS
     # The fast-mode pair comes first: a circuit whose steps never settle fails the row here, without
     # the fits that only a settling circuit needs.
-    for _, fast, name, _ in MODES:
+    for _, fast, slow, name, _, _ in MODES:
         work = os.path.join(folder, name)
         spice_init(work, kit)
-        simulate(assemble("model/steps.sp", work, header, netlist, flat, fast), work)
+        simulate(assemble("model/steps.sp", work, header, netlist, flat, fast, slow), work)
         try:
             measure(os.path.join(work, "steps"))
         except waveform.MeasureError as error:
@@ -183,10 +196,10 @@ def main():
 
     # BLOCK RUNS AND FIT
     parameters = {}
-    for suffix, fast, name, _ in MODES:
+    for suffix, fast, slow, name, _, _ in MODES:
         work = os.path.join(folder, name)
         for deck in ("model/blocks.sp", "model/handover.sp"):
-            simulate(assemble(deck, work, header, netlist, flat, fast), work)
+            simulate(assemble(deck, work, header, netlist, flat, fast, slow), work)
         parameters.update(fit.fit(work, supply, suffix))
     with open(os.path.join(folder, "parameters.json"), "w", encoding="utf-8") as file:
         json.dump(parameters, file, indent=1)
@@ -196,8 +209,9 @@ def main():
     # MODEL IN BOTH SIMULATORS
     # The model runs on each mode's transistor VSRC and is measured step by step against it.
     results = {}
-    for _, fast, name, tag in MODES:
-        results[tag] = compare(os.path.join(folder, name), parameters, fast, supply, tag)
+    for _, fast, slow, name, tag, step in MODES:
+        results[tag] = compare(os.path.join(folder, name), parameters, fast, slow, supply, tag, step)
+    print(f"settle_err_micro_pct = {results['_micro']:.2f}")
     print(f"settle_err_lp_pct = {results['_lp']:.2f}")
     print(f"settle_err_pct = {results['']:.2f}")
 

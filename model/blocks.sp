@@ -30,20 +30,21 @@ foreach index 0 1
   let loop_re = real(loop)
   let loop_im = imag(loop)
   wrdata loop_$index loop_re loop_im
+  let gpos_fb = v(xcore.gpos) / v(FB)
+  let gneg_fb = v(xcore.gneg) / v(FB)
+  let inp_fb = v(INP) / v(FB)
+  wrdata gates_$index real(gpos_fb) imag(gpos_fb) real(gneg_fb) imag(gneg_fb) real(inp_fb) imag(inp_fb)
 
 * ATTENUATORS
-* Both are read with the loop closed, where G+ and G- move together as in use: the input pair's
-* gate capacitance is then bootstrapped on both sides, as it is not while the loop is broken.
+* Each gate also takes a share of the other through the input pair. Above the crossover OUT no
+* longer follows INP, so this run and the loop gain run above are both needed to separate the two.
   alter vsrc ac = 1
   alter vinject ac = 0
   ac dec 20 10 100meg
   let positive = v(xcore.gpos) / v(INP)
   let negative = v(xcore.gneg) / v(OUT)
-  let positive_re = real(positive)
-  let positive_im = imag(positive)
-  let negative_re = real(negative)
-  let negative_im = imag(negative)
-  wrdata ratios_$index positive_re positive_im negative_re negative_im
+  let closed = v(OUT) / v(INP)
+  wrdata ratios_$index real(positive) imag(positive) real(negative) imag(negative) real(closed) imag(closed)
 end
 
 * SLEW

@@ -35,13 +35,21 @@ def read_table(path, columns):
     return time, [vectors[str(index)] for index in range(columns)]
 
 
+def read_complex(folder, name, count):
+    """Frequency and `count` complex columns of an ac file written as real and imaginary pairs."""
+    frequency, columns = read_table(os.path.join(folder, name), 2 * count)
+    return frequency, [columns[2 * index] + 1j * columns[2 * index + 1] for index in range(count)]
+
+
 def read_ac(folder, index):
-    """Frequency, the complex loop gain, G+ / INP and G- / OUT of one level's ac runs."""
-    frequency, (loop_re, loop_im) = read_table(os.path.join(folder, f"loop_{index}"), 2)
-    again, (pos_re, pos_im, neg_re, neg_im) = read_table(os.path.join(folder, f"ratios_{index}"), 4)
-    if not np.array_equal(frequency, again) or np.any(frequency <= 0):
+    """Frequency, the complex loop gain and both attenuators' ratios of one level's ac runs."""
+    frequency, (loop,) = read_complex(folder, f"loop_{index}", 1)
+    again, injected = read_complex(folder, f"gates_{index}", 3)
+    also, driven = read_complex(folder, f"ratios_{index}", 3)
+    if not (np.array_equal(frequency, again) and np.array_equal(frequency, also)) or np.any(frequency <= 0):
         raise FitError(f"the ac runs of level {index} are not on the same positive frequencies")
-    return frequency, loop_re + 1j * loop_im, pos_re + 1j * pos_im, neg_re + 1j * neg_im
+    positive, negative = attenuator_ratios(driven, injected)
+    return frequency, loop, positive, negative
 
 
 def read_numbers(path, count):
@@ -57,6 +65,33 @@ def read_numbers(path, count):
 
 
 # LOOP
+
+def attenuator_ratios(driven, injected):
+    """G+ / INP and G- / FB with both gates moving together, as they do while the loop follows.
+
+    Each gate takes r of its own attenuator's input and k of the other gate through the input pair,
+    G+ = r+ INP + k+ G- and G- = r- FB + k- G+. The run driven from INP (where FB is OUT) and the
+    loop gain run give two equations for each gate, and with G+ = G- each ratio is r / (1 - k).
+    G- / OUT alone is wrong above the crossover, where OUT no longer follows INP and the share of G+
+    is divided by a small OUT.
+    """
+    positive, negative, closed = driven
+    pos_fb, neg_fb, inp_fb = injected
+    neg_inp = negative * closed
+    det = neg_fb - neg_inp * inp_fb
+    if np.any(np.abs(det) < 1e-9):
+        raise FitError("the ac runs do not separate the plus attenuator from the gates' coupling")
+    own = (positive * neg_fb - neg_inp * pos_fb) / det
+    coupled = (pos_fb - inp_fb * positive) / det
+    plus = own / (1 - coupled)
+    det = closed * pos_fb - positive
+    if np.any(np.abs(det) < 1e-9):
+        raise FitError("the ac runs do not separate the minus attenuator from the gates' coupling")
+    own = (neg_inp * pos_fb - positive * neg_fb) / det
+    coupled = closed * (neg_fb - negative) / det
+    minus = own / (1 - coupled)
+    return plus, minus
+
 
 def attenuation(frequency, ratio, at=1e6):
     """Magnitude of an attenuator's G / A at `at`, where its capacitors set the ratio."""
@@ -128,12 +163,19 @@ def share_of_output(frequency, loop):
     """Share of A - OUT that OUT takes when an attenuator path connects to it.
 
     At the top of the ac run the loop gain is the capacitive divider of the minus attenuator's input
-    against OUT's load, C_A / C_OUT, with no amplifier left in it.
+    against OUT's load, with no amplifier left in it. The a switch in series with C_A adds a pole,
+    L = (C_A / C_OUT) / (1 + j w R C_A), so the divider is taken as 1 / Re(1 / L), which does not
+    depend on the switch's resistance.
     """
     top = loop[-1]
-    if frequency[-1] < 50e6 or abs(top.imag) > 0.2 * abs(top.real) or not 0 < abs(top) < 1:
+    # A lag is the switch's pole, which the reading removes. A lead is what is left of the amplifier,
+    # which it does not, so the lead keeps the old bound. At ss_cold the lag reached 13 degrees.
+    if frequency[-1] < 50e6 or not -0.5 * top.real <= top.imag <= 0.2 * top.real:
         raise FitError(f"the loop gain at {frequency[-1]:g} Hz, {top:.3g}, is not a capacitive divider's")
-    return float(abs(top) / (1 + abs(top)))
+    divider = 1 / (1 / top).real
+    if not 0 < divider < 1:
+        raise FitError(f"the loop gain at {frequency[-1]:g} Hz, {top:.3g}, is not a capacitive divider's")
+    return float(divider / (1 + divider))
 
 
 # SLEW
@@ -274,7 +316,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder")
     parser.add_argument("--supply", type=float, required=True)
-    parser.add_argument("--mode", choices=["FAST", "LOW_POWER"], default="FAST")
+    parser.add_argument("--mode", choices=["FAST", "LOW_POWER", "MICRO"], default="FAST")
     arguments = parser.parse_args()
     try:
         parameters = fit(arguments.folder, arguments.supply, arguments.mode)

@@ -4,7 +4,9 @@
 * just after one rising edge and then steps to it. The path that connects at that edge keeps part
 * of the old difference for its whole period, because its X shares charge with the pair's gates.
 * The same run gives the hold of the phase driver at each falling edge.
-.param tclk={fast > 0.5 ? 500n : 5u}
+.param slow=0
+.param micro={fast > 0.5 ? 0 : slow}
+.param tclk={fast > 0.5 ? 500n : (micro > 0.5 ? 20u : 5u)}
 .param level=0.3 swing=0.08
 * Eight periods of warm-up, since at ss_cold the difference at the gates still wanders by a few
 * percent from period to period after four.
@@ -17,6 +19,9 @@ vdd VDD 0 pwl(0 0 20n {0.1*vdd} 40n {0.2*vdd} 60n {0.3*vdd} 80n {0.4*vdd} 100n {
 + 140n {0.7*vdd} 160n {0.8*vdd} 180n {0.9*vdd} 200n {vdd})
 vss VSS 0 0
 vfasts FASTS 0 pwl(0 0 200n {fast*vdd})
+* MICRO must be driven even in fast mode: left open it floated to about 0.6 V and starved the bias,
+* so the driver's a never closed after a falling edge.
+vmicro MICRO 0 pwl(0 0 200n {micro*vdd})
 
 * CLOCK AND DIVIDER
 * Clock edges of ten 100 ps segments with breakpoints after them, as in the front end: with one
@@ -66,6 +71,9 @@ cload OUT 0 10p
 .save v(CLK) v(D) v(AP) v(APB) v(AQ) v(AQB) v(xcore.gpos) v(xcore.gneg) v(FB)
 
 .control
+* Twelve digits, as in the step deck, keep the time points of a clock edge apart late in a
+* micro-power run.
+set numdgt=12
 run
 wrdata handover v(CLK) v(D) v(AP) v(APB) v(AQ) v(AQB) v(xcore.gpos) v(xcore.gneg) v(FB)
 .endc

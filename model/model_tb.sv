@@ -13,6 +13,7 @@ module model_tb;
     real output_step = 1.0e-9;
     real time_step;                               // the model's, so the pin moves between its steps
     int fast_mode = 1;
+    int slow_mode = 0;
     string source_file = "vsrc.pwl";
     string output_file = "waveform.txt";
 
@@ -22,14 +23,15 @@ module model_tb;
     logic CLK = 1'b0;
     logic RST_N = 1'b0;
     logic FAST = 1'b0;
-    logic D, FASTS, READY;
+    logic SLOW = 1'b0;
+    logic D, FASTS, MICRO, READY;
     real INP = 0.0;
     real OUT;
 
-    // The model has no bias start-up and no micro-power mode yet.
-    ormvel_ctrl ctrl (.CLK, .RST_N, .FAST, .SLOW(1'b0), .BIAS_GOOD(1'b1), .D, .FASTS, .MICRO(), .READY);
+    // The model has no bias start-up.
+    ormvel_ctrl ctrl (.CLK, .RST_N, .FAST, .SLOW, .BIAS_GOOD(1'b1), .D, .FASTS, .MICRO, .READY);
 
-    ormvel_model model (.CLK, .D, .FASTS, .VDD(supply), .INP, .OUT);
+    ormvel_model model (.CLK, .D, .FASTS, .MICRO, .VDD(supply), .INP, .OUT);
 
     // SETTINGS
     function automatic real setting(string name, real value);
@@ -57,6 +59,9 @@ module model_tb;
         if (!$value$plusargs("FAST=%d", fast_mode))
             fast_mode = 1;
         $display("model_tb: FAST = %0d", fast_mode);
+        if (!$value$plusargs("SLOW=%d", slow_mode))
+            slow_mode = 0;
+        $display("model_tb: SLOW = %0d", slow_mode);
         source_file = file_setting("PWL_FILE", source_file);
         output_file = file_setting("OUT_FILE", output_file);
         if (!(period >= 1.0e-9 && supply > 0.0 && stop > 0.0))
@@ -65,6 +70,8 @@ module model_tb;
             $fatal(1, "model_tb: OUTPUT_STEP and TIME_STEP must be at least 1 ps");
         if (fast_mode != 0 && fast_mode != 1)
             $fatal(1, "model_tb: FAST must be 0 or 1");
+        if (slow_mode != 0 && slow_mode != 1)
+            $fatal(1, "model_tb: SLOW must be 0 or 1");
     endfunction
 
     // SOURCE
@@ -168,6 +175,7 @@ module model_tb;
         read_settings();
         read_source();
         FAST = fast_mode[0];
+        SLOW = slow_mode[0];
         fork
             drive_clock();
             drive_reset();

@@ -126,13 +126,14 @@ def check_echo(log, prefix, expected):
             raise ModelError(f"{name} was given as {value!r} but the simulation took {taken!r}")
 
 
-def run_model(simulator, parameters, pwl, period, fast, vdd, stop, folder, output_step=1e-9):
+def run_model(simulator, parameters, pwl, period, fast, vdd, stop, folder, output_step=1e-9, slow=0):
     """Run the model with the control logic and return (time, vsrc, out, clk) as numpy arrays.
 
     parameters maps model parameter names (GBW_LO_FAST and so on) to values; missing ones keep their
-    defaults. pwl is a list of (time, value) pairs for VSRC, which reaches INP through 1 kohm and
-    2 pF. The build in folder/SIMULATOR is reused while the sources and tool are unchanged, so one
-    call at a time may use a folder and simulator. ModelError is raised when a tool is missing or
+    defaults. fast and slow are the pins FAST and SLOW, so fast=0 with slow=1 is micro-power mode.
+    pwl is a list of (time, value) pairs for VSRC, which reaches INP through 1 kohm and 2 pF. The
+    build in folder/SIMULATOR is reused while the sources and tool are unchanged, so one call at a
+    time may use a folder and simulator. ModelError is raised when a tool is missing or
     anything fails, and ValueError for a bad argument.
     """
     if simulator not in SIMULATORS:
@@ -149,6 +150,8 @@ def run_model(simulator, parameters, pwl, period, fast, vdd, stop, folder, outpu
         model_settings[name] = value
     if fast not in (0, 1):
         raise ValueError(f"fast must be 0 or 1, not {fast!r}")
+    if slow not in (0, 1):
+        raise ValueError(f"slow must be 0 or 1, not {slow!r}")
     harness_settings = {"PERIOD": positive("period", period), "VDD": positive("vdd", vdd),
                         "STOP": positive("stop", stop), "OUTPUT_STEP": positive("output_step", output_step)}
     pairs = check_source(pwl)
@@ -172,11 +175,11 @@ def run_model(simulator, parameters, pwl, period, fast, vdd, stop, folder, outpu
         source.writelines(f"{time!r} {value!r}\n" for time, value in pairs)
 
     plusargs = [f"+{name}={value!r}" for name, value in {**harness_settings, **model_settings}.items()]
-    plusargs += [f"+FAST={int(fast)}", "+PWL_FILE=vsrc.pwl", "+OUT_FILE=waveform.txt"]
+    plusargs += [f"+FAST={int(fast)}", f"+SLOW={int(slow)}", "+PWL_FILE=vsrc.pwl", "+OUT_FILE=waveform.txt"]
     log = run_tool(program + plusargs, work, "run.log", f"{simulator} run")
 
     check_echo(log, "ormvel_model", model_settings)
-    check_echo(log, "model_tb", {**harness_settings, "FAST": int(fast)})
+    check_echo(log, "model_tb", {**harness_settings, "FAST": int(fast), "SLOW": int(slow)})
     if not re.search(rf"^model_tb: {len(pairs)} source pairs$", log, re.MULTILINE):
         raise ModelError(f"the {simulator} run did not read the {len(pairs)} source pairs (log {work}/run.log)")
     if not re.search(rf"^model_tb: {rows} rows written", log, re.MULTILINE):

@@ -12,11 +12,12 @@ import run  # noqa: E402
 import waveform  # noqa: E402
 
 # FASTS rises at the fourth rising CLK edge (1.625 us in fast mode), so fast-mode levels are judged
-# from 2 us on.
+# from 2 us on. MICRO rises at the same edge, 65 us in micro-power mode.
 VDD = 1.2
 FAST_PERIOD = 500e-9
 LOW_POWER_PERIOD = 5e-6
-MODES = ("FAST", "LOW_POWER")
+MICRO_PERIOD = 20e-6
+MODES = ("FAST", "LOW_POWER", "MICRO")
 
 # The zero and pole pair far out and nothing carried or shared at a path change: one pole is left.
 ONE_POLE = {}
@@ -37,9 +38,9 @@ def folder(tmp_path_factory):
     return str(tmp_path_factory.mktemp("model"))
 
 
-def simulate(simulator, folder, parameters, pwl, stop, fast=1):
-    period = FAST_PERIOD if fast else LOW_POWER_PERIOD
-    return run.run_model(simulator, parameters, pwl, period, fast, VDD, stop, folder)
+def simulate(simulator, folder, parameters, pwl, stop, fast=1, slow=0):
+    period = FAST_PERIOD if fast else (MICRO_PERIOD if slow else LOW_POWER_PERIOD)
+    return run.run_model(simulator, parameters, pwl, period, fast, VDD, stop, folder, slow=slow)
 
 
 def step(at, before, after):
@@ -73,19 +74,22 @@ def settled_level(source, gain, positive, negative):
 # SMALL STEP
 
 @pytest.mark.parametrize("simulator", run.SIMULATORS)
-@pytest.mark.parametrize("fast", [1, 0])
-def test_small_step_time_constant(simulator, folder, fast):
-    # 20 ns in fast mode, the shortest loop time constant that the 1 ns step must handle. The other
-    # mode's bandwidth is twenty times off, so a swapped mode shows.
+@pytest.mark.parametrize("fast, slow", [(1, 0), (0, 0), (0, 1), (1, 1)])
+def test_small_step_time_constant(simulator, folder, fast, slow):
+    # 20 ns in fast mode, the shortest loop time constant that the 1 ns step must handle. Each
+    # mode's bandwidth is at least five times off the others', so a swapped mode shows. FAST wins
+    # over SLOW.
     parameters = {**IDEAL, "GBW_LO_FAST": 32e6, "GBW_HI_FAST": 32e6,
                   "GBW_LO_LOW_POWER": 1.5e6, "GBW_HI_LOW_POWER": 1.5e6,
-                  "ATT_POS_FAST": 0.25, "ATT_NEG_FAST": 0.25,
-                  "ATT_POS_LOW_POWER": 0.25, "ATT_NEG_LOW_POWER": 0.25}
-    gbw = 32e6 if fast else 1.5e6
+                  "GBW_LO_MICRO": 0.3e6, "GBW_HI_MICRO": 0.3e6}
+    for mode in MODES:
+        parameters.update({f"ATT_POS_{mode}": 0.25, f"ATT_NEG_{mode}": 0.25})
+    gbw = 32e6 if fast else (0.3e6 if slow else 1.5e6)
     expected = 1.0 / (2 * math.pi * 0.25 * gbw)
-    edge = 3e-6 if fast else 2e-6
+    edge = 3e-6 if fast else (80e-6 if slow else 2e-6)
     stop = edge + 12 * expected
-    time, _, out, _ = simulate(simulator, folder, parameters, [(0.0, 0.6)] + step(edge, 0.6, 0.61), stop, fast)
+    time, _, out, _ = simulate(simulator, folder, parameters, [(0.0, 0.6)] + step(edge, 0.6, 0.61), stop,
+                               fast, slow)
 
     final = mean_over(time, out, stop - expected, stop)
     assert final == pytest.approx(0.61, abs=1e-4)
@@ -125,8 +129,9 @@ def test_gain_and_bandwidth_follow_the_output_level(simulator, folder):
 
 @pytest.mark.parametrize("simulator", run.SIMULATORS)
 def test_large_step_slews_at_the_limits(simulator, folder):
-    # The linear rate stays above both limits over the windows, and the hold is left in.
-    parameters = {**ONE_POLE, "GBW_LO_FAST": 10e6, "GBW_HI_FAST": 10e6, "GAIN_LO_FAST": 1e4,
+    # The linear rate stays ten times above both limits over the windows, since the rate only bends
+    # over towards them. The hold is left in.
+    parameters = {**ONE_POLE, "GBW_LO_FAST": 60e6, "GBW_HI_FAST": 60e6, "GAIN_LO_FAST": 1e4,
                   "GAIN_HI_FAST": 1e4, "SLEW_UP_FAST": 1e6, "SLEW_DOWN_FAST": 2.5e6}
     pwl = [(0.0, 0.2)] + step(2.5e-6, 0.2, 1.0) + step(4e-6, 1.0, 0.2)
     time, _, out, _ = simulate(simulator, folder, parameters, pwl, 5e-6)
@@ -137,16 +142,32 @@ def test_large_step_slews_at_the_limits(simulator, folder):
     assert np.polyfit(time[falling], out[falling], 1)[0] == pytest.approx(-2.5e6, rel=0.02)
 
 
+@pytest.mark.parametrize("simulator", run.SIMULATORS)
+def test_rate_saturates_smoothly(simulator, folder):
+    # Near the end of the linear range the rate is linear / sqrt(1 + (linear / SLEW)^2), not a clip.
+    slew = 0.6e6
+    parameters = {**IDEAL, "GBW_LO_FAST": 3e6, "GBW_HI_FAST": 3e6, "SLEW_UP_FAST": slew}
+    edge = rising_edge(6) + 100e-9
+    time, vsrc, out, _ = simulate(simulator, folder, parameters, [(0.0, 0.5)] + step(edge, 0.5, 0.6), edge + 300e-9)
+
+    rate = np.gradient(out, time)
+    for at in (edge + 10e-9, edge + 40e-9, edge + 120e-9):
+        index = np.searchsorted(time, at)
+        linear = 2 * math.pi * 3e6 * (vsrc[index] - out[index]) / 3
+        assert rate[index] == pytest.approx(linear / math.sqrt(1 + (linear / slew) ** 2), rel=0.02)
+
+
 # OFFSET
 
 @pytest.mark.parametrize("simulator", run.SIMULATORS)
-@pytest.mark.parametrize("fast", [1, 0])
-def test_offset_shifts_the_output(simulator, folder, fast):
-    parameters = {**ONE_POLE, "OFFSET_FAST": 4e-3, "OFFSET_LOW_POWER": -2e-3, "GAIN_LO_FAST": 500.0,
-                  "GAIN_HI_FAST": 500.0, "GAIN_LO_LOW_POWER": 800.0, "GAIN_HI_LOW_POWER": 800.0}
-    offset, gain = (4e-3, 500.0) if fast else (-2e-3, 800.0)
-    stop = 4e-6
-    time, vsrc, out, _ = simulate(simulator, folder, parameters, [(0.0, 0.6)], stop, fast)
+@pytest.mark.parametrize("fast, slow", [(1, 0), (0, 0), (0, 1)])
+def test_offset_shifts_the_output(simulator, folder, fast, slow):
+    parameters = {**ONE_POLE, "OFFSET_FAST": 4e-3, "OFFSET_LOW_POWER": -2e-3, "OFFSET_MICRO": 3e-3,
+                  "GAIN_LO_FAST": 500.0, "GAIN_HI_FAST": 500.0, "GAIN_LO_LOW_POWER": 800.0,
+                  "GAIN_HI_LOW_POWER": 800.0, "GAIN_LO_MICRO": 300.0, "GAIN_HI_MICRO": 300.0}
+    offset, gain = (4e-3, 500.0) if fast else ((3e-3, 300.0) if slow else (-2e-3, 800.0))
+    stop = 90e-6 if slow else 4e-6
+    time, vsrc, out, _ = simulate(simulator, folder, parameters, [(0.0, 0.6)], stop, fast, slow)
 
     # OFFSET / ATT less the finite-gain error
     expected = (gain * offset - 0.6) / (1 + gain / 3)
@@ -257,6 +278,11 @@ def test_rows_clock_and_source(simulator, folder):
 def test_unknown_parameter_is_refused(folder):
     with pytest.raises(ValueError, match="GBW_FAST"):
         run.run_model("icarus", {"GBW_FAST": 1e6}, [(0.0, 0.6)], FAST_PERIOD, 1, VDD, 1e-6, folder)
+
+
+def test_bad_mode_pin_is_refused(folder):
+    with pytest.raises(ValueError, match="slow"):
+        run.run_model("icarus", {}, [(0.0, 0.6)], MICRO_PERIOD, 0, VDD, 1e-6, folder, slow=2)
 
 
 @pytest.mark.parametrize("simulator", run.SIMULATORS)

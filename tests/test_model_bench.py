@@ -86,3 +86,32 @@ def test_step_count_mismatch_fails():
         bench.step_errors([0.9e-6, 0.5e-6], [0.9e-6])
     with pytest.raises(bench.BenchError):
         bench.step_errors([], [])
+
+
+def test_mode_follows_the_deck(tmp_path):
+    # The decks set slow=0 themselves, so the bench's own value must come after theirs.
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param slow=0\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.2\n")
+    (tmp_path / "run").mkdir()
+    path = bench.assemble(str(deck), str(tmp_path / "run"), str(header), "cells.spice", False, fast=0, slow=1)
+    lines = open(path).read().splitlines()
+    assert lines[0] == "* title"
+    assert [line for line in lines if line.startswith(".param slow")][-1] == ".param slow=1"
+    assert lines.index(".param slow=1") > lines.index(".endc")
+    assert ".param fast=0" in lines and lines[-1] == ".end"
+
+
+def test_deck_without_end_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\nr1 a 0 1k\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    with pytest.raises(bench.BenchError):
+        bench.assemble(str(deck), str(tmp_path / "run"), str(header), "cells.spice", False)
+
+
+def test_every_mode_has_its_own_figure():
+    assert [tag for _, _, _, _, tag, _ in bench.MODES] == ["", "_lp", "_micro"]
+    assert [(fast, slow) for _, fast, slow, *_ in bench.MODES] == [(1, 0), (0, 0), (0, 1)]
