@@ -90,13 +90,13 @@ def input_current(spec, run):
 
 
 def model(spec, run):
-    names = tuple(f"{figure}_{mode}" for mode in ("fast", "low_power") for figure in (
+    names = tuple(f"{figure}_{mode}" for mode in ("fast", "low_power", "micro") for figure in (
         "gbw_lo", "gbw_hi", "gain_lo", "gain_hi", "zero_lo", "zero_hi", "natural_lo", "natural_hi",
         "damping_lo", "damping_hi", "slew_up", "slew_down", "att_pos", "att_neg", "hold", "carry", "share",
         "offset", "gap")) + tuple(
-        f"step{step}{tag}_{side}" for tag in ("", "_lp") for step in (1, 2)
+        f"step{step}{tag}_{side}" for tag in ("", "_lp", "_micro") for step in (1, 2)
         for side in ("transistors_us", "verilator_us", "icarus_us", "verilator_err_pct", "icarus_err_pct")) + (
-        "settle_err_pct", "settle_err_lp_pct")
+        "settle_err_pct", "settle_err_lp_pct", "settle_err_micro_pct")
     print("| figure | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|---|")
     logs = {}
