@@ -13,12 +13,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import waveform  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-MODES = ((1, "fast mode"), (0, "low-power mode"))
+MODES = ((1, 0, "fast mode"), (0, 0, "low-power mode"), (0, 1, "micro-power mode"))
+# Micro-power mode's ramp runs at tt only.
+RAMP_CORNERS = {0: CORNERS, 1: ("tt",)}
 
 
-def run_folder(spec, bench, corner, fast=None):
+def run_folder(spec, bench, corner, fast=None, slow=0):
     # signoff run names a run tt_fast_1, signoff sim tt_fast_1.0
     names = [corner] if fast is None else [f"{corner}_fast_{fast}", f"{corner}_fast_{fast}.0"]
+    if slow:
+        names = [f"{corner}_fast_{fast}_slow_{slow}", f"{corner}_fast_{fast}.0_slow_{slow}.0"]
     for name in names:
         path = os.path.join(spec, bench, name)
         if os.path.isdir(path):
@@ -34,10 +38,10 @@ def pairs(path, count):
 
 
 def ramp_error(spec, output, title):
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
-    for column, (fast, label) in enumerate(MODES):
-        for corner in CORNERS:
-            path = os.path.join(run_folder(spec, "ramp", corner, fast), "ramp.txt")
+    figure, axes = plt.subplots(1, 3, figsize=(11, 3.4), sharey=True)
+    for column, (fast, slow, label) in enumerate(MODES):
+        for corner in RAMP_CORNERS[slow]:
+            path = os.path.join(run_folder(spec, "ramp", corner, fast, slow), "ramp.txt")
             time, vectors = waveform.load(path, ["VSRC", "INP", "OUT"])
             supply = vectors["VSRC"].max()
             inside = (vectors["VSRC"] >= 0.1) & (vectors["VSRC"] <= supply - 0.1)
@@ -77,9 +81,9 @@ def settling(spec, output, title):
 
 
 def loop_gain(spec, output, title):
-    figure, axes = plt.subplots(2, 2, figsize=(9, 4.6), sharex=True)
-    for column, (fast, label) in enumerate(MODES):
-        folder = run_folder(spec, "loop", "tt", fast)
+    figure, axes = plt.subplots(2, 3, figsize=(11, 4.6), sharex=True)
+    for column, (fast, slow, label) in enumerate(MODES):
+        folder = run_folder(spec, "loop", "tt", fast, slow)
         for level, name in (("bottom", "OUT = 0.1 V"), ("mid", "OUT = VDD/2"), ("top", "OUT = VDD - 0.1 V")):
             frequency, (gain, phase) = pairs(os.path.join(folder, f"loop_gain_{level}"), 2)
             axes[0][column].semilogx(frequency, gain, linewidth=0.7, label=name)
@@ -97,10 +101,11 @@ def loop_gain(spec, output, title):
 
 def noise(spec, output, title):
     figure, axes = plt.subplots(figsize=(7, 3.2))
-    for fast, label in MODES:
+    for fast, slow, label in MODES:
         for corner in CORNERS:
-            frequency, (density,) = pairs(os.path.join(run_folder(spec, "noise", corner, fast), "noise_density"), 1)
-            axes.loglog(frequency, density * 1e9, linewidth=0.7, linestyle="-" if fast else "--",
+            path = os.path.join(run_folder(spec, "noise", corner, fast, slow), "noise_density")
+            frequency, (density,) = pairs(path, 1)
+            axes.loglog(frequency, density * 1e9, linewidth=0.7, linestyle="-" if fast else (":" if slow else "--"),
                         label=f"{corner}, {label}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/rtHz)")
