@@ -3,7 +3,7 @@
 
 module logic_tb;
 
-    localparam int SETTLE_PERIODS = 6;    // READY's count in the datasheet
+    localparam int SETTLE_PERIODS = 7;    // READY's count in the datasheet
     localparam real FAST_PERIOD = 500.0;
     localparam real SLOW_PERIOD = 5000.0;   // low-power mode
     localparam real MICRO_PERIOD = 20000.0; // micro-power mode

@@ -304,8 +304,9 @@ the notes; the sign-off figures are those of the README.
      - high
      - A bias-good detector (``ormvel_bias_good``) sets a PMOS copy of the bias current from VBP
        against a smaller NMOS copy from VBN, so its output rises once VBP has nearly settled. ctrl
-       synchronises it and holds the count at zero until it is high. The count is six periods,
-       2.56 more than OUT needed at ss_cold.
+       synchronises it and holds the count at zero until it is high. The count was six periods,
+       2.56 more than OUT needed at ss_cold, and is seven since micro-power mode, whose change
+       back to fast mode left 1.99 periods with six (ctrl note).
      - Rows ``ready`` and ``ready_margin`` on ``benches/ready.sp`` at every corner (ctrl note).
    * - 23
      - Saturation margins of the input stage were not measured after VCP moved. With OUT at

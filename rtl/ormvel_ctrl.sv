@@ -14,7 +14,7 @@ module ormvel_ctrl (
     // READY rises SETTLE_PERIODS rising CLK edges after the last of: RST_N released, the mode
     // (FASTS, MICRO) changed, BIAS_GOOD seen high through its synchroniser (the ctrl note has the
     // measured lengths).
-    localparam int unsigned SETTLE_PERIODS = 6;
+    localparam int unsigned SETTLE_PERIODS = 7;
     localparam int unsigned COUNT_BITS = $clog2(SETTLE_PERIODS + 1);
     localparam logic [COUNT_BITS-1:0] LAST = COUNT_BITS'(SETTLE_PERIODS);
 

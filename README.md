@@ -241,5 +241,5 @@ CI runs both side by side.
 | FAST | in | 1 for fast mode; with FAST at 0, SLOW picks low-power (0) or micro-power (1) mode |
 | SLOW | in | see FAST; ignored while FAST is 1 |
 | RST_N | in | logic reset, low active |
-| READY | out | high once OUT has settled after reset or a mode change: six clock periods after the bias is up and the decoded mode (FASTS, MICRO) has last changed |
+| READY | out | high once OUT has settled after reset or a mode change: seven clock periods after the bias is up and the decoded mode (FASTS, MICRO) has last changed |
 | VDD, VSS | supply | 1.08 V to 1.32 V |

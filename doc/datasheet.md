@@ -141,7 +141,7 @@ Mean current into INP in uA (negative: out of the pin), follow bench, extracted 
 
 ## Mode change and READY
 
-READY is low in reset and rises at the sixth rising CLK edge after the later of two events: the
+READY is low in reset and rises at the seventh rising CLK edge after the later of two events: the
 decoded mode (FASTS, MICRO) changing, and the bias-good detector's output reaching the second stage
 of its synchroniser. FASTS follows FAST after two rising edges, and MICRO (SLOW and not FAST) changes
 at the same edge, so a SLOW change in fast mode leaves READY high. The detector compares copies of the bias lines' currents and

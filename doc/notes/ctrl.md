@@ -17,7 +17,7 @@ bridges (d_cosim).
 | D | out | toggles at every rising CLK edge, low in reset |
 | FASTS | out | FAST after two rising edges, low in reset |
 | MICRO | out | SLOW and not FAST after two rising edges, from a flip-flop at the same edge as FASTS, never high with FASTS, low in reset |
-| READY | out | low in reset; high from the sixth rising edge after the later of the mode (FASTS, MICRO) changing and BIAS_GOOD reaching the second synchroniser stage |
+| READY | out | low in reset; high from the seventh rising edge after the later of the mode (FASTS, MICRO) changing and BIAS_GOOD reaching the second synchroniser stage |
 
 ## Micro-power mode
 
@@ -137,7 +137,14 @@ modes: against 10 ns err_mv moved by under 0.01 mV at ss_cold and ff_hot, and th
 less CPU, most of it in low-power mode. Clock trains of one 1 ns ramp were tried here as in the
 other decks with ctrl in Icarus (at ss_cold err_mv 0.2508 mV and margin_periods 2.56 in 69 s of
 CPU, against 0.2498 mV and 2.56 in 88 s), and were dropped with them after the clean-clone run of
-commit cb63ed0 stopped this deck at tt (benches note). The deck keeps the segmented edges. The
+commit cb63ed0 stopped this deck at tt (benches note). The deck keeps the segmented edges.
+
+With micro-power mode the count is seven. The ready deck with SLOW high (power-up in fast mode,
+ten periods of micro-power mode, back to fast mode) read a margin of 1.99 periods at ss_cold with
+six: OUT settled 2.01 us after FASTS rose from micro-power mode against 1.67 us from low-power mode,
+since the bias and the output stage's floating legs move further (an excursion of 334 mV against
+130 mV). Schematic runs of the working tree of commit d6e798d on 26 December 2026, core as
+schematic; the margins with seven are in the README. The
 sign-off runs of commits c33b235 and acba213 read the figures of the table above, on the deck's
 20 ns points (below).
 
@@ -197,7 +204,7 @@ run of commit 70625d2), so the 0.05 ns added here leaves it well above its 1 ns 
 
 `benches/logic_tb.sv` runs ctrl with the model three times (`benches/logic.sh`, bench `logic`): the
 RTL in Icarus and in Verilator, and Yosys's netlist on the kit's Verilog cells in Icarus. A
-reference in the bench, with its own count of six periods, checks D, FASTS, MICRO and READY once a
+reference in the bench, with its own count of seven periods, checks D, FASTS, MICRO and READY once a
 period and during clock stops. The sequence covers a reset release before BIAS_GOOD, mode changes
 in both directions with the clock rate switching along, BIAS_GOOD lost while READY is high and
 during a count, FAST and BIAS_GOOD pulses shorter than a period (between edges and across one), a
