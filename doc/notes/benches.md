@@ -574,3 +574,8 @@ for the third mode, before the model bench's micro-power fit and steps. The read
 high are the largest part, because the deck's 20 ns step limit holds through the micro-power
 stretch. The measured figures of the whole sign-off are in the closing note of the change and in
 the README.
+
+A 50 ns step limit in the ready deck, in place of 20 ns, was tried as a cut: at ss_cold with SLOW low
+it read err_mv 0.3864 against 0.3837 mV and a margin of 2.676 against 2.665 periods, and ngspice
+took 77.4 s of user CPU against 78.4 s (reruns of the two run folders one beside the other, working
+tree of commit d6e798d on 26 December 2026). It saved nothing, so the deck keeps 20 ns.
