@@ -43,7 +43,8 @@ rfeedback feedback_source feedback 1k
 cfeedback feedback 0 2p
 xplus vdd 0 pin pin g_plus rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
 xminus vdd 0 feedback pin g_minus rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
-xinput vdd 0 g_plus g_minus z1 vbn vbp vcp ormvel_input
+* Cm of the input stage goes to ground in place of OUT, which the loop holds at a low impedance.
+xinput vdd 0 g_plus g_minus z1 vbn vbp vcp 0 ormvel_input
 
 * Z1 sits on a diode of the gain device's size, near where the loop holds it; left open, it made the
 * operating point very slow to find.

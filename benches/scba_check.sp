@@ -31,13 +31,13 @@ xphase vdd 0 clk d vbn rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb o
 
 * ONE ATTENUATOR A LEVEL, EACH FROM ITS OWN SOURCE AND INTO ITS OWN INPUT STAGE
 * The other gate of each pair sits at the ideal G, so the pair's tail splits as in the loop. Z1 sits
-* on a diode of the gain device's size.
+* on a diode of the gain device's size, and Cm goes to ground in place of OUT.
 vlow source_low 0 pwl(0 0 50n 0.1)
 rlow source_low pin_low 1k
 clow pin_low 0 2p
 xlow vdd 0 pin_low pin_low g_low rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
 eother_low other_low 0 vol='v(source_low)/3 + 2*v(vdd)/3'
-xinput_low vdd 0 g_low other_low z1_low vbn vbp vcp ormvel_input
+xinput_low vdd 0 g_low other_low z1_low vbn vbp vcp 0 ormvel_input
 xz1_low z1_low z1_low 0 0 sg13_lv_nmos w=5u l=1u
 
 vmid source_mid 0 pwl(0 0 50n {vdd/2})
@@ -45,7 +45,7 @@ rmid source_mid pin_mid 1k
 cmid pin_mid 0 2p
 xmid vdd 0 pin_mid pin_mid g_mid rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
 eother_mid other_mid 0 vol='v(source_mid)/3 + 2*v(vdd)/3'
-xinput_mid vdd 0 g_mid other_mid z1_mid vbn vbp vcp ormvel_input
+xinput_mid vdd 0 g_mid other_mid z1_mid vbn vbp vcp 0 ormvel_input
 xz1_mid z1_mid z1_mid 0 0 sg13_lv_nmos w=5u l=1u
 
 vhigh source_high 0 pwl(0 0 50n {vdd-0.1})
@@ -53,7 +53,7 @@ rhigh source_high pin_high 1k
 chigh pin_high 0 2p
 xhigh vdd 0 pin_high pin_high g_high rp rpb pp ppb ap apb gp gpb rq rqb pq pqb aq aqb gq gqb ormvel_scba
 eother_high other_high 0 vol='v(source_high)/3 + 2*v(vdd)/3'
-xinput_high vdd 0 g_high other_high z1_high vbn vbp vcp ormvel_input
+xinput_high vdd 0 g_high other_high z1_high vbn vbp vcp 0 ormvel_input
 xz1_high z1_high z1_high 0 0 sg13_lv_nmos w=5u l=1u
 
 .control

@@ -23,7 +23,7 @@ xgood vdd_good VSS VBN VBP BIAS_GOOD ormvel_bias_good
 xphase vdd_phase VSS CLK D VBN RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB ormvel_phase
 xatp vdd_attenuators VSS INP INP GPOS RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB ormvel_scba
 xatn vdd_attenuators VSS OUT INP GNEG RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB ormvel_scba
-xinput vdd_input VSS GPOS GNEG Z1 VBN VBP VCP ormvel_input
+xinput vdd_input VSS GPOS GNEG Z1 VBN VBP VCP OUT ormvel_input
 xgain vdd_gain VSS Z1 K VBP ormvel_gain
 xoutput vdd_output VSS K OUT FASTS MICRO ormvel_output
 .ends ormvel_split

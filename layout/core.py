@@ -50,6 +50,7 @@ INPUT = {
                   ('dummy', 'XM7'), ('XM7', 2), ('XM8', 2), ('dummy', 'XM7')]),
         ('pmos', [('dummy', 'XM3'), ('XM3', 2), ('XM4', 2), ('dummy', 'XM3'), 'XM5', 'XM6']),
     ], ['INN']),
+    'ormvel_input_cap': ('caps', ['XC1']),
 }
 
 GAIN = {

@@ -8,7 +8,7 @@ xatp VDD VSS INP INP GPOS RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQ
 xatn VDD VSS FB INP GNEG RP RPB PP PPB AP APB GP GPB RQ RQB PQ PQB AQ AQB GQ GQB ormvel_scba
 
 * AMPLIFIER
-xinput VDD VSS GPOS GNEG Z1 VBN VBP VCP ormvel_input
+xinput VDD VSS GPOS GNEG Z1 VBN VBP VCP OUT ormvel_input
 xgain VDD VSS Z1 K VBP ormvel_gain
 xoutput VDD VSS K OUT FASTS MICRO ormvel_output
 .ends ormvel_core

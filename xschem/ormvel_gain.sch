@@ -10,11 +10,11 @@ C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=Z1}
 C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=K}
 C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -70 0 1 {name=l4 lab=VSS}
-T {Cc 2.5 pF: crossover 1 to 2.6 MHz in fast mode; it buys back the margin that the larger input pair and mirror cost. 3.5 pF would also hold the margin at slow transistors with fast passives, but the first stage then slews out of a rail too slowly for the ramp row; Rc holds it instead} 260 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+T {Cc 0.5 pF wraps the gain stage alone, since Cm in the input stage sets the crossover. Its share of the loop gain at 20 kHz still follows the output stage's gain, so a larger Cc raises the distortion (1 pF read -57 dBc against -62 dBc)} 260 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 0 {name=l5 lab=Z1}
 C {lab_pin.sym} 300 -70 0 0 {name=l6 lab=RC}
-T {Rc 53 kohm puts the zero at 1.2 MHz, under the 1.6 MHz load pole: against 37 kohm it adds 7 to 9 degrees at the slow, cold crossing with fast passives (extracted loop deck); 1/gm2 is under 8 kohm in both modes} 460 -180 0 0 0.2 0.2 {}
+T {Rc 53 kohm damps the inner loop through Cm: without it OUT's impedance peaks near 6 MHz at about 30 kohm at tt, with it at about 2 kohm} 460 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -130 0 0 {name=l7 lab=RC}
 C {lab_pin.sym} 500 -70 0 0 {name=l8 lab=K}

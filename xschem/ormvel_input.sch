@@ -54,6 +54,10 @@ C {lab_pin.sym} 980 100 0 0 {name=l33 lab=M}
 C {lab_pin.sym} 1020 70 0 1 {name=l34 lab=Z1}
 C {lab_pin.sym} 1020 100 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1020 130 0 1 {name=l36 lab=VSS}
+T {Cm 0.3 pF from OUT to the mirror node M: below the crossover the loop gain is then set by Cm rather than by Cc and the output stage's gain, which varies 2:1 over the swing. Cm on F1 rang near 10 MHz with the cascode's source resistance. At 0.6 pF the 0.1 to 0.3 V step settled too late for the model to follow} 1560 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -130 0 0 {name=l37 lab=M}
+C {lab_pin.sym} 1600 -70 0 0 {name=l38 lab=OUT}
 C {iopin.sym} -200 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -580 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -560 0 0 {name=p3 lab=INP}
@@ -62,3 +66,4 @@ C {opin.sym} -200 -520 0 0 {name=p5 lab=Z1}
 C {ipin.sym} -200 -500 0 0 {name=p6 lab=VBN}
 C {ipin.sym} -200 -480 0 0 {name=p7 lab=VBP}
 C {ipin.sym} -200 -460 0 0 {name=p8 lab=VCP}
+C {ipin.sym} -200 -440 0 0 {name=p9 lab=OUT}
