@@ -61,3 +61,9 @@ The text below was added to the tables that `benches/crossings_table.py` wrote; 
   run on commit ec04b03 above went through with every run.
 - The rail gap at ss_hot_low read 59.0 mV in fast mode on commit bda2022, when swing's low level
   began at power-up; with the warm-up before it, it reads 14.9 mV.
+- The tables above predate the nested compensation of commit 0b29f29 (Cc 0.5 pF, Cm 0.3 pF;
+  amplifier note, Distortion in fast mode) and `make crossings` has not been run since. At the
+  crossing that was tightest, `signoff sim benches/crossings.toml loop --corner ss_cold_rbcs --at
+  fast=0,1` on commit 0b29f29 (extracted core) read a least margin of 68.9 deg in fast mode (OUT at
+  VDD/2; was 57.99) and 77.5 deg in low-power mode (was 67.03). The other crossings and the other
+  rows were not rerun.
