@@ -22,13 +22,16 @@ surroundings.
 | leaf | placed at x (um) | size (um) | contents |
 |---|---|---|---|
 | `ormvel_output` | 0 | 348 x 129 | transistor rows, micro-power resistors, resistor row, C1 and C2 |
-| `ormvel_gain` | 352 | 114 x 46 | transistor rows, R1, C1 |
-| `ormvel_scba` (xatp) | 470 | 254 x 164 | A switches, capacitor array, X switches |
-| `ormvel_input` | 728 | 119 x 39 | one NMOS and one PMOS row |
-| `ormvel_scba` (xatn, mirrored) | 851 | 254 x 164 | as xatp |
+| `ormvel_gain` | 352 | 92 x 33 | transistor rows, R1, C1 (Cc) |
+| `ormvel_scba` (xatp) | 447 | 254 x 164 | A switches, capacitor array, X switches |
+| `ormvel_input` | 706 | 145 x 40 | one NMOS and one PMOS row, C1 (Cm) |
+| `ormvel_scba` (xatn, mirrored) | 855 | 254 x 164 | as xatp |
 
-The core is 1108 um by 190 um in the GDS of the run of the worktree of commit b6697a2 on
-2026-12-26, against 995 um by 189 um in the GDS of commit 1254384 before the micro-power devices.
+The table and the core's 1112 um by 190 um are read from the GDS that `make layout` drew on commit
+0b29f29, where Cc shrank from a 41 um to an 18.2 um square and Cm, a 14.1 um square, joined the
+input leaf (amplifier note, Distortion in fast mode). The core was 1108 um by 190 um in the GDS of
+the run of the worktree of commit b6697a2 on 2026-12-26, after the micro-power devices, and 995 um
+by 189 um in the GDS of commit 1254384 before them.
 Inside a leaf, each block (a set of transistor rows, a resistor row, a group of capacitors or the
 array) is a subcell, and the leaf has a small channel of its own for nets that join two of its
 blocks (A and X of each path in `ormvel_scba`).
