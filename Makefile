@@ -111,6 +111,8 @@ mode-change: deps all
 # left no figures, and marks each miss.
 MICRO_RUN := build/signoff/micro_power
 micro-power: deps all
+	@mkdir -p $(MICRO_RUN)
+	git rev-parse --short HEAD > $(MICRO_RUN)/commit
 	-signoff sim signoff/ormvel.toml follow --at fast=0 --at slow=1 --out $(MICRO_RUN)/follow
 	-signoff sim signoff/ormvel.toml swing --at fast=0 --at slow=1 --out $(MICRO_RUN)/swing
 	-signoff sim signoff/ormvel.toml settle --at fast=0 --at slow=1 --out $(MICRO_RUN)/settle
