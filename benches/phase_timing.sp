@@ -15,7 +15,10 @@
 * X floats in the operating point, so every node gets 1e12 ohm to ground.
 * The 1 pA this draws does not move the timing. trtol=20 overrides the configuration's 50, since
 * larger values let the divider miss a toggle or stopped a crossing run on CLK (benches note).
-.option method=gear reltol=1e-4 rshunt=1e12 trtol=20 klu
+* The deck keeps ngspice's default sparse solver: with KLU the operating point at tt in micro-power
+* mode failed every stepping method and the transient fallback (clean-clone run of commit 15f3e58),
+* and a power-up from 0 V in its place stopped the divider's flip-flop at ff_hot.
+.option method=gear reltol=1e-4 rshunt=1e12 trtol=20
 
 * SUPPLY, CLOCK AND DIVIDER
 vdd vdd 0 {vdd}

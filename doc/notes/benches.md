@@ -579,3 +579,22 @@ A 50 ns step limit in the ready deck, in place of 20 ns, was tried as a cut: at 
 it read err_mv 0.3864 against 0.3837 mV and a margin of 2.676 against 2.665 periods, and ngspice
 took 77.4 s of user CPU against 78.4 s (reruns of the two run folders one beside the other, working
 tree of commit d6e798d on 26 December 2026). It saved nothing, so the deck keeps 20 ns.
+
+## Two stopped runs after the nested compensation
+
+The clean-clone run of commit 15f3e58 (nested compensation drawn, R9 to R12 still in 25 um
+segments) stopped two runs:
+
+- `phase_timing` at tt in micro-power mode: the operating point failed every stepping method and
+  the transient fallback, with NaN on every node. With KLU dropped from the deck's options, all
+  twelve runs (three corners, fast, low-power and micro-power mode) converge and read the same
+  figures as before (hold 28.78 ns at ff_hot in fast mode, 480 ns at tt in micro-power mode;
+  `signoff sim signoff/ormvel.toml phase_timing` on the working tree after that commit). A
+  power-up from 0 V in micro-power mode, tried first, stopped the divider's flip-flop at ff_hot.
+- ripple, mismatch sample 30 at tt: "Timestep too small" on INP at 630 ns, 5 ns after the second
+  clock edge while the bias is still starting. It stopped the same way with KLU dropped, with
+  gmin 1e-11, with rshunt 1e11 and at reltol 1e-4; it ran at trtol 7 (117 s) or with the
+  trapezoidal method (91 s), and it ran with Cm taken out of the extracted netlist (89 s), each
+  a rerun of the run folder. With R9 to R12 redrawn in 16 segments each (layout note), all 30
+  samples ran (`signoff sim signoff/ormvel.toml ripple --corner tt` on the same working tree,
+  0.12 to 1.19 mV, sample 30 the largest), so the deck is unchanged.
