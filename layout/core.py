@@ -67,7 +67,9 @@ OUTPUT = {
         ('nmos', ['XM4', 'XM5', 'XM7', 'XM1', 'XM17', 'XM19', 'XM21', 'XM23', 'XM25', 'XM9', 'XM11', 'XM14', 'XM16']),
         ('pmos', ['XM3', 'XM6', 'XM8', 'XM2', 'XM18', 'XM20', 'XM22', 'XM24', 'XM26', 'XM10', 'XM12', 'XM13', 'XM15']),
     ]),
-    'ormvel_output_micro': ('res', [['XR9'], ['XR10'], ['XR11'], ['XR12']]),
+    # 1.3 mm each: segments of at most 100 um side by side keep each to 16 (81.25 um, on the
+    # drawing grid), where rows of 52 segments of 25 um made 208 devices in the extracted netlist.
+    'ormvel_output_micro': ('res', ['XR9', 'XR10', 'XR11', 'XR12'], 100.0),
     'ormvel_output_res': ('res', ['XR1', 'XR2', 'XR3', 'XR4', 'XR5', 'XR6', 'XR7', 'XR8']),
     'ormvel_output_cap': ('caps', ['XC1', 'XC2']),
 }
@@ -400,12 +402,12 @@ def frange(start, stop, step):
 
 
 # RESISTOR BLOCK
-SEGMENT = 25.0       # longest straight rppd segment
+SEGMENT = 25.0       # longest straight rppd segment, unless a block names its own
 
 
 # An even count of segments puts both ends of a resistor at the bottom, next to its tracks. Names
 # given as a list of lists stand in rows, one above the other, each over its own tracks.
-def res_block(name, names, devices, exported):
+def res_block(name, names, devices, exported, segment_length=SEGMENT):
     cell = layout.create_cell(name)
     rows = names if isinstance(names[0], list) else [names]
     built = []
@@ -414,7 +416,10 @@ def res_block(name, names, devices, exported):
         for res in row:
             device = devices[res]
             length, width = size(device, 'l'), size(device, 'w')
-            count = 2 * max(1, -(-int(round(length * 1000)) // int(2 * SEGMENT * 1000)))
+            count = 2 * max(1, -(-int(round(length * 1000)) // int(2 * segment_length * 1000)))
+            # each segment's length stays on the 5 nm drawing grid (polyres_drw_Offgrid)
+            while round(length * 1000) % (5 * count) and count < 200:
+                count += 2
             groups.append((device, width, length / count, count))
         nets = list(dict.fromkeys(net for device, *_ in groups for net in device['nodes'][:2]))
         built.append((groups, nets))

@@ -21,13 +21,14 @@ surroundings.
 
 | leaf | placed at x (um) | size (um) | contents |
 |---|---|---|---|
-| `ormvel_output` | 0 | 348 x 129 | transistor rows, micro-power resistors, resistor row, C1 and C2 |
-| `ormvel_gain` | 352 | 92 x 33 | transistor rows, R1, C1 (Cc) |
-| `ormvel_scba` (xatp) | 447 | 254 x 164 | A switches, capacitor array, X switches |
-| `ormvel_input` | 706 | 145 x 40 | one NMOS and one PMOS row, C1 (Cm) |
-| `ormvel_scba` (xatn, mirrored) | 855 | 254 x 164 | as xatp |
+| `ormvel_output` | 0 | 369 x 102 | transistor rows, micro-power resistors, resistor row, C1 and C2 |
+| `ormvel_gain` | 373 | 92 x 33 | transistor rows, R1, C1 (Cc) |
+| `ormvel_scba` (xatp) | 468 | 254 x 164 | A switches, capacitor array, X switches |
+| `ormvel_input` | 727 | 145 x 40 | one NMOS and one PMOS row, C1 (Cm) |
+| `ormvel_scba` (xatn, mirrored) | 876 | 254 x 164 | as xatp |
 
-The table and the core's 1112 um by 190 um are read from the GDS that `make layout` drew on commit
+The table and the core's 1133 um by 190 um are read from the GDS that `make layout` drew on the
+working tree of 26 December 2026 that redrew R9 to R12 (Micro-power devices below), after commit
 0b29f29, where Cc shrank from a 41 um to an 18.2 um square and Cm, a 14.1 um square, joined the
 input leaf (amplifier note, Distortion in fast mode). The core was 1108 um by 190 um in the GDS of
 the run of the worktree of commit b6697a2 on 2026-12-26, after the micro-power devices, and 995 um
@@ -108,16 +109,19 @@ make room. The sizes below are from the run of the worktree of commit b6697a2 on
 - M17 to M26 are five more units in each row of the transistor block, between the FASTS inverter
   (M1, M2) and the gates at K (M9 to M12). The block is now 57 um wide and 69 um tall.
 - R9 to R12 (1300 um each, w = 0.5 um) form a block of their own, `ormvel_output_micro`, placed
-  between the transistor block and the row of R1 to R8. It is 87 um wide and 117 um tall. Each
-  resistor is one row of 52 straight rppd segments of 25 um over its own two tracks, and the four
-  rows stand one above the other. Every end of a resistor has a Metal4 spine on the left edge of
-  the block, which passes the tracks of the rows above it without a via.
+  between the transistor block and the row of R1 to R8. It is 108 um wide and 90 um tall. Each
+  resistor is 16 straight rppd segments of 81.25 um (the longest under 100 um that keeps an even
+  count and the 5 nm grid), and the four stand side by side in one row over their tracks. They
+  were first drawn as four rows of 52 segments of 25 um, 87 um wide and 117 um tall, which put 208
+  resistor devices into the extracted netlist against 64 now, each a model instance with internal
+  nodes in every transient bench (132 rppd devices in the extracted core in all, 278 before).
 - RAM, RBM, PM and NM join the gates to the resistors over the leaf's own channel, as RA, RC, PA
   and NA do.
 - MICRO has a top-channel track just above FASTS and reaches its pin at the left edge of the core
   in the same way.
 
-The output leaf grew to 348 um by 129 um, so the core is now 1108 um wide. Its height of 190 um is
+The output leaf grew to 348 um by 129 um with the first drawing of R9 to R12 and is 369 um by
+102 um with the second, so the core is now 1133 um wide. Its height of 190 um is
 still set by the attenuators. Nothing else was redrawn: the leaves stay in one row, the gain,
 attenuator and input leaves are unchanged apart from their position, the resistor row of R1 to R8
 is the same cell as before, and most of the area below the other blocks of the output leaf stays
@@ -132,6 +136,13 @@ empty. The compact redraw of the whole core is still open.
 | extraction (C only) | 5241 fF of wiring capacitance |
 | planted fault `layout_track_space` | caught by DRC (M3.b) |
 | `make rules` | LU.b and wide-metal spacing, 0 violations |
+
+With Cc at 0.5 pF, Cm and R9 to R12 in 16 segments each, `signoff run signoff/core.toml` on the
+working tree of 26 December 2026 after commit 0b29f29 passed again: 0 DRC errors, 103 devices and
+26 ports matched in LVS, 5411 fF of wiring, the planted track fault caught, and a least loop
+margin of 81.5, 77.9 and 80.8 deg in low-power, fast and micro-power mode over the three corners
+(the loop row on the core alone). The table below is of the first drawing of the micro-power
+devices, before the nested compensation.
 
 Phase margin of the loop on the extracted core (`loop.pm_deg`, limit 55 deg). Micro-power mode is
 `fast = 0` with `slow = 1`, and its least margin lies at OUT = VDD - 0.2 V at every corner.
