@@ -88,18 +88,21 @@ the active period), and junction and switch leakage at 70 C droops it. The commo
 settle's `edge_mv`; only the difference between the two attenuators and between P and Q reaches
 OUT as a step at half the clock. `make micro-mismatch` runs the ripple deck (VSRC at 0.1 V, the P/Q
 step of OUT averaged over four pairs of periods) in micro-power mode at tt and 70 C on 30
-fixed-seed samples, outside CI. The run of commit df0e1d6 on 26 December 2026 (extracted core,
-bias and phase driver as schematics, 1,598 s of CPU) read:
+fixed-seed samples, outside CI. Its command was run on commit 4d410ea (nested compensation drawn)
+on 26 December 2026 with four runs at a time (extracted core, bias and phase driver as schematics;
+2,770 s of summed wall time over its runs, part of it beside other runs):
 
 | figure | least | largest | sigma |
 |---|---|---|---|
-| P/Q step `pp_mv` (mV) | 0.046 | 1.82 (sample 5) | 0.41 |
-| pre-charge glitch on OUT (mV) | 0.41 | 0.43 | 0.005 |
+| P/Q step `pp_mv` (mV) | 0.059 | 1.48 (sample 1) | 0.36 |
+| pre-charge glitch on OUT (mV) | 0.40 | 0.43 | 0.005 |
 
-Four samples read over 1.1 mV (5, 12, 19 and 23: 1.82, 1.43, 1.25 and 1.13 mV). The fast-mode
-ripple row, 2 mV for every sample at 27 C, read 0.10 to 1.10 mV in the sign-off run of commit
-4f1b5fd, so the longer float and the higher temperature add up to about 0.7 mV at the worst sample.
-The step falls at 25 kHz, far above the ECG band. No row of micro-power mode judges it.
+Four samples read over 1.0 mV (1, 12, 30 and 6: 1.48, 1.09, 1.04 and 1.01 mV). The run of commit
+df0e1d6 before the nested compensation (1,598 s of CPU) read 0.046 to 1.82 mV, sigma 0.41, with
+sample 5 the largest. The fast-mode ripple row, 2 mV for every sample at 27 C, read 0.10 to 1.10 mV
+in the sign-off run of commit 4f1b5fd, so the longer float and the higher temperature add about
+0.4 mV at the worst sample. The step falls at 25 kHz, far above the ECG band. No row of
+micro-power mode judges it.
 
 ## Noise
 
