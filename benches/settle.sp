@@ -12,6 +12,10 @@
 * Low-power mode runs at reltol=1e-3, which moves its figures by under 1%. Fast mode stays at 1e-4,
 * since its edge_mv, a sub-millivolt peak, doubles at 1e-3. The control section sets it, because a
 * braced .option loses to the plain ones (benches note).
+* Low-power mode also runs at trtol=20: at 50 the run at ss_cold stopped with "Timestep too small"
+* at 73.9 us in the clean-clone run of commit 904b694. Reruns of that run folder at 20 and at 7, and
+* with the sparse solver in place of KLU, each went through and read 2.13 us on the step at 60 us
+* (benches note).
 .param th={fast > 0.5 ? 3u : (micro > 0.5 ? 120u : 30u)}
 .param t0={(warm+2)*tclk}
 .param lo1=0.1 lo2=0.3 mid1={vdd/2-0.1} mid2={vdd/2+0.1} hi1={vdd-0.3} hi2={vdd-0.1}
@@ -25,6 +29,10 @@ vsrc VSRC 0 pwl(0 {lo1} {t0} {lo1} {t0+10n} {lo2} {t0+th} {lo2} {t0+th+10n} {lo1
 .control
 if modefast < 0.5
   option reltol=1e-3
+end
+if modefast + modemicro < 0.5
+  option trtol=20
+  set xtrtol=20
 end
 run
 * A deck whose ctrl never ran (D stuck) fails rather than measure a buffer with its phases frozen.

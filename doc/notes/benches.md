@@ -598,3 +598,11 @@ segments) stopped two runs:
   a rerun of the run folder. With R9 to R12 redrawn in 16 segments each (layout note), all 30
   samples ran (`signoff sim signoff/ormvel.toml ripple --corner tt` on the same working tree,
   0.12 to 1.19 mV, sample 30 the largest), so the deck is unchanged.
+
+The clean-clone run of commit 904b694 (R9 to R12 redrawn) went through ripple and phase_timing,
+and stopped settle at ss_cold in low-power mode instead: "Timestep too small" at 73.9 us, 13.9 us
+after the second step, with no node named. A rerun of the run folder stopped at the same time.
+Reruns at trtol 20 (187 s of CPU), at trtol 7 (209 s) and with the sparse solver in place of KLU
+(192 s) each went through and read 2.03, 2.13, 1.87, 2.00, 1.66 and 1.79 us on the six steps (at
+trtol 20: 1.99, 2.13, 1.84, 2.01, 1.67, 1.78 us); with the trapezoidal method the run stopped
+before ctrl ran. Settle now runs low-power mode at trtol 20; fast and micro-power mode keep 50.
