@@ -603,6 +603,6 @@ The clean-clone run of commit 904b694 (R9 to R12 redrawn) went through ripple an
 and stopped settle at ss_cold in low-power mode instead: "Timestep too small" at 73.9 us, 13.9 us
 after the second step, with no node named. A rerun of the run folder stopped at the same time.
 Reruns at trtol 20 (187 s of CPU), at trtol 7 (209 s) and with the sparse solver in place of KLU
-(192 s) each went through and read 2.03, 2.13, 1.87, 2.00, 1.66 and 1.79 us on the six steps (at
-trtol 20: 1.99, 2.13, 1.84, 2.01, 1.67, 1.78 us); with the trapezoidal method the run stopped
-before ctrl ran. Settle now runs low-power mode at trtol 20; fast and micro-power mode keep 50.
+(192 s) each went through. On the six steps they read 1.99, 2.13, 1.84, 2.01, 1.67 and 1.78 us
+(trtol 20), 2.02, 2.13, 1.85, 2.02, 1.64 and 1.76 us (trtol 7) and 2.04, 2.13, 1.87, 2.00, 1.66
+and 1.79 us (sparse solver). With the trapezoidal method the run stopped before ctrl ran. Settle now runs low-power mode at trtol 20; fast and micro-power mode keep 50.
