@@ -29,9 +29,9 @@ section II.C, scheme 1.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` on commit 4f1b5fd on 26 December 2026
-(`signoff run signoff/ormvel.toml` and `signoff run signoff/core.toml` side by side), which ended
-SIGNOFF PASS for both. The core (both attenuators and the three stages) is drawn by `layout/core.py`
+The figures below come from a clean-clone run of `.ci/run` on commit 402af2e on 26 December 2026
+(`signoff run signoff/ormvel.toml` and `signoff run signoff/core.toml` side by side). The core
+ended SIGNOFF PASS and the whole buffer SIGNOFF OPEN: every row was met, and the one open item is the planted fault entry `bias_reference_width`, a listed miss in `signoff/pending` (below); `.ci/run` exited 0. The core (both attenuators and the three stages) is drawn by `layout/core.py`
 and simulated as its C-only extraction; the bias, the bias-good detector and the phase driver are
 schematics. ctrl runs as its Yosys netlist in Icarus through ngspice's d_cosim, behind bridges and
 kit buffers, in every whole-buffer bench (ramp, follow, swing, offset, ripple, settle, thd, ready
@@ -44,34 +44,48 @@ the limit (the worst value, or the sigma of the samples for `offset_sigma`), and
 distance from the limit. The ripple row gives the range over its 30 samples at tt. The rows of the
 model, the logic, the flow and READY have no mode.
 
-| row | limit | judged | margin | netlist | tt fast | tt low-power | tt no mode | ss_cold fast | ss_cold low-power | ss_cold no mode | ff_hot fast | ff_hot low-power | ff_hot no mode |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| track_tt | at most 20 mV | 9.374 | 10.63 mV | schematic | 9.374 | 4.102 |  |  |  |  |  |  |  |
-| track | at most 20 mV | 14.62 | 5.38 mV | schematic | 9.374 | 4.102 |  | 8.99 | 5.053 |  | 14.62 | 4.823 |  |
-| follower_error | at most 20 mV | 2.147 | 17.85 mV | schematic | 1.367 | 1.265 |  | 1.264 | 1.279 |  | 2.147 | 1.756 |  |
-| rail_gap | at most 80 mV | 13.68 | 66.32 mV | schematic | 11.74 | 5.782 |  | 11.91 | 6.39 |  | 13.68 | 7.134 |  |
-| offset_sigma | at most 10 mV | 4.258 | 5.742 mV | schematic | 4.258 (sigma, 30 samples) | 4.142 (sigma, 30 samples) |  |  |  |  |  |  |  |
-| ripple | at most 2 mV | 1.102 | 0.898 mV | schematic | 0.1037 to 1.102 (30 samples) |  |  |  |  |  |  |  |  |
-| phase_margin | at least 55 deg | 69.08 | 14.08 deg | schematic | 76.32 | 72.12 |  | 71.52 | 75.24 |  | 73.02 | 69.08 |  |
-| settle_fast | at most 2 us | 0.879 | 1.121 us | schematic | 0.879 |  |  | 0.8725 |  |  | 0.6837 |  |  |
-| settle_lp | at most 20 us | 6.258 | 13.74 us | schematic |  | 2.682 |  |  | 6.258 |  |  | 2.57 |  |
-| idd_fast | at most 160 uA | 74.7 | 85.3 uA | schematic | 74.7 |  |  |  |  |  |  |  |  |
-| idd_lp | at most 35 uA | 22.08 | 12.92 uA | schematic |  | 22.08 |  |  |  |  |  |  |  |
-| startup | at most 20 us | 8.585 | 11.41 us | schematic | 8.315 | 8.095 |  | 8.585 | 8.255 |  | 8.01 | 7.8 |  |
-| model_settle | at most 15 % | 9.55 | 5.45 % | configured |  |  | 9.55 |  |  | 8.43 |  |  | 1.52 |
-| logic_bench | at most 0 count | 0 | 0 count | configured |  |  | 0 |  |  |  |  |  |  |
-| logic_reset | at most 0 count | 0 | 0 count | configured |  |  | 0 |  |  |  |  |  |  |
-| flow_route | at most 0 count | 0 | 0 count | configured |  |  | 0 |  |  |  |  |  |  |
-| slack_slow | at least 0 ns | 0.2943 | 0.2943 ns | configured |  |  | 0.2943 |  |  |  |  |  |  |
-| slack_fast | at least 0 ns | 0.1243 | 0.1243 ns | configured |  |  | 0.1243 |  |  |  |  |  |  |
-| thd (stretch) | at most -60 dBc | -51.21 | -8.79 dBc | schematic | -51.21 |  |  |  |  |  |  |  |  |
-| noise (stretch) | at most 150 uV | 93.27 | 56.73 uV | schematic | 83.72 | 86.61 |  | 85.8 | 93.27 |  | 89.1 | 87.68 |  |
-| phase_gg_gap | at least 2 ns | 4.534 | 2.534 ns | schematic | 4.965 | 4.96 |  | 6.257 | 6.27 |  | 4.534 | 4.54 |  |
-| phase_rpa_gap | at least 1 ns | 1.655 | 0.655 ns | schematic | 1.89 | 1.89 |  | 2.488 | 2.48 |  | 1.655 | 1.66 |  |
-| phase_d_margin | at least 1 ns | 1.98 | 0.98 ns | schematic | 2.132 | 2.13 |  | 2.568 | 2.58 |  | 1.98 | 1.98 |  |
-| phase_hold | at least 25 ns | 28.75 | 3.754 ns | schematic | 40.56 | 131.4 |  | 56.67 | 186.6 |  | 28.75 | 90.01 |  |
-| ready | at most 2 mV | 0.5448 | 1.455 mV | schematic |  |  | 0.3989 |  |  | 0.3593 |  |  | 0.5448 |
-| ready_margin | at least 2 periods | 2.497 | 0.4969 periods | schematic |  |  | 3.39 |  |  | 2.497 |  |  | 3.601 |
+| row | limit | judged | margin | netlist | tt fast | tt low-power | tt micro-power | tt no mode | ss_cold fast | ss_cold low-power | ss_cold micro-power | ss_cold no mode | ff_hot fast | ff_hot low-power | ff_hot micro-power | ff_hot no mode |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| track_tt | at most 20 mV | 4.046 | 15.95 mV | schematic | 4.046 | 2.847 |  |  |  |  |  |  |  |  |  |  |
+| track | at most 20 mV | 5.399 | 14.6 mV | schematic | 4.046 | 2.847 |  |  | 4.982 | 3.257 |  |  | 5.399 | 3.296 |  |  |
+| follower_error | at most 20 mV | 2.155 | 17.84 mV | schematic | 1.362 | 1.269 |  |  | 1.273 | 1.307 |  |  | 2.155 | 1.758 |  |  |
+| rail_gap | at most 80 mV | 7.169 | 72.83 mV | schematic | 5.235 | 4.397 |  |  | 5.583 | 3.43 |  |  | 7.169 | 6.805 |  |  |
+| offset_sigma | at most 10 mV | 4.23 | 5.77 mV | schematic | 4.23 (sigma, 30 samples) | 4.069 (sigma, 30 samples) |  |  |  |  |  |  |  |  |  |  |
+| ripple | at most 2 mV | 1.191 | 0.8088 mV | schematic | 0.1156 to 1.191 (30 samples) |  |  |  |  |  |  |  |  |  |  |  |
+| phase_margin | at least 55 deg | 77.86 | 22.86 deg | schematic | 84.19 | 83.23 |  |  | 77.86 | 81.46 |  |  | 83.31 | 82.64 |  |  |
+| settle_fast | at most 2 us | 0.7518 | 1.248 us | schematic | 0.7066 |  |  |  | 0.7518 |  |  |  | 0.7212 |  |  |  |
+| settle_lp | at most 20 us | 2.134 | 17.87 us | schematic |  | 1.574 |  |  |  | 2.134 |  |  |  | 1.281 |  |  |
+| idd_fast | at most 160 uA | 75.34 | 84.66 uA | schematic | 75.34 |  |  |  |  |  |  |  |  |  |  |  |
+| idd_lp | at most 35 uA | 22.04 | 12.96 uA | schematic |  | 22.04 |  |  |  |  |  |  |  |  |  |  |
+| startup | at most 20 us | 8.58 | 11.42 us | schematic | 8.31 | 8.09 |  |  | 8.58 | 8.275 |  |  | 8.005 | 7.795 |  |  |
+| model_settle | at most 15 % | 2.01 | 12.99 % | configured |  |  |  | 1.36 |  |  |  | 2.01 |  |  |  | 1.42 |
+| logic_bench | at most 0 count | 0 | 0 count | configured |  |  |  | 0 |  |  |  |  |  |  |  |  |
+| logic_reset | at most 0 count | 0 | 0 count | configured |  |  |  | 0 |  |  |  |  |  |  |  |  |
+| flow_route | at most 0 count | 0 | 0 count | configured |  |  |  | 0 |  |  |  |  |  |  |  |  |
+| slack_slow | at least 0 ns | 0.3026 | 0.3026 ns | configured |  |  |  | 0.3026 |  |  |  |  |  |  |  |  |
+| slack_fast | at least 0 ns | 0.1271 | 0.1271 ns | configured |  |  |  | 0.1271 |  |  |  |  |  |  |  |  |
+| thd (stretch) | at most -60 dBc | -63.12 | 3.12 dBc | schematic | -63.12 |  |  |  |  |  |  |  |  |  |  |  |
+| noise (stretch) | at most 150 uV | 92.97 | 57.03 uV | schematic | 83.68 | 86.25 |  |  | 85.77 | 92.97 |  |  | 89.06 | 87.36 |  |  |
+| phase_gg_gap | at least 2 ns | 4.535 | 2.535 ns | schematic | 4.96 | 4.96 |  |  | 6.257 | 6.26 |  |  | 4.535 | 4.54 |  |  |
+| phase_rpa_gap | at least 1 ns | 1.655 | 0.655 ns | schematic | 1.89 | 1.89 |  |  | 2.488 | 2.48 |  |  | 1.655 | 1.66 |  |  |
+| phase_d_margin | at least 1 ns | 1.98 | 0.98 ns | schematic | 2.132 | 2.13 |  |  | 2.576 | 2.58 |  |  | 1.98 | 1.98 |  |  |
+| phase_hold | at least 25 ns | 28.78 | 3.779 ns | schematic | 40.53 | 131.5 |  |  | 56.67 | 186.5 |  |  | 28.78 | 90.15 |  |  |
+| ready | at most 2 mV | 0.5315 | 1.469 mV | schematic |  |  |  | 0.5315 |  |  |  | 0.4857 |  |  |  | 0.4606 |
+| ready_margin | at least 2 periods | 4.717 | 2.717 periods | schematic |  |  |  | 4.895 |  |  |  | 4.717 |  |  |  | 5.43 |
+| phase_margin_micro | at least 55 deg | 80.8 | 25.8 deg | schematic |  |  | 81.06 |  |  |  | 81.87 |  |  |  | 80.8 |  |
+| startup_micro | at most 20 us | 9.125 | 10.88 us | schematic |  |  | 8.205 |  |  |  | 9.125 |  |  |  | 7.66 |  |
+| phase_gg_gap_micro | at least 2 ns | 4.5 | 2.5 ns | schematic |  |  | 4.97 |  |  |  | 6.2 |  |  |  | 4.5 |  |
+| phase_rpa_gap_micro | at least 1 ns | 1.6 | 0.6 ns | schematic |  |  | 1.9 |  |  |  | 2.5 |  |  |  | 1.6 |  |
+| phase_d_margin_micro | at least 1 ns | 1.98 | 0.98 ns | schematic |  |  | 2.13 |  |  |  | 2.58 |  |  |  | 1.98 |  |
+| phase_hold_micro | at least 25 ns | 302.6 | 277.6 ns | schematic |  |  | 479.9 |  |  |  | 691.1 |  |  |  | 302.6 |  |
+| follower_error_micro | at most 20 mV | 4.044 | 15.96 mV | schematic |  |  |  |  |  |  |  |  |  |  | 4.044 |  |
+| rail_gap_micro | at most 80 mV | 12 | 68 mV | schematic |  |  |  |  |  |  |  |  |  |  | 12 |  |
+| settle_micro | at most 80 us | 8.889 | 71.11 us | schematic |  |  |  |  |  |  | 8.889 |  |  |  |  |  |
+| track_micro | at most 20 mV | 2.93 | 17.07 mV | schematic |  |  | 2.93 |  |  |  |  |  |  |  |  |  |
+| idd_micro | at most 10 uA | 7.656 | 2.344 uA | schematic |  |  | 7.656 |  |  |  |  |  |  |  |  |  |
+| ready_micro | at most 2 mV | 0.6534 | 1.347 mV | schematic |  |  |  | 0.5309 |  |  |  | 0.4857 |  |  |  | 0.6534 |
+| ready_margin_micro | at least 2 periods | 3.669 | 1.669 periods | schematic |  |  |  | 3.9 |  |  |  | 3.669 |  |  |  | 4.373 |
+| noise_micro (stretch) | at most 150 uV | 140.5 | 9.509 uV | schematic |  |  | 129.9 |  |  |  | 140.5 |  |  |  | 125.4 |  |
 
 `ready` and `ready_margin` are the project's own rows: the largest distance of OUT from its
 settled value while READY is high, after a power-up with RST_N released as the supply reaches full
@@ -79,59 +93,70 @@ value and after a change from low-power to fast mode with the clock, and the per
 follows OUT's settling. The datasheet (`doc/datasheet.md`) gives every figure with its minimum,
 typical and maximum, and the curves. `model_settle` compares each step of the real-number model
 with the same step of the transistors on settle's 0.1 V to 0.3 V pair, in Verilator and Icarus
-alike; the low-power pair read 3.33, 4.30 and 1.37% at tt, ss_cold and ff_hot beside it (model
-note). `logic_bench` and `logic_reset` come from `benches/logic_tb.sv` on ctrl's RTL in Icarus and
-Verilator and on its Yosys netlist in Icarus, all with the model, and the three flow rows from ctrl
-through the stock OpenROAD flow at the slow and fast corners with a 5% derate (ctrl note). The six
-planted faults were caught: the bias without its start-up device fails `startup`, its VBN
-reference diode drawn a quarter wide fails `phase_margin` and, as a second entry, `model_settle`
-(its fast step never settles, which the bench reads as 100%), a one-stage synchroniser and a count
-one period short fail `logic_bench`, and a track spacing cut in the core's layout fails DRC.
+alike; the low-power pair read 9.39, 6.93 and 5.53% and the micro-power pair 8.58, 7.05 and 12.23% at tt, ss_cold and
+ff_hot beside it (model note). `logic_bench` and `logic_reset` come from `benches/logic_tb.sv` on
+ctrl's RTL in Icarus and Verilator and on its Yosys netlist in Icarus, all with the model, and the three flow rows from ctrl
+through the stock OpenROAD flow at the slow and fast corners with a 5% derate (ctrl note). Five of
+the six planted fault entries were caught: the bias without its start-up device fails `startup`,
+its VBN reference diode drawn a quarter wide fails `model_settle` (its fast step never settles,
+which the bench reads as 100%), a one-stage synchroniser and a count one period short fail
+`logic_bench`, and a track spacing cut in the core's layout fails DRC. The sixth is a listed miss:
+the same bias patch no longer fails `phase_margin`, which holds 61.2 deg with it since the nested
+compensation (amplifier note), so `bias_reference_width` stands in `signoff/pending`.
 
 `signoff/core.toml` ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck,
 an LVS match, C-only extraction, the planted layout fault caught by DRC, and the loop margin on the
-core alone met at every corner and at all five output levels. The core measures 995 um by 189 um
-(0.188 mm2). `make rules` found no LU.b or wide-metal spacing fault on it.
+core alone met at every corner and at all five output levels. The core measures 1133 um by 190 um
+(0.215 mm2). `make rules` found no LU.b or wide-metal spacing fault on it.
 
-The run took 18 min 34 s on 8 cores with 6,309 s of user CPU and 95 s of system CPU. The CPU
-reference run (`cpu-reference/run.sh` of the shared folder) read between 12.02 and 13.52 s in
-thirteen readings on the same machine the same day, 12.71 s on average, so the run cost about 496
-reference units of user CPU (467 to 525 over the single readings), over the budget of 450; the
-item is in `signoff/pending`. The same tree without the ready deck's repair (commit acba213) took
-6,916 s in a run earlier that day, and the run of commit c33b235 had cost 552 units, so the load of
-the machine moves a whole run by about 10%. ctrl in Icarus halved every whole-buffer run (benches
-note), and that paid for the READY bench, the model's low-power fit and steps and the logic bench's
-netlist reference. Clock edges of one ramp and of five segments would each have saved a quarter or
-more, but both stopped runs of a clean-clone sign-off and were taken out (benches note). Since then
-the model's fast-mode steps run at reltol=1e-4, and settle's first step comes four periods sooner.
-Summed wall time of each bench's runs, one thread each, from its run folders:
+The run took 40 min 31 s on 8 cores with 13,491 s of user CPU and 157 s of system CPU. The CPU
+reference run (`cpu-reference/run.sh` of the shared folder) read between 13.60 and 16.74 s in
+twelve readings on the same machine the same day, 15.70 s on average, so the run cost about 859
+reference units of user CPU (806 to 992 over the single readings), over the budget of 500 that
+holds once micro-power mode is in; the item is in `signoff/pending`. The machine ran slower than
+on the day of the run of commit 4f1b5fd (496 units, reference 12.71 s on average): one ripple run
+of that commit took 55 s here against 40 s in its own sign-off. Two things added to the whole:
+the runs of micro-power mode (1,509 s summed below, against about 834 s priced in the benches
+note), and the netlist: a ripple run of commit 15f3e58 took 82 s against 55 s for one of commit
+4f1b5fd, both rerun on the same machine within the hour. In the run of
+commit 15f3e58, with R9 to R12 drawn as 208 segments of 25 um, the same sign-off took 17,082 s of
+user CPU; drawn as 64 segments (layout note) it took 12,634 s in the run of commit 904b694 and
+13,491 s here, where settle's low-power runs moved to trtol 20 (benches note). Summed wall time of
+each bench's runs, one thread each, from its run folders:
 
-| bench | runs | periods in all | c33b235 (s) | 4f1b5fd (s) | 4f1b5fd, s a period |
+| bench | runs | 4f1b5fd (s) | 402af2e (s) | micro-power runs of 402af2e (s) | micro-power runs, priced (s) |
 |---|---|---|---|---|---|
-| ripple | 30 | 720 | 1,309 | 1,202 | 1.7 |
-| offset | 60 | 540 | 965 | 984 | 1.8 |
-| settle | 6 | 312 | 911 | 848 | 2.7 |
-| ramp | 6 | 466 | 920 | 778 | 1.7 |
-| model (command), three corners | 3 | | 678 | 666 | |
-| follow | 6 | 228 | 449 | 384 | 1.7 |
-| swing | 6 | 192 | 348 | 364 | 1.9 |
-| ready | 3 | 96 | 299 | 268 | 2.8 |
-| thd | 1 | 114 | 193 | 168 | 1.5 |
-| supply (ctrl as transistors) | 2 | 18 | 129 | 122 | 6.8 |
-| phase_timing | 6 | 42 | 121 | 111 | 2.6 |
-| loop, noise, startup | 18 | | 69 | 64 | |
-| flow, logic (commands) | 2 | | 83 | 75 | |
-| core: loop | 6 | | 127 | 116 | |
+| ripple | 30 | 1,202 | 2,117 | | |
+| model (command), three corners | 3 | 666 | 1,957 | | |
+| settle | 6 / 7 | 848 | 1,779 | 206 | 91 |
+| offset | 60 | 984 | 1,662 | | |
+| ramp | 6 / 7 | 778 | 1,581 | 183 | 86 |
+| ready | 3 / 6 | 268 | 1,172 | 660 | 351 |
+| follow | 6 / 7 | 384 | 799 | 124 | 58 |
+| swing | 6 / 7 | 364 | 710 | 102 | 48 |
+| thd | 1 | 168 | 358 | | |
+| phase_timing | 6 / 9 | 111 | 282 | 96 | 63 |
+| supply (ctrl as transistors) | 2 / 3 | 122 | 281 | 81 | 52 |
+| loop, noise, startup | 18 / 27 | 64 | 181 | 57 | 27 |
+| flow, logic (commands) | 2 | 75 | 348 | | about 40 (logic) |
+| core: loop | 6 / 9 | 116 | 280 | 86 | 18 |
+| faults (five entries) | | | 879 | | |
 
-The faults, DRC, LVS, extraction, the builds and the tests make up the rest.
+Where two run counts are given, the first is commit 4f1b5fd's and the second this run's. The model
+bench now fits and steps micro-power mode as well (model note); its share was not priced.
+DRC, LVS, extraction, the builds and the tests make up the rest.
 
-Missed and on the pending list (`signoff/pending`): the stretch row thd (-51.21 dBc at tt in fast
-mode against -60 dBc), which gates nothing, the CPU budget, the saturation margins of the
-amplifier at the top of the input range (amplifier note), the compact redraw of the core, and
-micro-power mode. The noise row is met (93.3 uV at worst against 150 uV), an estimate from
-`.noise`.
+Missed and on the pending list (`signoff/pending`): the CPU budget, the saturation margins of the
+amplifier at the top of the input range (amplifier note), the compact redraw of the core, and the
+planted fault entry that no longer fails `phase_margin`. The stretch rows are met: thd at
+-63.12 dBc since the nested compensation (amplifier note, Distortion in fast mode), and noise at
+92.97 uV at worst in fast and low-power mode and 140.5 uV in micro-power mode with the
+attenuators' kT/C estimate, against 150 uV, each an estimate from `.noise`.
 
-Figures printed beside the judged ones, from the logs of the same run:
+Figures printed beside the judged ones, from the logs of the sign-off run of commit 4f1b5fd, before
+micro-power mode and the nested compensation; they were not read again from the run above, whose
+loop and thd figures are in the amplifier note (Distortion in fast mode) and whose micro-power
+figures are in the micro-power note:
 
 | figure | fast mode | low-power mode |
 |---|---|---|
@@ -151,10 +176,10 @@ Figures printed beside the judged ones, from the logs of the same run:
 | mode change to fast and to low-power, tt, ss_cold, ff_hot: largest OUT excursion | 210, 134, 275 mV | 87, 84, 110 mV |
 | ctrl's slack at the slow and fast corners, 5% derate | 0.29 ns, 0.12 ns (hold) | |
 
-The mismatch samples of the same seeds come out differently once the netlist changes: ctrl's
-transistors left the whole-buffer decks and the bias-good detector joined them, so every draw
-moved. The offset sigma reads 4.26 and 4.14 mV here against 4.25 and 4.08 mV before, and the worst
-ripple sample 1.10 mV against 1.12 mV; 30 samples estimate a sigma to about 13%.
+The mismatch samples of the same seeds come out differently once the netlist changes, so every
+draw moved with micro-power mode's devices, Cm and the redrawn resistors. The offset sigma reads
+4.23 and 4.07 mV here against 4.26 and 4.14 mV in the run of commit 4f1b5fd, and the worst ripple sample
+1.19 mV against 1.10 mV; 30 samples estimate a sigma to about 13%.
 
 ![Ramp at tt in both modes](doc/ramp_tt.png)
 
@@ -203,8 +228,11 @@ through `.ci/run`. Longer runs stay outside CI: `make crossings` writes `doc/not
 `make source-sweep` runs the follower bench at ff_hot with a growing pin capacitance, `make
 mode-change` changes FAST and the clock while the buffer runs, `make oppoint` prints the
 saturation margin of every amplifier device at every corner, and `make model-thd` runs the fitted
-model on the THD input for a long record and a spectrum. `make doc-plots` draws the datasheet's
-curves from a sign-off run.
+model on the THD input for a long record and a spectrum. `make micro-power` runs follow, swing and
+settle in micro-power mode at every corner and writes `doc/notes/micro_power_corners.md`, `make
+micro-mismatch` runs the ripple deck in micro-power mode at 70 C on 30 mismatch samples, and `make
+supply-shares` splits the supply current by block in each mode. `make doc-plots` draws the
+datasheet's curves from a sign-off run.
 
 ## Sign-off
 

@@ -501,7 +501,16 @@ the same worktree with no change.
   squares, where Cc was one 41 um square.
 
 Attempt 2 is drawn (commit 0b29f29). The settling at ss_cold in fast and micro-power mode is slower
-than the base's and stays inside its rows (2 and 80 us); what slows it was not looked into. A third attempt was not needed. The sign-off run's figures are in the README.
+than the base's and stays inside its rows (2 and 80 us); what slows it was not looked into. A third attempt was not needed.
+
+In the clean-clone sign-off run of commit 402af2e (R9 to R12 redrawn since, layout note) the thd row
+reads -63.12 dBc at tt in fast mode: H2 0.297 mV, -63.61 dBc (+87.7 deg), H3 0.102 mV, -72.91 dBc
+(-86.5 deg), against the fundamental's 449.8 mV. H2 keeps the phase of a lag, 11.7 dB lower than
+in run a above. The loop's least margin over the five levels reads 77.9 deg (ss_cold, fast mode,
+VDD/2), 81.5 deg in low-power mode and 80.8 deg in micro-power mode, and the crossovers at tt in
+fast mode read 1.31, 1.54, 1.91, 2.04 and 1.71 MHz at the five levels, a spread of 1.6:1 where it
+was 3.4:1. The settling rows read 0.71 to 0.75 us in fast mode, the ramp rows 5.4 mV at worst
+(14.6 mV before) and the fast-mode supply 75.3 uA at tt. The README gives every row.
 
 ## Results and open points
 

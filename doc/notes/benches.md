@@ -570,7 +570,11 @@ the step limit is the same hundredth of a period.
 | sum | | | | about 834 |
 
 That is about 66 units of the CPU reference on this machine, against the 50 that the budget grew by
-for the third mode, before the model bench's micro-power fit and steps. The ready runs with SLOW
+for the third mode, before the model bench's micro-power fit and steps. Measured in the
+clean-clone run of commit 402af2e, on a machine whose reference run read 15.70 s against the
+12.71 s of the pricing day, the same runs took 1,509 s of summed wall time (ready 660, settle 206,
+ramp 183, follow 124, swing 102, phase_timing 96, supply 81, loop, noise and startup 57 s) and the
+core's three micro-power loop runs 86 s; the README gives the whole run. The ready runs with SLOW
 high are the largest part, because the deck's 20 ns step limit holds through the micro-power
 stretch. The measured figures of the whole sign-off are in the closing note of the change and in
 the README.

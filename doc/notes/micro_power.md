@@ -32,33 +32,43 @@ the same whatever SLOW does (ctrl note).
 
 ## Results
 
-Schematic runs of the working tree of 26 December 2026 (commits b6697a2 to d49070d), one bench at
-a time with `signoff sim`, except the loop row on the extracted core, which comes from
-`signoff run signoff/core.toml` on the worktree of commit b6697a2:
+From the clean-clone sign-off run of commit 402af2e (core extracted with the nested compensation and
+R9 to R12 in 16 segments each, bias and phase driver as schematics). Each micro-power row of
+`signoff/ormvel.toml` runs at the corners it names; `make micro-power` gives follow, swing and
+settle at every corner (the note "Micro-power mode at every corner", run of commit 4d410ea with the
+first drawing of R9 to R12: follower error 1.09 to 4.04 mV, rail gap 4.22 to 12.0 mV, settling
+4.58 to 8.88 us).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| phase margin, schematic (deg) | 69.9 | 72.0 | 71.4 | at least 55 |
-| phase margin, extracted core (deg) | 62.9 | 66.2 | 62.1 | at least 55 |
-| crossover at VDD/2 (kHz) | 40 | 18 | 73 | |
+| phase margin, least of five levels (deg) | 81.1 | 81.9 | 80.8 | at least 55 |
+| crossover at VDD/2 (kHz) | 108 | 58 | 186 | |
 | start-up t_bias (us) | 8.21 | 9.13 | 7.66 | at most 20 |
-| bias supply current (uA) | 2.40 | 1.77 | 3.36 | |
 | hold (ns) | 480 | 691 | 303 | at least 25 |
 | g to g gap (ns) | 4.97 | 6.2 | 4.5 | at least 2 |
 | r, p, a gap (ns) | 1.9 | 2.5 | 1.6 | at least 1 |
 | D margin (ns) | 2.13 | 2.58 | 1.98 | at least 1 |
-| noise from `.noise` (uV) | 101 | 114 | 95 | |
-| follower error (mV) | | | 6.58 | at most 20 |
-| rail gap (mV) | | | 17.1 | at most 80 |
-| settling to 2 mV (us) | | 26.8 | | at most 80 |
-| ramp tracking (mV) | 6.39 | | | at most 20 |
-| supply current (uA) | 7.53 | | | at most 10, goal 8 |
+| noise, `.noise` and kT/C estimate together (uV) | 129.9 | 140.5 | 125.4 | at most 150 (stretch) |
+| follower error (mV) | | | 4.04 | at most 20 |
+| rail gap (mV) | | | 12.0 | at most 80 |
+| settling to 2 mV (us) | | 8.89 | | at most 80 |
+| ramp tracking (mV) | 2.93 | | | at most 20 |
+| supply current (uA) | 7.66 | | | at most 10, goal 8 |
+| READY with SLOW high: OUT's largest move while READY is high (mV) | 0.53 | 0.49 | 0.65 | at most 2 |
+| READY with SLOW high: margin (periods) | 3.90 | 3.67 | 4.37 | at least 2 |
 
-The follower error at ff_hot is largest at VDD - 0.1 V (6.6 mV against 1.0 to 3.1 mV at the other
-four levels), where the loop gain is lowest. The ready deck with SLOW high throughout (power-up in
-fast mode, then micro-power mode, then fast mode) read 0.29 mV while READY was high and a margin
-of 2.82 periods at tt; in micro-power mode OUT settled 14.9 us after FASTS fell and READY rose at
-120 us. The change back to fast mode moves OUT by up to 512 mV, against 210 mV from low-power mode.
+The `.noise` part alone reads 101, 115 and 95 uV, and the kT/C estimate 81 uV. Before the nested
+compensation (schematic runs of the working tree of commits b6697a2 to d49070d, one bench at a
+time with `signoff sim`) the margin read 69.9 to 72.0 deg on the schematic and 62.1 to 66.2 deg on
+the extracted core, the crossover at VDD/2 40, 18 and 73 kHz, the follower error 6.58 mV, the rail
+gap 17.1 mV, the settling 26.8 us and the ramp 6.39 mV, with the supply at 7.53 uA.
+
+In those schematic runs the follower error at ff_hot was largest at VDD - 0.1 V (6.6 mV against
+1.0 to 3.1 mV at the other four levels), where the loop gain is lowest. The ready deck with SLOW
+high throughout (power-up in fast mode, then micro-power mode, then fast mode) read 0.29 mV while
+READY was high and a margin of 2.82 periods at tt; in micro-power mode OUT settled 14.9 us after
+FASTS fell and READY rose at 120 us. The change back to fast mode moved OUT by up to 512 mV,
+against 210 mV from low-power mode.
 
 ## Supply current by block
 
