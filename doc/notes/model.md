@@ -252,11 +252,25 @@ while the slew run reads 104 kV/s. At tt the rise of a 15 us slew run slowed fro
 to 14 kV/s at 0.56 V (scratch run). In micro-power mode the rate therefore depends on the output
 level and on the drive, which one SLEW per direction does not describe.
 
-Not run for this change: the full sign-off with the extracted core, the unchanged bench at ss_cold
-and ff_hot, the fault check `bias_reference_width_model`, `make model-thd`, and the micro-power rows
-of the configuration. The datasheet and README tables were not regenerated and carry no micro-power
-model figure. `bash benches/logic.sh` (0 failures, 0 unknown outputs) and `python3 -m pytest -q
-tests` ran on the changed tree.
+Not run for this change: the unchanged bench at ss_cold and ff_hot and `make model-thd`.
+`bash benches/logic.sh` (0 failures, 0 unknown outputs) and `python3 -m pytest -q tests` ran on
+the changed tree.
+
+With the nested compensation of the amplifier note and the extracted core, the clean-clone sign-off
+run of commit 402af2e (which ran the fault check `bias_reference_width_model` too, caught) read,
+at tt, ss_cold and ff_hot:
+
+| mode | error, worst of the pair (%) | transistors, up / down (us), tt |
+|---|---|---|
+| fast (the row) | 1.36, 2.01, 1.42 | 0.7066 / 0.6984 |
+| low-power | 9.39, 6.93, 5.53 | 1.535 / 1.568 |
+| micro-power | 8.58, 7.05, 12.23 | 5.474 / 5.705 |
+
+The fast-mode error fell from 8.27 to 10.76% to under 2.1%, and the low-power and micro-power
+errors rose: the up step of low-power mode at tt settles 0.14 us early in the model (1.391 against
+1.535 us), and the down step of micro-power mode at ff_hot 0.53 us late (4.82 against 4.30 us). The
+model's structure was not changed for the nested compensation; its fit reads the same block runs.
+The datasheet gives every parameter.
 
 ### Earlier runs
 
