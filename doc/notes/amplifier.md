@@ -440,10 +440,10 @@ negative. Below the crossover the loop gain becomes beta gm1 / (2 pi f (Cm + Cc/
 instead of 53 to 136 at tt, a lag that varies by +-14% instead of +-44%.
 
 Scratch AC runs (schematic core with the loop bench's fixture, ideal capacitors, eleven levels from
-0.1 V to VDD - 0.1 V, run of the worktree of commit e4cdd27 on 2026-12-26) compared the drawn values
+0.1 V to VDD - 0.1 V, run of the worktree of commit e4cdd27 on 2026-12-26) compared the values then drawn (Cc 2.5 pF)
 with the proposal:
 
-| corner | mode | least margin, drawn / proposed (deg) | crossover, drawn / proposed (MHz) |
+| corner | mode | least margin, Cc 2.5 pF / proposed (deg) | crossover, Cc 2.5 pF / proposed (MHz) |
 |---|---|---|---|
 | tt | fast | 81.6 / 82.5 | 0.85 to 3.05 / 1.51 to 2.27 |
 | ff_hot | fast | 79.3 / 81.2 | 0.89 to 3.83 / 1.63 to 2.57 |
@@ -455,7 +455,7 @@ with the proposal:
 | ss_cold | low-power | 78.1 / 81.6 | 0.21 to 0.44 / 0.46 to 0.66 |
 
 The estimate is the one above, a lag interpolated through the eleven levels at tt. It reads -51.5
-dBc for the drawn schematic (run a: -51.21) and -63.4 dBc for the proposal (H2 -64.0, H3 -73.1 dBc).
+dBc for the schematic with Cc 2.5 pF (run a: -51.21) and -63.4 dBc for the proposal (H2 -64.0, H3 -73.1 dBc).
 Neighbouring values read worse: Cm = 0.15 pF gave 54.0 degrees at ss with bcs passives, and Cc = 0.7
 pF (with Cm = 0.2 pF) gave -61.3 dBc. A 0.2 V step with the attenuators held (from 0.1, 0.5 and 0.9
 V up and from 0.7 V down) settled to 2 mV in 0.27 to 0.40 us at tt, ff_hot and ss_cold, against 0.35
