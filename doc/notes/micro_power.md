@@ -35,9 +35,8 @@ the same whatever SLOW does (ctrl note).
 From the clean-clone sign-off run of commit 402af2e (core extracted with the nested compensation and
 R9 to R12 in 16 segments each, bias and phase driver as schematics). Each micro-power row of
 `signoff/ormvel.toml` runs at the corners it names; `make micro-power` gives follow, swing and
-settle at every corner (the note "Micro-power mode at every corner", run of commit 4d410ea with the
-first drawing of R9 to R12: follower error 1.09 to 4.04 mV, rail gap 4.22 to 12.0 mV, settling
-4.58 to 8.88 us).
+settle at every corner (the note "Micro-power mode at every corner", run of commit 75f0767:
+follower error 1.09 to 4.04 mV, rail gap 4.22 to 12.0 mV, settling 4.58 to 8.89 us, all met).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -98,20 +97,21 @@ the active period), and junction and switch leakage at 70 C droops it. The commo
 settle's `edge_mv`; only the difference between the two attenuators and between P and Q reaches
 OUT as a step at half the clock. `make micro-mismatch` runs the ripple deck (VSRC at 0.1 V, the P/Q
 step of OUT averaged over four pairs of periods) in micro-power mode at tt and 70 C on 30
-fixed-seed samples, outside CI. Its command was run on commit 4d410ea (nested compensation drawn)
-on 26 December 2026 with four runs at a time (extracted core, bias and phase driver as schematics;
-2,770 s of summed wall time over its runs, part of it beside other runs):
+fixed-seed samples, outside CI. Its command was run on commit 75f0767 (nested compensation,
+R9 to R12 in 16 segments each) on 26 December 2026 with seven runs at a time (extracted core, bias
+and phase driver as schematics; 1,852 s of summed wall time over its runs):
 
 | figure | least | largest | sigma |
 |---|---|---|---|
-| P/Q step `pp_mv` (mV) | 0.059 | 1.48 (sample 1) | 0.36 |
-| pre-charge glitch on OUT (mV) | 0.40 | 0.43 | 0.005 |
+| P/Q step `pp_mv` (mV) | 0.080 | 1.23 (sample 30) | 0.30 |
+| pre-charge glitch on OUT (mV) | 0.41 | 0.43 | 0.005 |
 
-Four samples read over 1.0 mV (1, 12, 30 and 6: 1.48, 1.09, 1.04 and 1.01 mV). The run of commit
-df0e1d6 before the nested compensation (1,598 s of CPU) read 0.046 to 1.82 mV, sigma 0.41, with
-sample 5 the largest. The fast-mode ripple row, 2 mV for every sample at 27 C, read 0.10 to 1.10 mV
-in the sign-off run of commit 4f1b5fd, so the longer float and the higher temperature add about
-0.4 mV at the worst sample. The step falls at 25 kHz, far above the ECG band. No row of
+Three samples read over 1.0 mV (30, 8 and 9: 1.23, 1.16 and 1.11 mV). The same command on commit
+4d410ea (the first drawing of R9 to R12) read 0.059 to 1.48 mV, sigma 0.36, and on commit df0e1d6
+before the nested compensation 0.046 to 1.82 mV, sigma 0.41; each netlist change moves every
+draw. The fast-mode ripple row, 2 mV for every sample at 27 C, read 0.12 to 1.19 mV in the
+sign-off run of commit 402af2e, so the worst sample of the longer float at the higher temperature
+reads about 0.04 mV more than the worst fast-mode sample at 27 C. The step falls at 25 kHz, far above the ECG band. No row of
 micro-power mode judges it.
 
 ## Noise
