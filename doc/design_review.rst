@@ -178,8 +178,8 @@ run at ff_hot, gave these cases.
      - ``[[fault]]`` ``bias_no_startup`` fails ``startup`` (at ss_cold the bias never starts
        without its start-up device), and ``bias_reference_width`` moves the model's fitted GBW
        from 2.5 to 14.5 MHz (model note). It failed ``phase_margin`` until the nested
-       compensation; since then the margin holds 61.2 deg with the fault (clean-clone run of
-       commit 15f3e58), so that entry is a listed miss in ``signoff/pending`` and
+       compensation; since then the margin holds 61.1 deg with the fault (clean-clone run of
+       commit 402af2e), so that entry is a listed miss in ``signoff/pending`` and
        ``bias_reference_width_model`` (finding 26) catches the patch.
    * - 18
      - The sign-off time does not close: about 18,700 CPU seconds before the core, faults, model and

@@ -101,7 +101,7 @@ the six planted fault entries were caught: the bias without its start-up device 
 its VBN reference diode drawn a quarter wide fails `model_settle` (its fast step never settles,
 which the bench reads as 100%), a one-stage synchroniser and a count one period short fail
 `logic_bench`, and a track spacing cut in the core's layout fails DRC. The sixth is a listed miss:
-the same bias patch no longer fails `phase_margin`, which holds 61.2 deg with it since the nested
+the same bias patch no longer fails `phase_margin`, which holds 61.1 deg with it since the nested
 compensation (amplifier note), so `bias_reference_width` stands in `signoff/pending`.
 
 `signoff/core.toml` ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck,

@@ -349,5 +349,5 @@ All drawn by `doc/plots.py` (`make doc-plots`) from the run folders of the sign-
 - At the top of the input range the input pair leaves saturation at ff_hot and the fold sources keep
   under 50 mV of margin in low-power mode; three attempts did not give both 50 mV (amplifier note).
 - The planted fault that runs the bias at four times its current no longer fails the phase margin
-  since the nested compensation (61.2 deg at worst); the model row still catches it, and the
+  since the nested compensation (61.1 deg at worst); the model row still catches it, and the
   entry stands as a listed miss in `signoff/pending`.

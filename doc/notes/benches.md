@@ -610,3 +610,13 @@ Reruns at trtol 20 (187 s of CPU), at trtol 7 (209 s) and with the sparse solver
 (192 s) each went through. On the six steps they read 1.99, 2.13, 1.84, 2.01, 1.67 and 1.78 us
 (trtol 20), 2.02, 2.13, 1.85, 2.02, 1.64 and 1.76 us (trtol 7) and 2.04, 2.13, 1.87, 2.00, 1.66
 and 1.79 us (sparse solver). With the trapezoidal method the run stopped before ctrl ran. Settle now runs low-power mode at trtol 20; fast and micro-power mode keep 50.
+
+## The micro-power corner table
+
+The first table of `make micro-power` (run of commit 4d410ea) had a figure only at the corner that
+each micro-power row judges, and "no figure" at the other six places, although every run had
+printed one: `benches/micro_table.py` looked up the micro-power rows, which signoff writes only at
+their own corner. It now reads the bench's own row (follower_error, rail_gap, settle_lp), which
+signoff writes at every corner of the run, and the run's commit from a file that the Makefile
+writes into the run folder before the runs; its test feeds it values laid out as signoff writes
+them.

@@ -28,7 +28,8 @@ the same whatever SLOW does (ctrl note).
 - **Phase driver.** The hold delay scales with 1/IU: 303 ns at ff_hot, 480 ns at tt and 691 ns at
   ss_cold, well inside the 10 us half period and far beyond the pin's 2 ns time constant.
 - **Drawn core.** The new gates are five more units in each transistor row of the output leaf, and
-  the four segments sit in their own block beside it (layout note).
+  R9 to R12, 16 rppd segments of 81.25 um each, sit side by side in their own block beside it
+  (layout note).
 
 ## Results
 
