@@ -22,7 +22,6 @@ ROW_SOURCES = {
     "logic_bench": "RTL in Icarus and Verilator, netlist in Icarus",
     "logic_reset": "RTL and netlist in Icarus",
 }
-LEVELS = ("0.1 V", "0.3 V", "VDD/2", "VDD - 0.3 V", "VDD - 0.1 V")
 
 
 class TableError(Exception):
@@ -69,26 +68,6 @@ def electrical(spec, configurations, run):
                   f"{limit(row)} | {row['unit']} | {ROW_SOURCES.get(name, SOURCES.get(bench, ''))} | {run} |")
 
 
-def input_current(spec, run):
-    print("| VIN | " + " | ".join(f"{corner} {MODES[mode]}" for corner in CORNERS for mode in ("1", "0")) + " |")
-    print("|---|" + "---|" * 6)
-    columns = []
-    for corner in CORNERS:
-        for mode in ("1", "0"):
-            folder = next((os.path.join(spec, "follow", name) for name in (f"{corner}_fast_{mode}", f"{corner}_fast_{mode}.0")
-                           if os.path.isdir(os.path.join(spec, "follow", name))), None)
-            if folder is None:
-                raise TableError(f"no follow run at {corner}, fast={mode}")
-            with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
-                found = [float(value) for value in re.findall(r"^iin_ua\s*=\s*(\S+)", handle.read(), re.MULTILINE)]
-            if len(found) != len(LEVELS):
-                raise TableError(f"{folder}: {len(found)} input currents, expected {len(LEVELS)}")
-            columns.append(found)
-    for index, level in enumerate(LEVELS):
-        print(f"| {level} | " + " | ".join(f"{column[index]:.3g}" for column in columns) + " |")
-    print(f"\nMean current into INP in uA (negative: out of the pin), follow bench, extracted core, {run}.")
-
-
 def model(spec, run):
     names = tuple(f"{figure}_{mode}" for mode in ("fast", "low_power", "micro") for figure in (
         "gbw_lo", "gbw_hi", "gain_lo", "gain_hi", "zero_lo", "zero_hi", "natural_lo", "natural_hi",
@@ -112,11 +91,10 @@ def model(spec, run):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 5 or sys.argv[1] not in ("electrical", "input", "model"):
-        sys.exit("usage: datasheet_table.py electrical|input|model SPEC_FOLDER RUN_NAME TOML...")
+    if len(sys.argv) < 5 or sys.argv[1] not in ("electrical", "model"):
+        sys.exit("usage: datasheet_table.py electrical|model SPEC_FOLDER RUN_NAME TOML...")
     kind, spec, run, *tomls = sys.argv[1:]
     try:
-        {"electrical": lambda: electrical(spec, tomls, run), "input": lambda: input_current(spec, run),
-         "model": lambda: model(spec, run)}[kind]()
+        {"electrical": lambda: electrical(spec, tomls, run), "model": lambda: model(spec, run)}[kind]()
     except (TableError, OSError, ValueError) as error:
         sys.exit(f"datasheet_table.py: {error}")

@@ -258,7 +258,7 @@ Review of the built specification
 
 The landed design was read again, circuits and benches, layout, and model, logic and sign-off
 set-up, and its sign-off was rerun on a clean clone. Findings 19 to 27 concern the built design;
-28 and 29 concern the plan for micro-power mode. The runs named in the last column are described in
+28 and 29 concern the plan for micro-power mode, and 30 the datasheet. The runs named in the last column are described in
 the notes; the sign-off figures are those of the README.
 
 .. list-table::
@@ -374,3 +374,9 @@ the notes; the sign-off figures are those of the README.
      - ``logic_bench`` (MICRO checked low whenever FASTS is high and whenever FAST was high at the
        last two edges, SLOW toggled in fast mode with READY held); ``ready`` and
        ``ready_margin_micro`` with SLOW high throughout, fast mode included; ctrl note.
+   * - 30
+     - READY rose early after a slow ramp or dip. Steps slewing at a rising edge settled late. The
+       follow deck read the pin current low.
+     - medium
+     - Datasheet gives the reset and settling conditions and the pre-charge estimate.
+     - No bench.

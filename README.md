@@ -165,7 +165,6 @@ figures are in the micro-power note:
 | phase margin at the same levels, tt | 101.6, 97.3, 79.7, 76.3, 97.6 deg | 90.9, 89.1, 80.5, 72.1, 80.2 deg |
 | OUT - VSRC at the loop bench's operating point, same levels, tt | -0.81, -0.91, -1.16, -1.32, -1.36 mV | -0.66, -0.76, -1.08, -1.23, -1.25 mV |
 | largest OUT move about its final value over the last two periods of a settled level (`edge_mv`), tt, ss_cold, ff_hot | 0.46, 0.45, 0.58 mV | 0.46, 0.41, 0.52 mV (reltol=1e-3) |
-| mean current into the INP pin at VSRC = 0.1 V, 0.3 V, VDD/2, VDD - 0.3 V, VDD - 0.1 V, tt (negative: out of the pin) | -4.29, -3.34, -2.24, -1.12, -0.38 uA | -0.43, -0.32, -0.19, -0.10, -0.03 uA |
 | peak OUT move around the pre-charges, 30 samples, VSRC at 0.1 V | 0.42 to 0.84 mV | not run |
 | peak move of the INP pin in the same runs (`pin_dip_mv`) | 325 to 336 mV | not run |
 | bias start-up, ramped copy and zero-current copy, tt | 8.32 us, 0.33 us | 8.10 us, 0.88 us |
@@ -190,14 +189,13 @@ same run. The green band is the window in which the error is judged.
 
 Each attenuator path leaves reset with A at VDD and is then pre-charged from INP, so every
 pre-charge moves about C1 C2 / (C1 + C2) (VDD - VIN) of charge through the pin, for both
-attenuators. A mean current of 4.29 uA flows out of the pin at 0.1 V in fast mode at tt (0.43 uA in
-low-power mode), falling to 0.38 uA at VDD - 0.1 V (follow bench, sign-off run of commit 4f1b5fd),
-and each pre-charge kicks the pin by about 330 mV. The kick must die away within the hold around
-the pre-charge: 28.75 ns at ff_hot in fast mode in the same run, and 27.5 ns at ff, 1.08 V and
-70 C, the shortest that `make crossings` found (commit ec04b03, with 20 fF on G in the phase
-bench). The follower error therefore depends on the source's time
-constant as well as its resistance. `make source-sweep` on commit 1254384 (follow at ff_hot in fast
-mode, 1 kohm, trtol=70 as the benches then ran) gave:
+attenuators, 2.2 pC a period at 0.1 V (the estimate of the datasheet, Input current). Each
+pre-charge kicks the pin by about 330 mV (`pin_dip_mv` of the ripple bench, sign-off run of commit
+4f1b5fd). The kick must die away within the hold around the pre-charge: 28.75 ns at ff_hot in
+fast mode in the same run, and 27.5 ns at ff, 1.08 V and 70 C, the shortest that `make crossings`
+found (commit ec04b03, with 20 fF on G in the phase bench). The follower error therefore depends on
+the source's time constant as well as its resistance. `make source-sweep` on commit 1254384
+(follow at ff_hot in fast mode, 1 kohm, trtol=70 as the benches then ran) gave:
 
 | pin capacitance | time constant | follower error |
 |---|---|---|

@@ -38,6 +38,9 @@ R9 to R12 in 16 segments each, bias and phase driver as schematics). Each micro-
 `signoff/ormvel.toml` runs at the corners it names; `make micro-power` gives follow, swing and
 settle at every corner (the note "Micro-power mode at every corner", run of commit 75f0767:
 follower error 1.09 to 4.04 mV, rail gap 4.22 to 12.0 mV, settling 4.58 to 8.89 us, all met).
+The settling figures hold for steps whose slew ends before the next rising CLK edge. A step still
+slewing at a rising edge leaves OUT a few millivolts off for that whole clock period, so it settles
+only after the next period, and such steps were seen to take longer than these figures.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
