@@ -258,8 +258,8 @@ Review of the built specification
 
 The landed design was read again, circuits and benches, layout, and model, logic and sign-off
 set-up, and its sign-off was rerun on a clean clone. Findings 19 to 27 concern the built design;
-28 and 29 concern the plan for micro-power mode, and 30 the datasheet. The runs named in the last column are described in
-the notes; the sign-off figures are those of the README.
+28 and 29 concern the plan for micro-power mode, and 30 the datasheet. The runs named in the last
+column are described in the notes; the sign-off figures are those of the README.
 
 .. list-table::
    :header-rows: 1

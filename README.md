@@ -191,7 +191,9 @@ Each attenuator path leaves reset with A at VDD and is then pre-charged from INP
 pre-charge moves about C1 C2 / (C1 + C2) (VDD - VIN) of charge through the pin, for both
 attenuators, 2.2 pC a period at 0.1 V (the estimate of the datasheet, Input current). Each
 pre-charge kicks the pin by about 330 mV (`pin_dip_mv` of the ripple bench, sign-off run of commit
-4f1b5fd). The kick must die away within the hold around the pre-charge: 28.75 ns at ff_hot in
+4f1b5fd). Unlike the mean current, that peak is resolved at the bench's 10 ns step limit: at tt
+with mismatch off, ripple read 327.5 mV, and 329.4 mV with a 0.5 ns limit (`signoff sim`, commit
+099678f). The kick must die away within the hold around the pre-charge: 28.75 ns at ff_hot in
 fast mode in the same run, and 27.5 ns at ff, 1.08 V and 70 C, the shortest that `make crossings`
 found (commit ec04b03, with 20 fF on G in the phase bench). The follower error therefore depends on
 the source's time constant as well as its resistance. `make source-sweep` on commit 1254384
